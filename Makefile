@@ -1,0 +1,46 @@
+# Rolid: make targets. `make` converts the 128-sample test tone with the whole DAC at tt and
+# plots its spectrum; `make test` runs the tests and the project's sign-off.
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/rolid.toml
+PYPKGS  := numpy scipy matplotlib pytest
+SIMDIR  := build/signoff/rolid.sim
+
+.PHONY: all tone test pytest signoff vectors deps tools sim-% clean
+
+all: tone
+
+# Tools the project needs: ngspice and the kit for the circuits, signoff for the sign-off.
+tools:
+	@command -v ngspice >/dev/null || { echo "error: ngspice not found on PATH" >&2; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "error: signoff (the project's sign-off tool) not found on PATH" >&2; exit 1; }
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "error: the ihp-sg13g2 kit is not under PDK_ROOT ('$$PDK_ROOT')" >&2; exit 1; }
+
+# Python packages the project imports, installed when missing.
+deps:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYPKGS)
+
+# The whole DAC converts the test tone (N = 128, k = 51, 99.6 MHz) at tt: SFDR, SNDR, power.
+tone: deps tools
+	$(SIGNOFF) sim $(CONFIG) power --corner tt
+	$(PYTHON) benches/plot_spectrum.py $(SIMDIR).power/spec/power/tt build/spectrum.png
+
+# One bench at one corner while designing: make sim-step CORNER=ss_cold
+CORNER ?= tt
+sim-%: deps tools
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+# Vectors for the rolid_top benches, written by the golden selection model.
+vectors: deps
+	$(PYTHON) -m model.tridemrz vectors --out tests/cases
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps tools
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Rolid's Python model: the golden TRI-DEMRZ cell selection and the spectrum measurement."""
