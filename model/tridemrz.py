@@ -331,6 +331,20 @@ def pwl_source(name, node, bits):
     return lines
 
 
+def driver_ic_lines(c):
+    """.ic lines that set every driver's latch to cycle c's selection before the operating
+    point: the stored bit of rolid_driver lives on its outputs (gp = vdd, gn = 0 for a 1), the
+    nets g<a|b><p|n><i> of rolid_top, instantiated by the benches as xdut."""
+    lines = ["* Drivers' latch states from the first cycle's selection (rolid_top as xdut)."]
+    for sub, sel in (("a", c.sel_a), ("b", c.sel_b)):
+        for i in range(NBITS):
+            bit = (sel >> i) & 1
+            hi, lo = "{vdd}", "0"
+            lines.append(f".ic v(xdut.g{sub}p{i})={hi if bit else lo} "
+                         f"v(xdut.g{sub}n{i})={lo if bit else hi}")
+    return lines
+
+
 def write_set(out, name, what, cycles, inc=True):
     """Write tests/cases/vec_NAME.csv and, if inc, vec_NAME.inc for one set of cycles."""
     rows = ["# " + GEN_LINE,
@@ -351,6 +365,7 @@ def write_set(out, name, what, cycles, inc=True):
             for bit in range(NBITS):
                 bits = [(getattr(c, attr) >> bit) & 1 for c in cycles]
                 lines += pwl_source(f"Vs{sub}{bit}", f"s{sub}{bit}", bits)
+        lines += driver_ic_lines(cycles[0])
         lines.append(f"* cycles = {len(cycles)}, stop = {len(cycles) * T_PS // 1000} ns")
         written.append(os.path.join(out, f"vec_{name}.inc"))
         with open(written[1], "w", newline="\n") as f:

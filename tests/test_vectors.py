@@ -77,6 +77,8 @@ def read_inc(name):
             statements.append(line)
     assert statements[0] == CLOCK
     sources = {"a": {}, "b": {}}
+    ics = [st for st in statements[1:] if st.startswith(".ic ")]
+    statements = [st for st in statements if not st.startswith(".ic ")]
     for st in statements[1:]:
         m = re.fullmatch(r"Vs([ab])(\d+) s\1\2 0 PWL\((.*)\)", st)
         assert m, st
@@ -88,7 +90,7 @@ def read_inc(name):
     assert sorted(sources["a"]) == sorted(sources["b"]) == list(range(21))
     m = re.fullmatch(r"\* cycles = (\d+), stop = (\d+) ns", lines[-1])
     assert m, lines[-1]
-    return sources, int(m.group(1)), int(m.group(2))
+    return sources, int(m.group(1)), int(m.group(2)), ics
 
 
 def pwl_value(points, t):
@@ -105,8 +107,15 @@ def pwl_value(points, t):
 @pytest.mark.parametrize("name", INC_SETS)
 def test_inc_matches_csv(name):
     rows = read_csv(name)
-    sources, cycles, stop = read_inc(name)
+    sources, cycles, stop, ics = read_inc(name)
     assert cycles == len(rows) and stop == 4 * len(rows)
+    # Each driver's latch (its outputs gp/gn in rolid_top) starts in cycle 0's state.
+    assert len(ics) == 42
+    for st in ics:
+        m = re.fullmatch(r"\.ic v\(xdut\.g([ab])p(\d+)\)=(\S+) v\(xdut\.g\1n\2\)=(\S+)", st)
+        assert m, st
+        bit = (rows[0][f"sel_{m.group(1)}"] >> int(m.group(2))) & 1
+        assert (m.group(3), m.group(4)) == (("{vdd}", "0") if bit else ("0", "{vdd}")), st
     for sub in "ab":
         for bit, points in sources[sub].items():
             # Breakpoints only where the bit changes: (0, v0), then (n T - 25 ps, old),
