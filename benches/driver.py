@@ -15,12 +15,19 @@ extreme(s), every clock edge, both drivers):
   tail_dip_v      largest drop of a replica's tail below its level just before the edge
   hold_glitch_v   largest move of a gate away from its rail on the first edge, which
                   takes the data already stored (no change is due)
+  pending_glitch_v largest move of a gate away from its rail from the first data change
+                  (after the falling clk that follows the first edge) to the next rising
+                  clk, while the old state is held
+  ck_width_ps     width of the ck pulse at 50 % of vdd, narrowest
+  ck_hold_ps      from ck falling below 10 % of vdd to the data change (d at 50 % of
+                  vddd) that follows it, smallest: the driver's set stage is transparent
+                  while ck is high, so this must be positive
   flip_ok         1 if every driver took its new data on every edge (output at the new
                   rails 2 ns after the edge), else 0
-  op_clean        1 if the bench's operating point (states from .nodeset), and every
-                  transient at its initial point (states from .ic) and just before the first
-                  clock edge, have every latch node within 10 mV of the rail it was set
-                  to, else 0
+  op_clean        1 if the bench's operating point (states from .nodeset) has the gates
+                  and the set inputs sb/rb, and every transient at its initial point (states
+                  from .ic) and just before the first clock edge has the gates, within 10 mV
+                  of the rail they were set to, else 0
   p_driver_uw     one driver's power from vdd and vddd, toggling every clock, averaged over
                   8 whole periods (two drivers under test share the supplies), worst run
   p_clkbuf_uw     the clock buffer's power from vdd and vddd over the same periods, driving
@@ -109,7 +116,8 @@ def main():
     vdd = float(col(op, "v(vdd_dut)", op_path)[0])
     tail0 = float(col(op, "v(taila)", op_path)[0])
     want = {"v(gpa)": 0.0, "v(gna)": vdd, "v(gpb)": vdd, "v(gnb)": 0.0,
-            "v(gpl)": 0.0, "v(gnl)": vdd}
+            "v(gpl)": 0.0, "v(gnl)": vdd, "v(xda.sb)": vdd, "v(xda.rb)": vdd,
+            "v(xdb.sb)": vdd, "v(xdb.rb)": vdd}
     op_clean = True
     for k, w in want.items():
         v = float(col(op, k, op_path)[0])
@@ -137,6 +145,7 @@ def main():
     if len(runs) < 2:
         fail(f"expected the corner's run and at least one other vddd run, found {runs}")
     delay, ckx, clkck, crossv, skew, dip, pdrv, pcb, hold = [], [], [], [], [], [], [], [], []
+    pending, ckw, ckhold = [], [], []
     flip_ok = True
     print(f"turn-on level {ton_v:.4f} V (1 % of {icell * 1e6:.1f} uA, tail {tail0:.4f} V)")
     print("run vddd  edge  A:dir delay_ps vcross  B:dir delay_ps vcross  skew_ps clk_ck_ps dipA dipB")
@@ -173,6 +182,37 @@ def main():
         if edges.size < 9:
             fail(f"{name}: only {edges.size} rising clk edges")
         cks = rising(t, ck, vdd_r / 2)
+        # the ck pulse: width at 50 %, and its end (below 10 %) against the data change
+        ck_dn = rising(t, -ck, -vdd_r / 2)
+        ck_lo = rising(t, -ck, -0.1 * vdd_r)
+        da = col(d, "v(da)", path)
+        dchg = np.sort(np.concatenate([rising(t, da, vd / 2), rising(t, -da, -vd / 2)]))
+        for tr in cks:
+            later = ck_dn[ck_dn > tr]
+            if later.size == 0:
+                if tr + TPER < t[-1]:
+                    fail(f"{name}: ck rises at {tr:.3e} and never falls")
+                continue
+            ckw.append(later[0] - tr)
+        for tdc in dchg:
+            before = ck_lo[ck_lo < tdc]
+            risen = cks[cks < tdc]
+            if risen.size == 0:
+                continue
+            if before.size == 0 or before[-1] < risen[-1]:
+                ckhold.append(-TPER)  # ck still high when the data changed
+            else:
+                ckhold.append(tdc - before[-1])
+            # gates hold the old state from the data change to the next rising clk; taken
+            # after the first edge only, which changed nothing, so that no transition's
+            # own settling falls into the window (the step bench judges that)
+            nxt = edges[edges > tdc]
+            if nxt.size == 0 or tdc > T_FIRST_FLIP:
+                continue
+            m = (t >= tdc) & (t <= nxt[0])
+            for gate in (gpa, gna, gpb, gnb):
+                rail = vdd_r if gate[m][0] > vdd_r / 2 else 0.0
+                pending.append(float(np.max(np.abs(gate[m] - rail))))
         for te in edges:
             later = cks[cks > te]
             if later.size == 0 or later[0] - te > TPER / 2:
@@ -243,6 +283,11 @@ def main():
     print(f"tail_dip_v = {max(dip):.4f}")
     print(f"flip_ok = {int(flip_ok)}")
     print(f"hold_glitch_v = {max(hold):.4f}")
+    if not pending or not ckw or not ckhold:
+        fail("no data change or no ck pulse was measured")
+    print(f"pending_glitch_v = {max(pending):.4f}")
+    print(f"ck_width_ps = {min(ckw) * 1e12:.1f}")
+    print(f"ck_hold_ps = {min(ckhold) * 1e12:.1f}")
     print(f"op_clean = {int(op_clean)}")
     print(f"p_driver_uw = {max(pdrv) * 1e6:.1f}")
     print(f"p_clkbuf_uw = {max(pcb) * 1e6:.1f}")

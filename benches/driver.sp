@@ -4,7 +4,8 @@ rolid driver bench: clock buffer, two switch drivers with switch-pair replicas, 
 *  - rolid_clkbuf drives the ck net of all 42 drivers: two drivers under test (xda, xdb),
 *    one instance with m=40 standing for the other 40 (the same ck-input devices, so the
 *    same charge per edge; one shared mismatch draw is irrelevant for a load), and the
-*    tree wire, lumped as cckw per driver.
+*    tree wire, lumped as cckw per driver. ck is a pulse of about 0.5 to 1 ns that starts
+*    at the rising clk (rolid_clkbuf's header).
 *  - xda takes 0 -> 1 while xdb takes 1 -> 0 on the same edge, then the reverse, every
 *    clock (both data edges, both directions, toggling every clock for the power figure).
 *  - Each driver drives a replica of its switch pair: two hv NMOS switches (W = wsw,
@@ -13,10 +14,15 @@ rolid driver bench: clock buffer, two switch drivers with switch-pair replicas, 
 *  - The transient (10.5 clocks) is repeated with vddd at its other extreme(s), 1.08 V or
 *    1.32 V (both, besides 1.2 V, at tt), by alterparam + reset + tran; benches/driver.py
 *    measures every run and prints the worst of all.
-*  - The first clock edge takes the data already stored: the gates must not move.
-*  - The latch states are set by .ic (transient) and .nodeset (the plain .op); the post
-*    script checks that the operating point and each transient's start have every latch
-*    node at the rail it was set to (op_clean), i.e. no mid-rail latch.
+*  - The first clock edge takes the data already stored: the gates must not move
+*    (hold_glitch_v). After each falling clk the data changes while the gates hold the old
+*    state until the next rising clk: they must not move then either (pending_glitch_v),
+*    and the ck pulse must be over before the data changes (ck_hold_ps).
+*  - The driver's state is its output pair gp/gn (rolid_driver's header): .ic sets it for
+*    each transient, .nodeset sets it and the nodes that follow from it for the plain .op;
+*    the post script checks that the operating point and each transient's start have the
+*    gates, and the operating point the set inputs sb/rb, at the rail they were set to
+*    (op_clean), i.e. no mid-rail latch.
 *  - The switch's turn-on level (1 % of the cell current, source at the tail's static
 *    level) comes from a .dc sweep of one more replica switch.
 * Supplies are split only for measurement: the drivers under test (vdd_dut, vddd_dut),
@@ -90,60 +96,67 @@ vdt odt 0 {vdd}
 vgt gt 0 0
 vts st 0 0
 
-* ---- latch states (rolid_driver's header): xda stores 0 (d = 0), xdb stores 1 (d = 1),
-* the loads store 0 (d = 0). .ic sets the transient's initial point, .nodeset the .op ----
+* ---- states (rolid_driver's header): xda stores 0 (d = 0), xdb stores 1 (d = 1), the
+* loads store 0 (d = 0). .ic sets the transient's initial point (the state only, as the
+* whole-DAC vectors do), .nodeset the .op ----
 .ic v(gpa)=0 v(gna)={vdd} v(gpb)={vdd} v(gnb)=0 v(gpl)=0 v(gnl)={vdd}
 .nodeset v(gpa)=0 v(gna)={vdd} v(gpb)={vdd} v(gnb)=0 v(gpl)=0 v(gnl)={vdd}
-.nodeset v(xda.sb)={vdd} v(xda.rb)={vdd} v(xda.l)=0 v(xda.lb)={vdd}
-.nodeset v(xdb.sb)={vdd} v(xdb.rb)={vdd} v(xdb.l)={vdd} v(xdb.lb)=0
-.nodeset v(xdl.sb)={vdd} v(xdl.rb)={vdd} v(xdl.l)=0 v(xdl.lb)={vdd}
-* not state, only a start for Newton: with these the .op converges directly (without them
-* ngspice falls back to gmin stepping, which drops every .nodeset, and the latches land
-* anywhere, mid-rail included)
-.nodeset v(ck)=0 v(xcb.a)={vdd} v(xcb.b)=0 v(xcb.ckb0)={vddd} v(xcb.ckd0)=0
+* the nodes that follow from the state and d (rolid_driver's header): not state, a start
+* for Newton, so that the .op converges directly (ngspice otherwise falls back to gmin
+* stepping, which drops every .nodeset)
+.nodeset v(xda.sb)={vdd} v(xda.rb)={vdd} v(xda.ap)={vdd} v(xda.an)=0 v(xda.t)={vdd}
++        v(xda.l)=0 v(xda.lb)={vdd} v(xda.db)={vddd}
+.nodeset v(xdb.sb)={vdd} v(xdb.rb)={vdd} v(xdb.ap)=0 v(xdb.an)={vdd} v(xdb.t)={vdd}
++        v(xdb.l)={vdd} v(xdb.lb)=0 v(xdb.db)=0
+.nodeset v(xdl.sb)={vdd} v(xdl.rb)={vdd} v(xdl.ap)={vdd} v(xdl.an)=0 v(xdl.t)={vdd}
++        v(xdl.l)=0 v(xdl.lb)={vdd} v(xdl.db)={vddd}
+* clock buffer with clk low (rolid_clkbuf's header)
+.nodeset v(ck)=0 v(xcb.a)={vdd} v(xcb.b)=0 v(xcb.k)={vdd} v(xcb.ckb0)={vddd}
++        v(xcb.ckp)={vddd} v(xcb.ckd0)=0 v(xcb.cdb)={vddd}
 .nodeset v(taila)={vdd/2} v(tailb)={vdd/2}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* 1) operating point (clk low, states from .nodeset): every latch node must sit at a rail
+* 1) operating point (clk low, states from .nodeset): the gates and set inputs must sit at a rail
 op
 let vsup = v(vdd_dut)
 let vddd0 = v(vddd_dut)
 set vddd0 = $&vddd0
 let tail0 = v(taila)
 wrdata driver_op.txt v(vdd_dut) v(vddd_dut) v(gpa) v(gna) v(gpb) v(gnb) v(gpl) v(gnl) v(ck) v(taila) v(tailb) v(opa) v(ona)
++ v(xda.sb) v(xda.rb) v(xdb.sb) v(xdb.rb)
 * 2) turn-on level of one switch: source at the static tail, drain at vdd, gate swept
 alter vts dc = $&tail0
 dc vgt 0 $&vsup 2m
 wrdata driver_ton.txt i(vdt)
 * 3) transient at the corner's vddd
 tran 5p 42n
-wrdata driver_tran0.txt v(clk) v(ck) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
+wrdata driver_tran0.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
 * 4) the same with vddd at its other extreme(s): 1.08 V <-> 1.32 V; nominal 1.2 V runs both
 if $vddd0 < 1.14
   alterparam vddd = 1.32
   reset
   tran 5p 42n
-  wrdata driver_tran1.txt v(clk) v(ck) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
+  wrdata driver_tran1.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
 end
 if $vddd0 > 1.26
   alterparam vddd = 1.08
   reset
   tran 5p 42n
-  wrdata driver_tran1.txt v(clk) v(ck) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
+  wrdata driver_tran1.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
 end
 if $vddd0 >= 1.14
   if $vddd0 <= 1.26
     alterparam vddd = 1.08
     reset
     tran 5p 42n
-    wrdata driver_tran1.txt v(clk) v(ck) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
+    wrdata driver_tran1.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
     alterparam vddd = 1.32
     reset
     tran 5p 42n
-    wrdata driver_tran2.txt v(clk) v(ck) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
+    wrdata driver_tran2.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) v(taila) v(tailb) i(vdd_dut) i(vddd_dut) i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
   end
 end
 .endc

@@ -1,55 +1,91 @@
-* rolid_clkbuf: 1.2 V clock in, 2.5 V clock out to the 42 drivers' ck inputs
+* rolid_clkbuf: 1.2 V clock in, a 2.5 V clock pulse out to the 42 drivers' ck inputs
 *
 * Ports: clk 1.2 V clock (0..vddd); ck 2.5 V clock (0..vdd); vdd 2.5 V, vddd 1.2 V, vss
 *
-* Chain: two lv inverters (vddd) -> cross-coupled level shifter (hv; a, b) -> one wide hv
-* inverter on the ck net. hv gates are slow (a fan-out-of-4 inverter takes 0.17 to 0.2 ns
-* at tt), so the cheap gain is taken on the 1.2 V side: the second lv inverter drives a
-* 200 um level-shift pull-down, and node a, pulled down by it, is directly the gate of
-* the output stage. The timed (rising) ck edge is: clk, two lv inverters, a falls, ck rises.
-* The falling ck edge follows the slower rise of a; it only starts the drivers' precharge,
-* which has the rest of the low half period.
-* The ck net: 42 driver ck inputs (about 17 fF each) and the balanced tree's wire, in all
-* about 1 pF with this stage's own drains. One buffer, at the tree's root.
+* ck rises on the rising clk (the timed edge, as in the first cut) and falls again on its
+* own: a pulse 0.53 ns (sf_cold) to 0.95 ns (ss_hot) wide at 50 % of vdd, below 10 % of
+* vdd at least 0.52 ns (ss_hot) before the data changes (tcq after the falling clk; driver
+* bench, ck_width_ps and ck_hold_ps). The drivers' set stage is transparent while ck is
+* high (rolid_driver's header); the pulse is what makes it edge-triggered, and a pulse
+* made here, once, costs no device in the 42 drivers.
+*
+* Chain of the timed edge: a lv NAND (clk and a delayed inverted clk) and a wide lv
+* inverter -> the 200 um level-shift pull-down (node a falls) -> one wide hv inverter on
+* the ck net. hv gates are slow (a fan-out-of-4 inverter takes 0.17 to 0.2 ns at tt), so
+* the gain is taken on the 1.2 V side, and node a, pulled down directly, is the gate of
+* the output stage.
+* End of the pulse: the 1.2 V pulse at ckd0 ends first (0.42 ns after clk at ff_hot to
+* 0.71 ns at ss_hot), which lets go of a; then the level shifter's node b, which rose
+* once a had fallen, makes k = not b fall 0.04 to 0.14 ns later, and k pulls a back up
+* through XPK, which turns the output stage over. On the falling clk, b falls (XNB), k
+* rises and XPK lets go; a is then held high by the level shifter's own pull-up (XPA,
+* XPA2) until the next edge.
+* The ck net: 42 driver ck inputs (about 16 fF each) and the balanced tree's wire, about
+* 1 pF with this stage's own drains. One buffer, at the tree's root.
 * Devices wider than 5 um are split into fingers (ng): the gate resistance of a single
 * 160 um finger delayed its turn-on by about 0.15 ns.
-* No state: every node has one DC solution for a given clk.
+* No state: with clk low every node has one DC solution (a = vdd, b = 0, k = vdd, ck = 0;
+* ckb0 = vddd, ckp = vddd, ckd0 = 0, cdb = vddd).
 *
 .subckt rolid_clkbuf clk ck vdd vddd vss
 
 * --- input, 1.2 V (lv) ---
-* first inverter: 24u/12u (about 65 fF on clk) drives the second inverter and the b
-* side; 16u/8u was about 20 ps slower from clk to ck at ss_hot
-XI1P ckb0 clk  vddd vddd sg13_lv_pmos w=24u l=0.13u ng=4
-XI1N ckb0 clk  vss  vss  sg13_lv_nmos w=12u l=0.13u ng=2
-* second inverter drives the 200 um pull-down and its series PMOS (about 0.5 pF); its
-* rise is the timed edge, so the PMOS is the wide side
-XI2P ckd0 ckb0 vddd vddd sg13_lv_pmos w=60u l=0.13u ng=12
-XI2N ckd0 ckb0 vss  vss  sg13_lv_nmos w=15u l=0.13u ng=3
+* ckb0 = not clk, plain: drives only XNB and XPB2 (about 70 fF), the untimed b side
+XI0P ckb0 clk  vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
+XI0N ckb0 clk  vss  vss  sg13_lv_nmos w=4u l=0.13u
+* delay: cdb = not clk, 0.22 ns (tt) to 0.30 ns (ss_hot) after clk, from one slow
+* inverter (1u/0.5u at 0.3 um length). It sets the 1.2 V pulse (ckd0 high, until 0.42 to
+* 0.71 ns after clk), which must outlast a's fall (a below 10 % of vdd 0.18 to 0.44 ns
+* after clk) and end before k falls (below). The first try, three such inverters, made
+* it end after k: XPK then fought XNA for about 0.15 ns, which cost 0.25 mW at tt
+XC1P cdb  clk  vddd vddd sg13_lv_pmos w=1u l=0.3u
+XC1N cdb  clk  vss  vss  sg13_lv_nmos w=0.5u l=0.3u
+* ckp = nand(clk, cdb): low from the rising clk until cdb falls. Its pull-down is on the
+* timed edge: two 24 um in series act as the 12 um of the first cut's single inverter
+XI1P ckp  clk  vddd vddd sg13_lv_pmos w=24u l=0.13u ng=5
+XI1Q ckp  cdb  vddd vddd sg13_lv_pmos w=24u l=0.13u ng=5
+XI1N ckp  clk  n1   vss  sg13_lv_nmos w=24u l=0.13u ng=5
+XI1M n1   cdb  vss  vss  sg13_lv_nmos w=24u l=0.13u ng=5
+* ckd0 = not ckp drives the 200 um pull-down and its series PMOS (about 0.5 pF); its rise
+* is the timed edge, so the PMOS is the wide side; its fall ends the 1.2 V pulse, and
+* 30 um (the first cut's 15 um served an untimed edge) bring it down before k falls
+XI2P ckd0 ckp  vddd vddd sg13_lv_pmos w=60u l=0.13u ng=12
+XI2N ckd0 ckp  vss  vss  sg13_lv_nmos w=30u l=0.13u ng=6
 
-* --- level shifter (hv): a falls as clk rises, b falls as clk falls ---
+* --- level shifter (hv): a falls as the pulse starts, b falls as clk falls ---
 * XNA pulls node a (the output stage's gate and drains, about 0.4 pF) down with only
-* vddd of gate drive (1.08 V at the slow corners): 200 um take about 0.17 ns at ss_hot
+* vddd of gate drive (1.08 V at the slow corners): with 200 um, a is at 50 % 0.16 ns (tt)
+* to 0.28 ns (ss_hot) after clk
 XNA  a  ckd0 vss vss sg13_hv_nmos w=200u l=0.45u ng=40
-* XNB only pulls b (XPA's gate, about 70 fF) down for the untimed edge
+* XNB only pulls b (the gates of XPA and of the k inverter, about 100 fF) down on the
+* falling clk
 XNB  b  ckb0 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-* pull-ups: the cross-coupled PMOS in series with a PMOS whose gate is the same 1.2 V
-* signal as the opposite pull-down. With that signal high the series PMOS sees only
-* vdd - vddd of gate drive (at sf_cold 1.67 V: about 30 % of its full current), which
-* eases the fight on the falling side; with it low it is fully on for the rise.
-* a's pull-up: 40 um pairs raise a from 10 to 90 % in about 0.4 ns at ss_cold (the
-* untimed edge); wider ones fight XNA harder at sf_cold and slow the timed edge
+* a's pull-up: the cross-coupled PMOS in series with a PMOS whose gate is the same 1.2 V
+* signal as the opposite pull-down; with that signal high the series PMOS sees only
+* vdd - vddd of gate drive, which eases the fight on the timed edge. It holds a high
+* between the pulses (k is high then)
 XPA  a  b    pa  vdd sg13_hv_pmos w=40u l=0.4u ng=8
 XPA2 pa ckd0 vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8
-* b's pull-up: b only drives XPA's gate
-XPB  b  a    pb  vdd sg13_hv_pmos w=4u l=0.4u
-XPB2 pb ckb0 vdd vdd sg13_hv_pmos w=4u l=0.4u
+* b's pull-up: b rises once a is low and times the end of the pulse; 12 um bring b from
+* 10 to 90 % in 0.26 ns at tt (0.36 ns at ss_hot)
+XPB  b  a    pb  vdd sg13_hv_pmos w=12u l=0.4u ng=3
+XPB2 pb ckb0 vdd vdd sg13_hv_pmos w=12u l=0.4u ng=3
+
+* --- end of the pulse: k = not b pulls a back up ---
+* the k inverter drives XPK's gate (about 80 fF); 6u/3u: k at 50 % 0.14 ns (tt) to
+* 0.21 ns (ss_hot) after b
+XKP  k  b    vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2
+XKN  k  b    vss vss sg13_hv_nmos w=3u l=0.45u
+* XPK raises a (about 0.4 pF) from 10 to 90 % in 0.23 ns at tt (0.32 ns at ss_hot); k
+* falls only after ckd0 has, so XPK and XNA do not fight
+XPK  a  k    vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8
 
 * --- output stage: ck = not a ---
-* PMOS: the timed rising edge (10 to 90 % in about 0.17 ns at tt, 0.26 ns at ss_hot).
-* 120 um: 160 um gain only about 8 ps from clk at ss_hot and, loading a more, delay the
-* falling edge, which shortens the drivers' precharge time
+* PMOS: the timed rising edge (10 to 90 % in 0.22 ns at tt, 0.33 ns at ss_hot, into the
+* ck net and the pulse stage's extra load on a)
 XB3P ck a  vdd vdd sg13_hv_pmos w=120u l=0.4u ng=24
-* NMOS: only resets ck within the low half period; narrow to load a less
-XB3N ck a  vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+* NMOS: ends the pulse; 30 um bring ck from 90 to 10 % in 0.25 ns at tt (0.35 ns at
+* ss_hot), which keeps the pulse's end well clear of the data change; wider loads a and
+* slows the timed edge
+XB3N ck a  vss vss sg13_hv_nmos w=30u l=0.45u ng=6
 .ends rolid_clkbuf

@@ -1,0 +1,63 @@
+"""Reading of ngspice `wrdata` files for the benches' measurement scripts.
+
+The decks write with `set wr_singlescale` and `set wr_vecnames`: one header line of vector
+names, then one row per time point (time first). A missing or unreadable file is an error:
+the bench has no figure then, never a default.
+"""
+import os
+import sys
+
+import numpy as np
+
+
+def fail(msg):
+    """Stop the measurement: the bench then reports no figure, and the run fails."""
+    print(f"error: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_dir():
+    """The run folder that signoff hands the post script."""
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d or not os.path.isdir(d):
+        fail("SIGNOFF_DIR is not set to a run folder")
+    return d
+
+
+def read(path):
+    """Columns of a wrdata file by vector name (lower case), e.g. w['time'], w['i(vmp)']."""
+    if not os.path.isfile(path):
+        fail(f"{path} was not written by the deck")
+    with open(path) as f:
+        names = f.readline().split()
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            fail(f"{path}: unparsable data ({e})")
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        fail(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def crossing(t, y, level, t_from, rising=True):
+    """First time after t_from at which y crosses level in the given direction (linear)."""
+    i0 = np.searchsorted(t, t_from)
+    s = np.sign(y[i0:] - level)
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
+    if idx.size == 0:
+        fail(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {t_from:g} s")
+    i = i0 + idx[0]
+    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def read_cycles(path):
+    """The per-cycle table of a vector set (tests/cases/vec_NAME.csv) as a list of dicts."""
+    if not os.path.isfile(path):
+        fail(f"{path} is missing; run `make vectors`")
+    rows = []
+    with open(path) as f:
+        lines = [ln.strip() for ln in f if ln.strip() and not ln.startswith("#")]
+    head = lines[0].split(",")
+    for ln in lines[1:]:
+        rows.append(dict(zip(head, ln.split(","))))
+    return rows
