@@ -6,7 +6,7 @@ CONFIG  := signoff/rolid.toml
 PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 
-.PHONY: all tone test pytest signoff vectors deps tools sim-% clean
+.PHONY: all tone test pytest signoff vectors plots deps tools sim-% clean
 
 all: tone
 
@@ -33,6 +33,11 @@ sim-%: deps tools
 # Vectors for the rolid_top benches, written by the golden selection model.
 vectors: deps
 	$(PYTHON) -m model.tridemrz vectors --out tests/cases
+
+# The README's plots, from the last `signoff run` (build/signoff/rolid).
+plots: deps
+	$(PYTHON) benches/plot_spectrum.py build/signoff/rolid/spec/power/tt docs/img/sine_tt.png
+	$(PYTHON) benches/plot_ramp.py build/signoff/rolid/spec/ramp/tt docs/img/ramp_tt.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,4 @@
+Generated plots, made by `make plots` (benches/plot_spectrum.py and benches/plot_ramp.py) from
+the power and ramp benches' runs of `signoff run signoff/rolid.toml`; each PNG names its
+generator in its Description metadata. Run that made the committed ones: named in the README's
+Results.
