@@ -38,12 +38,13 @@ unary array and the datasheet come later; `signoff/pending` lists them.
 
 ## Results
 
-Made by `signoff run signoff/rolid.toml -j 6` on 2026-12-19 at commit b4fd4df (the same
-circuits and benches as this commit; the two rows `driver_pending` and `clock_pulse_hold` were
-added after that run and were not in it). Every block is simulated from its SPICE netlist: no
-layout is drawn yet, so the rows that the specification judges on extracted transistors are met
-on the schematic only, with estimated wire loads. The verdict of that run's spec check was
-OPEN: every failed item stands in `signoff/pending`.
+Made by `.ci/run` (`make test`: pytest, then `signoff run signoff/rolid.toml`) on a clean
+clone of commit 6f4136b on 2026-12-19, this machine (8 cores); the figures equal those of an
+earlier `signoff run -j 6` at commit b4fd4df, which has the same circuits. Every block is
+simulated from its SPICE netlist: no layout is drawn yet, so the rows that the specification
+judges on extracted transistors are met on the schematic only, with estimated wire loads. The
+verdict was SIGNOFF OPEN: every failed item stands in `signoff/pending`; the faults check
+(two planted driver faults, each caught by row `settling`) passed.
 
 | Row (specification) | Limit | Worst value | Where | State |
 |---|---|---|---|---|
@@ -69,6 +70,8 @@ OPEN: every failed item stands in `signoff/pending`.
 | `driver_flip` every edge takes new data | 1 | 1 | all corners | met |
 | `driver_state` latch states hold at the operating point | 1 | 1 | all corners | met |
 | `driver_hold` gate movement, edge without new data | <= 10 mV | 2.3 mV | ff_hot | met |
+| `driver_pending` gate movement, data change to its edge | <= 10 mV | 0.9 mV | ss_hot | met |
+| `clock_pulse_hold` ck pulse ends before the data changes | >= 0 ps | 521 ps | ss_hot | met |
 | `clock_delay` clk to ck | <= 500 ps | 464 ps | ss_hot | met |
 | `driver_delay` ck to gate crossing | <= 500 ps | 491 ps | ss_hot | met |
 
@@ -88,7 +91,8 @@ The 64-code ramp with TRI-DEMRZ running (ramp bench at tt):
 
 ![ramp](docs/img/ramp_tt.png)
 
-Last CI run (`.ci/run` on a clean clone, this machine, 8 cores): CI_WALL
+Last CI run (`.ci/run` on a clean clone of commit 6f4136b, this machine, 8 cores, empty HOME):
+67 tests passed, SIGNOFF OPEN, wall time 1053 s.
 
 ## Tools the project needs
 
