@@ -9,7 +9,7 @@ cells. Each sub-DAC has 16 unary cells of 16 LSB and binary cells of 1, 1, 2, 4 
 second 1-LSB cell, the spare, only balances the zero). The full-scale differential output
 current is 4.0 mA into 25 ohm from each output to the 2.5 V supply (50 ohm differential).
 
-This state of the project (issue 2 of the plan) is the whole DAC as first-cut transistors,
+This state of the project (step 1 of the architecture's Order of work) is the whole DAC as first-cut transistors,
 driven by TRI-DEMRZ selection vectors from the golden Python model, converting a ramp and a
 sine at the typical corner, with a bench for every transistor row of the specification. The
 Python model of the specification's SFDR and SNDR rows, the SystemVerilog decoder, the drawn
