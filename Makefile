@@ -36,8 +36,8 @@ vectors: deps
 
 # The README's plots, from the last `signoff run` (build/signoff/rolid).
 plots: deps
-	$(PYTHON) benches/plot_spectrum.py build/signoff/rolid/spec/power/tt docs/img/sine_tt.png
-	$(PYTHON) benches/plot_ramp.py build/signoff/rolid/spec/ramp/tt docs/img/ramp_tt.png
+	$(PYTHON) benches/plot_spectrum.py build/signoff/rolid/spec/power/tt doc/img/sine_tt.png
+	$(PYTHON) benches/plot_ramp.py build/signoff/rolid/spec/ramp/tt doc/img/ramp_tt.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

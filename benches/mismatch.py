@@ -1,13 +1,3 @@
-"""Post script of the mismatch bench: unary cell current mismatch of one fixed-seed sample.
-
-Reads mismatch.txt in $SIGNOFF_DIR (k = 0..31, I_p, I_n) and prints
-  unary_sigma_pct   100 x std / mean of the 32 unary cell currents I_p(k), std with ddof = 1
-                    (the sample standard deviation of the 32 cells)
-  unary_mean_ua     their mean in uA (16 I_u = 251 uA nominal; own)
-  unary_maxdev_pct  the largest |I_p(k) / mean - 1| in percent (own)
-Exits non-zero when the file or a value is missing, or when a cell does not steer (a current
-outside 50..150% of the mean, or I_p + I_n not the whole array's current).
-"""
 import os
 import sys
 

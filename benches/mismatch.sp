@@ -1,10 +1,4 @@
-* mismatch: the current of each of the 32 unary cells (both sub-DACs), measured through its
-* switch to outp (the specification, Terms: unary mismatch sigma).
-* Sweep k = 0..31: unary cell k of A (k < 16) or cell k - 16 of B (k >= 16) steers to outp,
-* every other cell of both sub-DACs (unary and binary) to outn; I_p is that cell's current.
-* Gates at the drivers' static levels (vdd on, vss off); loads and iref as in the static
-* bench. Run with fixed-seed mismatch: signoff sim ... mismatch --samples 20.
-* Writes mismatch.txt (k, I_p, I_n) for benches/mismatch.py.
+mismatch: each of the 32 unary cells of rolid_core alone to outp
 
 .include spice/rolid_core.sp
 

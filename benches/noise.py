@@ -1,24 +1,3 @@
-"""Post script of the noise bench: differential output current noise at 10 MHz, midscale.
-
-Reads, in $SIGNOFF_DIR, what benches/noise.sp wrote:
-  noise_quiet.txt  onoise_spectrum of v(outp, outn) with the loads noiseless (V/rtHz, 10 MHz)
-  noise_loud.txt   the same with the loads noisy
-  noise_zt.txt     |v(outp) - v(outn)| for 1 A AC into outp alone (ohm, 10 MHz)
-  noise_op.txt     drain-noise densities sid (white) and sfl (flicker at 1 Hz) and the current
-                   of A's b4 source (8 unit fingers at the unary cells' current density)
-and prints
-  in_pa        I_d noise density = sqrt(S_v) / 25 ohm, loads noiseless (the specification row)
-  in_src_pa    the source devices' share: 544 unit sources (both sub-DACs, all conducting at
-               midscale), each unit's drain noise (b4's / 8, white + flicker at 10 MHz) reaching
-               its output through the cascode unattenuated (own, an estimate)
-  in_rest_pa   sqrt(in_pa^2 - in_src_pa^2): cascodes, switches and what else is left (own)
-  in_load_pa   the loads' share measured (noisy minus noiseless), and in_load_expect_pa, the two
-               25 ohm resistors' sqrt(2 x 4kT/25 ohm) at the run's temperature (own checks)
-  zt_ohm       the measured transimpedance used to check the 25 ohm scaling (own)
-Exits non-zero when a file or value is missing, when the noiseless loads still make noise
-(measured load share off its expected value by more than 3%), or when the transimpedance at
-10 MHz is not within 1% of 25 ohm (the scaling would then be wrong).
-"""
 import math
 import os
 import sys

@@ -1,20 +1,9 @@
-* noise: differential output current noise of rolid_core at midscale, 10 MHz
-* (the specification, Terms: output noise). A holds code 128 (P = 136: unary 0..7 and b4 to
-* outp), B is in the zero state (unary 0..7 and b0..b3 to outp): every cell in its midscale
-* state, 272 I_u on each side, so the bias lines' noise is common-mode.
-* Loads: 25 ohm to vdd, made noiseless (noisy=0), 0.5 pF pads. S_v of v(outp, outn) gives
-* I_d noise as sqrt(S_v) / 25 ohm, since v(outp) - v(outn) = -25 ohm x (I_p - I_n) well below
-* the output pole; the deck checks both the noiseless loads and that scaling:
-*   pass 1  .noise, loads noiseless                        -> noise_quiet.txt
-*   pass 2  .noise, loads noisy again                       -> noise_loud.txt
-*   pass 3  .ac, 1 A into outp alone: |v(outp) - v(outn)|  -> noise_zt.txt
-*   pass 4  .op: drain-noise densities of A's b4 source    -> noise_op.txt
-* benches/noise.py prints the figures. No KLU (it breaks .noise); the default solver is used.
+noise: rolid_core at midscale, differential output current noise at 10 MHz
 
 .include spice/rolid_core.sp
 
 vdd vdd 0 {vdd}
-* the reference current is the .noise input source, so it carries an AC value
+* input source of .noise, so it carries ac 1
 iref vdd iref dc 125.5u ac 1
 rlp vdd np 25 noisy=0
 vip np outp 0
@@ -22,10 +11,10 @@ cpp outp 0 0.5p
 rln vdd nn 25 noisy=0
 vin nn outn 0
 cpn outn 0 0.5p
-* test current for the transimpedance check (AC 0 until pass 3)
+* transimpedance check
 ichk outp 0 dc 0 ac 0
 
-* gates: 1 = vdd (to outp), 0 = vss
+* A holds 128, B zero: every cell in its midscale state
 vgap0 gap0 0 {vdd}
 vgan0 gan0 0 0
 vgbp0 gbp0 0 {vdd}
@@ -119,6 +108,7 @@ xcore outp outn gap0 gap1 gap2 gap3 gap4 gap5 gap6 gap7 gap8 gap9 gap10 gap11 ga
 + gbn15 gbn16 gbn17 gbn18 gbn19 gbn20 iref vdd 0 rolid_core
 
 .control
+* loads noiseless, then noisy, then the 25 ohm scaling
 noise v(outp,outn) iref lin 1 10meg 10meg
 wrdata noise_quiet.txt onoise_spectrum
 alter rlp noisy=1
@@ -132,6 +122,8 @@ alter ichk acmag=1
 ac lin 1 10meg 10meg
 let zt = mag(v(outp) - v(outn))
 wrdata noise_zt.txt zt
+
+* drain noise of the b4 source
 op
 let sid4 = @n.xcore.xba.xs4.nsg13_hv_nmos[sid]
 let sfl4 = @n.xcore.xba.xs4.nsg13_hv_nmos[sfl]

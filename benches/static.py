@@ -1,24 +1,3 @@
-"""Post script of the static bench: figures from the .dc sweeps that benches/static.sp wrote.
-
-Reads static_a.txt (A holds, B zeroes) and static_b.txt (B holds, A zeroes) in $SIGNOFF_DIR and
-prints, as `name = number` (the specification, Terms):
-  ifs_ma         I_FS = (I_d(255) - I_d(0))/2 in mA, I_d = I_p - I_n; printed twice (A, then B)
-  inl_lsb        end-point INL over all 256 codes, max |.|, worse of A and B holding, in output
-                 LSB = (I_d(255) - I_d(0))/255
-  dnl_lsb        largest |DNL|, worse of A and B (own)
-  offset_lsb     I_d at code 128 in LSB, A holding; offset_b_lsb the same with B holding
-  ab_gain_pct    100 (I_FS,A - I_FS,B) / mean
-  i_vdd_ma       current the core draws from vdd at code 128 (A holding): I_p + I_n through
-                 the loads, iref and the core's vdd pin
-  p_core_mw      vdd x i_vdd_ma less the power in the two 25 ohm loads (own, for the budget)
-  margin_src_mv, margin_cas_mv, margin_sw_mv
-                 least vds - vdsat over both sweeps of A's b4 source, cascode and conducting
-                 switch (same current density as a unary cell; own, headroom)
-  margin_ref_mv  the same for the bias reference's cascode and source, the lesser (own)
-  tail_min_v, xsrc_min_v  lowest tail node and source drain node of that cell (own)
-Exits non-zero when a file or a value is missing or unreadable, or when the currents show a
-selection error (I_p + I_n not constant, I_d(0) and I_d(255) not -256 and +254 I_u).
-"""
 import os
 import sys
 
@@ -36,18 +15,21 @@ def fail(msg):
 def load(name):
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
     try:
-        d = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as e:
-        fail(f"cannot read {path}: {e}")
-    # wrdata writes (scale, value) pairs for each of the 12 vectors
-    if d.shape != (256, 24):
-        fail(f"{path}: expected 256 rows of 24 columns, got {d.shape}")
-    if not np.all(np.isfinite(d)):
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"cannot read {path}: {error}")
+
+    # wrdata writes a (scale, value) pair for each of the 12 vectors
+    if data.ndim != 2 or data.shape[1] != 24:
+        fail(f"{path}: expected 24 columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
         fail(f"{path}: non-finite values")
-    code = d[:, 0]
-    if not np.allclose(code, np.arange(256), atol=1e-6):
-        fail(f"{path}: the sweep is not codes 0..255")
-    cols = d[:, 1::2]
+    whole = np.abs(data[:, 0] - np.round(data[:, 0])) < 1e-3
+    data = data[whole]
+    if data.shape[0] != 256 or not np.allclose(data[:, 0], np.arange(256), atol=1e-3):
+        fail(f"{path}: the whole codes of the sweep are not 0..255")
+
+    cols = data[:, 1::2]
     return {
         "ip": cols[:, 0], "in": cols[:, 1], "icore": cols[:, 2], "gate_b4": cols[:, 3],
         "tail": cols[:, 4], "xsrc": cols[:, 5], "vsat_s": cols[:, 6], "vsat_c": cols[:, 7],
@@ -58,8 +40,7 @@ def load(name):
 
 def figures(r):
     idiff = r["ip"] - r["in"]
-    # the bench's own wiring: every cell steers to one side, so I_p + I_n = 544 I_u at every
-    # code, and code 0 gives I_d = -256 I_u (the specification, Terms)
+    # every cell steers to one side: I_p + I_n = 544 I_u, I_d(0) = -256 I_u
     total = r["ip"] + r["in"]
     if np.ptp(total) > 0.01 * total.mean():
         fail("I_p + I_n changes with the code: a cell is lost or doubled")
@@ -99,7 +80,7 @@ def main():
     print(f"i_vdd_ma = {ivdd * 1e3:.4f}")
     pload = VDD_LOAD_OHM * (ip ** 2 + inn ** 2)
     print(f"p_core_mw = {(vdd * ivdd - pload) * 1e3:.4f}")
-    # headroom of A's b4: the switch that conducts is the one whose gate is at vdd
+    # headroom of the conducting b4 switch
     src, cas, sw, tail, xs, ref = [], [], [], [], [], []
     for r in (a, b):
         on_p = r["gate_b4"] > 0.5 * vdd

@@ -1,15 +1,8 @@
-* static: DC transfer of rolid_core over all 256 codes, randomization off
-* (the specification, Terms: I_FS, LSB, static INL and offset; the architecture, Cell selection).
-* Pass 1: sub-DAC A holds the code, B is in the zero state (r_z = z = 0); pass 2: the roles swap.
-* Gates sit at the drivers' static levels: on = vdd, off = vss. Loads: 25 ohm from each output
-* to vdd through a 0 V ammeter, 0.5 pF pad on each output. iref: ideal 125.5 uA from vdd.
-* Writes static_a.txt and static_b.txt (code, I_p, I_n, core vdd pin current, b4 and
-* reference margins) for benches/static.py, which prints the figures.
+static: rolid_core over all 256 codes, randomization off, A holding then B holding
 
 .include spice/rolid_core.sp
 
 vdd vdd 0 {vdd}
-* core vdd pin through an ammeter (the core draws its signal current through the loads)
 vcore vdd vddc 0
 iref vdd iref 125.5u
 rlp vdd np 25
@@ -19,36 +12,45 @@ rln vdd nn 25
 vin nn outn 0
 cpn outn 0 0.5p
 
-* code (swept 0..255) and mode (0: A holds and B zeroes; 1: B holds and A zeroes)
+* selection, P = code + 8
+* The sweep steps a third of a code and moves the changing gates linearly between two
+* codes. Whole-code steps swing 2.5 V gates at once and left Newton to gmin stepping at
+* most codes (over 5 minutes at ss, -40 C, vdd 2.75 V); only whole codes are measured.
 vcode code 0 0
 vmode mode 0 0
+bn n 0 v = floor(v(code) + 1e-6) + 8
+bf f 0 v = v(code) - floor(v(code) + 1e-6)
 
-* P = code + 8; hold: unary i on iff P >> 4 > i; b0 = P[0], b1 (spare) to outn, b2..b4 = P[1..3]
-bp p 0 v = floor(v(code) + 0.5) + 8
-bh0 h0 0 v = v(p) > 15.5 ? 1 : 0
-bh1 h1 0 v = v(p) > 31.5 ? 1 : 0
-bh2 h2 0 v = v(p) > 47.5 ? 1 : 0
-bh3 h3 0 v = v(p) > 63.5 ? 1 : 0
-bh4 h4 0 v = v(p) > 79.5 ? 1 : 0
-bh5 h5 0 v = v(p) > 95.5 ? 1 : 0
-bh6 h6 0 v = v(p) > 111.5 ? 1 : 0
-bh7 h7 0 v = v(p) > 127.5 ? 1 : 0
-bh8 h8 0 v = v(p) > 143.5 ? 1 : 0
-bh9 h9 0 v = v(p) > 159.5 ? 1 : 0
-bh10 h10 0 v = v(p) > 175.5 ? 1 : 0
-bh11 h11 0 v = v(p) > 191.5 ? 1 : 0
-bh12 h12 0 v = v(p) > 207.5 ? 1 : 0
-bh13 h13 0 v = v(p) > 223.5 ? 1 : 0
-bh14 h14 0 v = v(p) > 239.5 ? 1 : 0
-bh15 h15 0 v = v(p) > 255.5 ? 1 : 0
-bh16 h16 0 v = floor(v(p) + 0.01) - 2*floor(v(p)/2 + 0.01)
+* unary i on from P = 16 (i + 1)
+bh0 h0 0 v = min(1, max(0, v(code) + 8 - 15))
+bh1 h1 0 v = min(1, max(0, v(code) + 8 - 31))
+bh2 h2 0 v = min(1, max(0, v(code) + 8 - 47))
+bh3 h3 0 v = min(1, max(0, v(code) + 8 - 63))
+bh4 h4 0 v = min(1, max(0, v(code) + 8 - 79))
+bh5 h5 0 v = min(1, max(0, v(code) + 8 - 95))
+bh6 h6 0 v = min(1, max(0, v(code) + 8 - 111))
+bh7 h7 0 v = min(1, max(0, v(code) + 8 - 127))
+bh8 h8 0 v = min(1, max(0, v(code) + 8 - 143))
+bh9 h9 0 v = min(1, max(0, v(code) + 8 - 159))
+bh10 h10 0 v = min(1, max(0, v(code) + 8 - 175))
+bh11 h11 0 v = min(1, max(0, v(code) + 8 - 191))
+bh12 h12 0 v = min(1, max(0, v(code) + 8 - 207))
+bh13 h13 0 v = min(1, max(0, v(code) + 8 - 223))
+bh14 h14 0 v = min(1, max(0, v(code) + 8 - 239))
+bh15 h15 0 v = min(1, max(0, v(code) + 8 - 255))
+
+* b0 = P[0], b1 spare to outn, b2..b4 = P[1..3]
+bh16 h16 0 v = (1 - v(f))*(floor(v(n) + 0.01) - 2*floor(v(n)/2 + 0.01))
++ + v(f)*(floor((v(n) + 1) + 0.01) - 2*floor((v(n) + 1)/2 + 0.01))
 bh17 h17 0 v = 0
-bh18 h18 0 v = floor(v(p)/2 + 0.01) - 2*floor(v(p)/4 + 0.01)
-bh19 h19 0 v = floor(v(p)/4 + 0.01) - 2*floor(v(p)/8 + 0.01)
-bh20 h20 0 v = floor(v(p)/8 + 0.01) - 2*floor(v(p)/16 + 0.01)
+bh18 h18 0 v = (1 - v(f))*(floor(v(n)/2 + 0.01) - 2*floor(v(n)/4 + 0.01))
++ + v(f)*(floor((v(n) + 1)/2 + 0.01) - 2*floor((v(n) + 1)/4 + 0.01))
+bh19 h19 0 v = (1 - v(f))*(floor(v(n)/4 + 0.01) - 2*floor(v(n)/8 + 0.01))
++ + v(f)*(floor((v(n) + 1)/4 + 0.01) - 2*floor((v(n) + 1)/8 + 0.01))
+bh20 h20 0 v = (1 - v(f))*(floor(v(n)/8 + 0.01) - 2*floor(v(n)/16 + 0.01))
++ + v(f)*(floor((v(n) + 1)/8 + 0.01) - 2*floor((v(n) + 1)/16 + 0.01))
 
-* zero with r_z = z = 0: unary 0..7 on, 8..15 off; b0..b3 on, b4 off (136 I_u each side)
-* gates of A (gap/gan) and B (gbp/gbn): the holding sub-DAC takes h, the other the zero
+* gates: the holding sub-DAC takes h, the other the zero (r_z = z = 0)
 bgap0 gap0 0 v = {vdd}*((1 - v(mode))*v(h0) + v(mode)*1)
 bgan0 gan0 0 v = {vdd} - v(gap0)
 bgbp0 gbp0 0 v = {vdd}*(v(mode)*v(h0) + (1 - v(mode))*1)
@@ -141,21 +143,19 @@ xcore outp outn gap0 gap1 gap2 gap3 gap4 gap5 gap6 gap7 gap8 gap9 gap10 gap11 ga
 + gbp20 gbn0 gbn1 gbn2 gbn3 gbn4 gbn5 gbn6 gbn7 gbn8 gbn9 gbn10 gbn11 gbn12 gbn13 gbn14
 + gbn15 gbn16 gbn17 gbn18 gbn19 gbn20 iref vddc 0 rolid_core
 
-* Saturation margins (vds - vdsat) of A's b4 cell: same current density in every device as a
-* unary cell (8 unit fingers, 10u switch), so the same margins; b4 is not in the drawn array,
-* so the probe survives the unary layout. Also the bias reference's cascode and source.
+* headroom probes on A's b4, whose devices run at a unary cell's current density
 .control
 save i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
 + @n.xcore.xbias.xcr.nsg13_hv_nmos[vsat] @n.xcore.xbias.xsr.nsg13_hv_nmos[vsat]
-dc vcode 0 255 1
+dc vcode 0 255.01 0.33333333
 wrdata static_a.txt i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
 + @n.xcore.xbias.xcr.nsg13_hv_nmos[vsat] @n.xcore.xbias.xsr.nsg13_hv_nmos[vsat]
 alter vmode dc=1
-dc vcode 0 255 1
+dc vcode 0 255.01 0.33333333
 wrdata static_b.txt i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]

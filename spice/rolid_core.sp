@@ -1,10 +1,6 @@
-* rolid_core: the bias and both sub-DACs' current arrays (parent: instances only).
-*
-* Sub-DAC A is xua (unary u0..u15) and xba (binary b0..b4); sub-DAC B is xub and xbb. Bit i of
-* a sub-DAC's sel is port i: gap0..gap15 drive xua gp0..gp15, gap16..gap20 drive xba gp0..gp4
-* (b0, b1 spare, b2, b3, b4); gan, gbp, gbn likewise. sel bit 1 = current to outp.
-* Both sub-DACs share one bias (vbn, vbc). No loads here: the benches add 25 ohm to vdd and
-* the 0.5 pF pads on outp and outn.
+* rolid_core
+* A is xua and xba, B is xub and xbb; sel bit i of a sub-DAC is port i, bits 16..20 the binary
+* cells. The benches add the loads and pads.
 .subckt rolid_core outp outn gap0 gap1 gap2 gap3 gap4 gap5 gap6 gap7 gap8 gap9 gap10 gap11
 + gap12 gap13 gap14 gap15 gap16 gap17 gap18 gap19 gap20 gan0 gan1 gan2 gan3 gan4 gan5 gan6
 + gan7 gan8 gan9 gan10 gan11 gan12 gan13 gan14 gan15 gan16 gan17 gan18 gan19 gan20 gbp0 gbp1

@@ -85,11 +85,11 @@ architecture budgets 6 mW for it.
 
 The transistor tone's spectrum (`make`, power bench at tt):
 
-![spectrum](docs/img/sine_tt.png)
+![spectrum](doc/img/sine_tt.png)
 
 The 64-code ramp with TRI-DEMRZ running (ramp bench at tt):
 
-![ramp](docs/img/ramp_tt.png)
+![ramp](doc/img/ramp_tt.png)
 
 Last CI run (`.ci/run` on a clean clone of commit 6f4136b, this machine, 8 cores, empty HOME):
 67 tests passed, SIGNOFF OPEN, wall time 1053 s.
