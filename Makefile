@@ -6,7 +6,7 @@ CONFIG  := signoff/rolid.toml
 PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 
-.PHONY: all tone test pytest signoff vectors plots deps tools sim-% clean
+.PHONY: all tone test pytest signoff vectors plots deps tools sim-% crossings clean
 
 all: tone
 
@@ -29,6 +29,16 @@ tone: deps tools
 CORNER ?= tt
 sim-%: deps tools
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+# Crossed corners, outside CI: each block's shortest bench once at each crossing
+CROSSINGS := ss_cold_high ss_hot_high ff_hot_low ff_cold_low sf_hot_hl sf_hot_lh sf_cold_lh \
+             fs_hot_hl fs_hot_lh fs_cold_hl fs_cold_lh ss_cold_bcs ss_hot_bcs ff_hot_wcs
+CROSS_BENCHES ?= noise static driver step
+crossings: deps tools
+	@for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner || exit 1; \
+	done
 
 # Vectors for the rolid_top benches, written by the golden selection model.
 vectors: deps

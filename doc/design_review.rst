@@ -1,27 +1,172 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases from the second review of the plan (read against the plan and the specification, not
-simulated when found). Each entry says whether the case held for the plan and what the project
-now does about it.
+Findings of the reviews of the plan and of the first cut, each with its failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it. "Bench" is a
+bench of the sign-off configuration, judged by ``signoff run signoff/rolid.toml`` at the corners
+its rows name. "Test" is a pytest test under ``tests/``, run by ``make test``. "Crossing run"
+is a run of ``make crossings`` outside CI, recorded in the design notes.
 
-Case 1: the 64-code agreement run never exercises the low binary cells
-----------------------------------------------------------------------
+Review of the plan
+------------------
 
-Held for the plan. With the ramp's codes 0, 4, .., 252 and A holding the even-indexed samples,
-A only ever holds codes 8j, so L = (code + 8) & 15 is 0 or 8 and b0..b3 stay off; B holds
-8j + 4, so L is 4 or 12: b0..b2 stay off and b3 is always on. In the zero state b0..b3 switch
-together. A model with the weights of b0 and b2 exchanged would pass the agreement run.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
 
-What the project does: the golden selection model gives the agreement run its own 64 codes
-(``agree_codes`` in the golden TRI-DEMRZ selection; the set ``agree`` of the generated vectors).
-Each sub-DAC sees all 16 values of L, each L value meets both values of s (randomization on,
-from the dense seed), each sub-DAC's LSB passes through both b0 and b1, and every 16-code band
-holds at least three codes. A test checks that coverage, and another that the plan's
-0, 4, .., 252 fails it. The ramp bench keeps 0, 4, .., 252 as the architecture's bench table
-says: it shows conversion, not agreement. The ``agree`` bench itself comes with the model; until
-then the rule stands in the pending list under ``model``.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A holds even samples and B odd ones, so a gain difference between them leaves an image
+       at fs/2 - f_in of (g_A - g_B)/2 that randomization does not remove. At a unary sigma of
+       0.4 to 0.5 % it reaches about -53 dBc at the worst of 20 seeds.
+     - high
+     - Unary cell of 320 um2 of source, drawn common-centroid. The static bench measures
+       sigma(g_A - g_B) = 0.071 % over 20 samples at tt against the 0.09 % budget.
+     - Bench ``static`` (``ifs_ma`` with A and with B holding, ``ab_gain_pct``); own row
+       ``ab_gain_sigma``. The model's image figure comes with the model.
+   * - DR2
+     - 50 um2 at Vov 0.4 V gives 0.50 % unary sigma, not 0.40 %, and cold lowers Vov.
+     - high
+     - Area from DR1, sigma stated with its formula in the design notes.
+     - Row ``unary_mismatch`` at tt and own row ``unary_mismatch_ss_cold``.
+   * - DR3
+     - The test tone's mean I_d is -1 I_u, a DC spur at -45 dBc that would set SFDR.
+     - high
+     - The DC bin is the offset and is reported apart. SFDR and SNDR start above DC.
+     - Test ``tests/test_spectrum.py`` (an ideal 8-bit tone measures quantisation-limited
+       SFDR and SNDR).
+   * - DR4
+     - The power row could not see the decoder, which d_cosim does not load.
+     - medium
+     - The decoder's synthesised netlist joins the power bench with the decoder. Until then
+       the power figure says that it leaves the decoder out.
+     - Row ``power``; ``decoder`` in the pending list.
+   * - DR5
+     - An LFSR reset to 1 leaves the random bits mostly 0 for hundreds of clocks.
+     - medium
+     - Dense seed 31'h6A09E667, 4 clocks of preamble, latch states from the first vector.
+     - Test ``tests/test_tridemrz.py`` (bits balanced from the first clock). The RTL bench's
+       bit-for-bit match comes with the decoder.
+   * - DR6
+     - The corners missed the level shift's worst case, and settling taken to the held level
+       passed a cell that never steered.
+     - high
+     - Corner sf_cold; settling to the DC level of the same selection in ``rolid_core``; the
+       driver bench runs each corner with each supply at its other extreme.
+     - Row ``settling`` at every corner; planted fault ``driver_no_flip_sf_cold`` caught by
+       ``settling``.
+   * - DR7
+     - The decoder's half-period path was never timed at the slow library.
+     - medium
+     - Full-period stage and a falling-edge retime; the flow at the slow and fast libraries.
+     - Rows ``decoder_slack`` and ``decoder_route`` (pending until the decoder exists).
+   * - DR8
+     - A whole sign-off with four corners, 20 seeds and long transients would take about
+       10 hours on 2 cores.
+     - high
+     - Long transients at tt only, step at most 30 ns, KLU, 50 ps largest step on long decks.
+     - ``.ci/run`` prints its wall time; the README records the last run's wall and CPU time.
+   * - DR9
+     - NMOS switches driven with a low crossing turn both off at each edge.
+     - high
+     - The driver's outputs cross high.
+     - Row ``driver_crossing`` at every corner and supply extreme; planted fault
+       ``driver_low_crossing`` caught by ``driver_crossing``.
 
-A form ``code = (a i + c) mod 256`` cannot meet the coverage: every code A holds then has the
-parity of c, so each sub-DAC meets one parity of L only. The chosen codes step A and B
-separately: ``code_i = (5 floor(i/2) + 127 (i mod 2)) mod 256``.
+Case 1 of the second review of the plan
+---------------------------------------
+
+The ramp's codes 0, 4, .., 252 never exercise the low binary cells: A holds only codes 8j
+(L is 0 or 8) and B only 8j + 4, so a model with the weights of b0 and b2 exchanged would pass
+an agreement run on them. Severity medium. The golden selection gives the agreement run its
+own 64 codes, ``code_i = (5 floor(i/2) + 127 (i mod 2)) mod 256``, with which each sub-DAC meets
+all 16 values of L, each with both values of s. Covered by a test of that coverage, and a test
+that the codes 0, 4, .., 252 fail it. The ramp bench keeps 0, 4, .., 252 because it shows
+conversion, not agreement.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``driver_hold`` and ``driver_pending`` were judged on the first edge only, which follows
+       no flip. A cell that holds right after a flip was never judged.
+     - medium
+     - FILL
+     - FILL
+   * - R2
+     - The driver bench varied only ``vddd``. At ss, 85 C, vdd 2.75 V the clock buffer took
+       536.7 ps against the 500 ps row.
+     - high
+     - FILL
+     - FILL
+   * - R3
+     - The model's parameters and the agreement levels from two netlists are two mismatch
+       draws; the bias reference's gain sigma alone gives about 0.25 LSB rms.
+     - high
+     - One ngspice run on one netlist gives both, with the model.
+     - Row ``model_agreement`` (pending until the model exists).
+   * - R4
+     - A 16 ns ``rolid_top`` transient per seed would cost about 30 minutes of CI in the model.
+     - medium
+     - Per seed only .dc, .op, .ac and one driver with its cell.
+     - The model's bench, with the model.
+   * - R5
+     - The driver bench loaded the driver with estimated wire and tail capacitance.
+     - medium
+     - FILL
+     - FILL
+   * - R6
+     - Benches fed ``clk`` and the 42 selection bits from ideal sources with no delay after the
+       falling clock.
+     - medium
+     - FILL
+     - FILL
+   * - R7
+     - The lock lacked the rows for the main function at tt and at every corner, and the
+       decoder's bench, reset, slack and routing.
+     - high
+     - Rows ``conversion_tt``, ``conversion``, ``decoder_bench``, ``decoder_reset``,
+       ``decoder_slack``, ``decoder_route`` in the lock; the own row that ``conversion_tt``
+       duplicated is gone.
+     - The rows; the decoder's four stand in the pending list.
+   * - R8
+     - Two review tables in two folders, and files that named work items by number.
+     - low
+     - One documentation folder, ``doc/``, and this table.
+     - Reading.
+   * - R9
+     - The power bench ran the binding power row at reltol 1e-3, shown only on the first-cut
+       driver.
+     - medium
+     - FILL
+     - FILL
+   * - R10
+     - ``rolid_bias`` claimed 0.15 V of saturation margin at every corner, and its own
+       comment gave 0.13 V with the resistor at the corner opposite to the transistors.
+     - low
+     - The claim is corrected: the static bench measures 0.129 V (source, ss_hot_bcs) and
+       0.133 V (reference cascode, ff_hot_wcs), and I_FS stays within 0.1 % there. The
+       architecture asks 150 mV at ss_cold only, where the margin is 0.23 V.
+     - Crossing runs of the static bench.
+   * - R11
+     - The static bench fell back to gmin stepping at nearly every code at ss, -40 C,
+       vdd 2.75 V, with singular-matrix warnings at the bias reference's cascode, and did not
+       finish within its 5 minutes.
+     - medium
+     - The sweep steps a third of a code and moves the changing gates linearly between two
+       codes. Whole codes give the same figures to the last printed digit at tt over 20
+       samples.
+     - Bench ``static`` at every corner; crossing runs.
