@@ -6,7 +6,7 @@ CONFIG  := signoff/rolid.toml
 PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 
-.PHONY: all tone test pytest signoff vectors plots deps tools sim-% clean
+.PHONY: all tone test pytest signoff vectors plots deps tools layout layout-png signoff-unary sim-% clean
 
 all: tone
 
@@ -21,14 +21,29 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYPKGS)
 
 # The whole DAC converts the test tone (N = 128, k = 51, 99.6 MHz) at tt: SFDR, SNDR, power.
-tone: deps tools
+tone: deps tools layout
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
 	$(PYTHON) benches/plot_spectrum.py $(SIMDIR).power/spec/power/tt build/spectrum.png
 
 # One bench at one corner while designing: make sim-step CORNER=ss_cold
 CORNER ?= tt
-sim-%: deps tools
+sim-%: deps tools layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+# The drawn unary array, build/gds/rolid_unary.gds, from the kit's PCells, and its extraction
+# with the fingers joined. The benches simulate that in place of the schematic, so every
+# simulating target needs it.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	mkdir -p build/gds build/tmp build/extracted
+	TMPDIR=$(CURDIR)/build/tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp/pycache \
+	  $(LAYOUT_PYTHON) layout/rolid_unary.py build/gds/rolid_unary.gds
+	$(SIGNOFF) extract signoff/rolid_unary.toml rolid_unary -D fingers= --to build/magic --out build/signoff/magic
+	$(PYTHON) layout/merge_fingers.py build/magic/rolid_unary.spice build/extracted/rolid_unary.fingers.spice
+
+# doc/img/rolid_unary.png, the picture of the drawn array
+layout-png: layout
+	klayout -zz -rd gds=build/gds/rolid_unary.gds -rd png=doc/img/rolid_unary.png -r layout/plot_layout.py
 
 # Vectors for the rolid_top benches, written by the golden selection model.
 vectors: deps
@@ -42,10 +57,14 @@ plots: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps tools
+signoff: deps tools layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: pytest signoff
+# The drawn unary array alone: DRC, LVS, its output capacitance and its planted fault.
+signoff-unary: deps tools layout
+	$(SIGNOFF) run signoff/rolid_unary.toml
+
+test: pytest signoff-unary signoff
 
 clean:
 	rm -rf build
