@@ -1,0 +1,52 @@
+"""Post script of the unary_cout bench: outp capacitance of one unary array, cells half on.
+
+Reads cout_dc.txt and cout.txt in $SIGNOFF_DIR and prints
+  cout_ff       C = Im(I) / (2 pi f) at 100 MHz, the row's figure
+  cout_10m_ff   the same at 10 MHz (own: the load is a capacitance when the two agree)
+  ion_ma        dc current into outp, 8 cells of 16 I_u (own: the bias is right)
+Exits non-zero on a missing file, a current more than 10% off 8 x 251 uA, or a 10 and 100 MHz
+capacitance more than 10% apart.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+I_ON = 8 * 251e-6
+
+
+def fail(message):
+    print(f"unary_cout.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read(name):
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"cannot read {path}: {error}")
+
+
+def main():
+    dc = read("cout_dc.txt")
+    ac = read("cout.txt")
+    if dc.shape != (1, 4) or ac.shape != (10, 3):
+        fail(f"unexpected shapes {dc.shape} {ac.shape}")
+
+    ion = dc[0, 1]
+    if abs(ion / I_ON - 1.0) > 0.1:
+        fail(f"outp carries {ion * 1e3:.3f} mA, not about {I_ON * 1e3:.3f} mA")
+
+    cap = ac[:, 2] / (2.0 * math.pi * ac[:, 0])
+    if not np.all(np.isfinite(cap)) or abs(cap[0] / cap[-1] - 1.0) > 0.1:
+        fail(f"capacitance at 10 and 100 MHz disagrees: {cap}")
+
+    print(f"cout_ff = {cap[-1] * 1e15:.2f}")
+    print(f"cout_10m_ff = {cap[0] * 1e15:.2f}")
+    print(f"ion_ma = {ion * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()
