@@ -6,7 +6,7 @@ CONFIG  := signoff/rolid.toml
 PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 
-.PHONY: all tone test pytest signoff vectors plots deps tools layout layout-png signoff-unary sim-% clean
+.PHONY: all tone test pytest signoff vectors plots deps tools gds layout layout-png signoff-unary sim-% clean
 
 all: tone
 
@@ -30,19 +30,22 @@ CORNER ?= tt
 sim-%: deps tools layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
-# The drawn unary array, build/gds/rolid_unary.gds, from the kit's PCells, and its extraction
-# with the fingers joined. The benches simulate that in place of the schematic, so every
+# The drawn unary array: `make gds` writes build/gds/rolid_unary.gds from the kit's PCells,
+# `make layout` also its extraction with the fingers joined. The benches simulate that in place of the schematic, so every
 # simulating target needs it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-layout:
-	mkdir -p build/gds build/tmp build/extracted
+gds:
+	mkdir -p build/gds build/tmp
 	TMPDIR=$(CURDIR)/build/tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp/pycache \
 	  $(LAYOUT_PYTHON) layout/rolid_unary.py build/gds/rolid_unary.gds
+
+layout: gds
+	mkdir -p build/extracted
 	$(SIGNOFF) extract signoff/rolid_unary.toml rolid_unary -D fingers= --to build/magic --out build/signoff/magic
 	$(PYTHON) layout/merge_fingers.py build/magic/rolid_unary.spice build/extracted/rolid_unary.fingers.spice
 
 # doc/img/rolid_unary.png, the picture of the drawn array
-layout-png: layout
+layout-png: gds
 	klayout -zz -rd gds=build/gds/rolid_unary.gds -rd png=doc/img/rolid_unary.png -r layout/plot_layout.py
 
 # Vectors for the rolid_top benches, written by the golden selection model.

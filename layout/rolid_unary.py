@@ -43,7 +43,7 @@ RIGHT = COLUMNS * PITCH + UNIT_WIDTH + 1.2
 
 
 def cell_at(column, row):
-    """Cell of the unit pair at (column, row): two mirrored copies of a 8 x 4 quadrant."""
+    """Cell of the unit pair at (column, row): one 8 x 4 quadrant mirrored about both axes."""
     qc = column if column < COLUMNS // 2 else COLUMNS - 1 - column
     qr = row if row < ROWS // 2 else ROWS - 1 - row
     base = 0 if qr in (0, 3) else 8

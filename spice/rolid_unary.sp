@@ -9,7 +9,8 @@
 *          design aim (architecture, Budgets, Unary mismatch) at ss_cold (Veff 0.45 V), and
 *          sigma(g_A - g_B) about 0.06% against the 0.09% image budget. Veff stays >= 0.45 V at
 *          ss_cold and 0.55 V at ff_hot (noise: Veff >= 0.35 V); L 4u keeps channel-length
-*          modulation small. The pairs sit common-centroid (two mirrored 8 x 4 quadrants).
+*          modulation small. The pairs sit common-centroid: one 8 x 4 quadrant mirrored
+*          about both axes of the array.
 *   xc{i}  cascode, gate vbc, 16 fingers of 2u/0.5u: Veff 0.20..0.31 V over the corners, so
 *          vbc = vbn + 0.5 V leaves the source >= 0.17 V and the cascode >= 0.15 V beyond
 *          saturation at every corner, under a tail node as low as 1.06 V (ss, vdd 2.25 V);
