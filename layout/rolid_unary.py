@@ -43,7 +43,12 @@ RIGHT = COLUMNS * PITCH + UNIT_WIDTH + 1.2
 
 
 def cell_at(column, row):
-    """Cell of the unit pair at (column, row): one 8 x 4 quadrant mirrored about both axes."""
+    """Cell of the unit pair at (column, row): one 8 x 4 quadrant mirrored about both axes.
+
+    In the quadrant, cells 0..7 fill its outer and inner rows, 8..15 the two between, and a cell
+    sits at column k in one of its rows and 7 - k in the other, which evens out the cells'
+    spread about the centre line.
+    """
     qc = column if column < COLUMNS // 2 else COLUMNS - 1 - column
     qr = row if row < ROWS // 2 else ROWS - 1 - row
     base = 0 if qr in (0, 3) else 8
