@@ -137,3 +137,38 @@ without new data at every corner, and the step bench 1.40 ns (tt), 2.07 ns (ss_h
   fought for 0.15 ns (0.25 mW at tt); one inverter and a 30 um pull-down.
 - sf_cold operating point: "timestep too small" at the clock buffer until its new nodes had
   nodesets in the driver bench.
+
+## Static bench: gmin stepping at nearly every code at ss, -40 C, vdd 2.75 V
+
+- Seen: the static bench at that crossing (ss_cold_high) fell back to dynamic gmin stepping at
+  93 of 256 codes, with singular-matrix warnings at the gate of the bias reference's cascode,
+  and stopped at its 5-minute limit in the second sweep. At tt 48 of 512 codes needed gmin
+  stepping.
+- Cause: a whole-code step of the DC sweep swings up to 21 switch gates by 2.5 V at once, and
+  Newton from the previous code's solution did not converge. More iterations (itl2 300) did not
+  help.
+- Fix: the sweep steps a third of a code, and the gates that change move linearly between two
+  whole codes, so each step starts close to its solution. Only whole codes are measured. At
+  ss_cold_high the run takes 89 s with one gmin stepping (the first point). At tt over 20
+  samples every figure equals the whole-code sweep's to the last printed digit (static bench,
+  `signoff sim ... static --corner tt`, before and after).
+
+## Bias margin with the resistor at the opposite corner
+
+- Seen: the static bench measures 0.129 V of saturation margin on the source at ss_hot_bcs and
+  0.133 V on the reference cascode at ff_hot_wcs, where the bias comment claimed 0.15 V at every
+  corner.
+- Cause: vbc - vbn is iref times the rppd level-shift resistor, so the split of the headroom
+  follows the resistor's corner.
+- Fix: none to the circuit. I_FS is 3.9994 mA and 4.0025 mA at those crossings, and the
+  architecture's headroom rule (150 mV at ss_cold with the output at 2.09 V) holds with 0.23 V.
+  The comment now states the margin at both resistor corners.
+
+## Unary source as eight drawn devices: lower output noise
+
+- Seen: with the unary source of a cell as eight 2-finger devices (the drawn array) the noise
+  bench gives 21.70 pA/rtHz at tt, against 22.88 pA/rtHz with one 16-finger device. The
+  source devices' share is 21.56 pA/rtHz in both. The schematic of the new structure and the
+  extraction give the same figure, so the change comes from the device split, not from the
+  wiring.
+- Not traced further. Both figures are well inside the 35 pA/rtHz row.
