@@ -1,26 +1,3 @@
-"""Measurement for benches/driver.sp, run as its post in $SIGNOFF_DIR.
-
-Every figure is the worst over the bench's transients (the corner's own supplies and each
-supply at its other extreme), every clock edge and both drivers under test.
-
-| Figure | Meaning |
-|---|---|
-| delay_ps | rising clk (50 % of vddd) to the gp/gn crossing, largest |
-| ck_cross_ps | rising ck (50 % of vdd) to the gp/gn crossing, largest |
-| clk_ck_ps | rising clk to rising ck, largest |
-| cross_v | gate voltage where gp and gn cross, lowest |
-| ton_v | gate voltage at which a switch sharing an on-switch's tail carries 1 % of the cell current |
-| cross_margin_v | cross_v - ton_v |
-| ab_skew_ps | difference of the two drivers' delays on the same edge, largest |
-| flip_ok | 1 if every data change reached the gates by the next edge's 2 ns mark |
-| hold_glitch_v | gate movement from its rail over a clock period that brings no new data |
-| pending_glitch_v | gate movement from its rail, data change to the next rising clk |
-| ck_width_ps | ck pulse at 50 % of vdd, narrowest |
-| ck_hold_ps | ck below 10 % of vdd to the next data change, smallest |
-| op_clean | 1 if the .op and every transient's start hold the latch states set |
-| p_driver_uw | one driver, flipping every clock, vdd and vddd, at the corner's own supplies |
-| p_clkbuf_uw | the clock buffer driving 42 ck inputs and the tree, same supplies |
-"""
 import os
 import sys
 
@@ -28,6 +5,7 @@ import numpy as np
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
+# the bench's period, first rising clk, xda's data and initial state
 TPER = 4e-9
 T_EDGE0 = 2e-9
 DATA_A = [0, 1, 1, 0, 0, 1, 0, 1]

@@ -60,16 +60,18 @@ rln vdd_aux outn 25
 cpp outp 0 0.5p
 cpn outn 0 0.5p
 
-* turn-on level: a test switch with its source at the level of an on-switch's tail
+* turn-on level: a test switch sharing an on-switch's tail
 xsr vdd_aux vdd_aux sr 0 sg13_hv_nmos w=20u l=0.45u ng=2
 isr sr 0 {icell}
 xst odt gt sr 0 sg13_hv_nmos w=20u l=0.45u ng=2
 vdt odt 0 {vdd}
 vgt gt 0 0
 
-* latch states: gp/gn of every driver; the other nodes only speed up the .op
+* latch states
 .ic v(gpa)=0 v(gna)={vdd} v(gpb)={vdd} v(gnb)=0 v(gpl)=0 v(gnl)={vdd}
 .nodeset v(gpa)=0 v(gna)={vdd} v(gpb)={vdd} v(gnb)=0 v(gpl)=0 v(gnl)={vdd}
+* A start for the .op's Newton iteration: ngspice drops every .nodeset, the latch states
+* too, once it falls back to gmin stepping.
 .nodeset v(xda.sb)={vdd} v(xda.rb)={vdd} v(xda.ap)={vdd} v(xda.an)=0 v(xda.t)={vdd}
 +        v(xda.l)=0 v(xda.lb)={vdd}
 .nodeset v(xdb.sb)={vdd} v(xdb.rb)={vdd} v(xdb.ap)=0 v(xdb.an)={vdd} v(xdb.t)={vdd}
@@ -95,7 +97,6 @@ save v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb) v(clk) v(ck) v(da) v(db)
 op
 let vdd0 = v(vdd_dut)
 let vddd0 = v(vddd_dut)
-let tail0 = v(sr)
 set vdd0 = $&vdd0
 set vddd0 = $&vddd0
 wrdata driver_op.txt v(vdd_dut) v(vddd_dut) v(gpa) v(gna) v(gpb) v(gnb) v(gpl) v(gnl)
