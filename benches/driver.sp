@@ -106,6 +106,7 @@ wrdata driver_op.txt v(vdd_dut) v(vddd_dut) v(gpa) v(gna) v(gpb) v(gnb) v(gpl) v
 * each supply at its other extreme (at tt 2.75 V and 1.08 V)
 dc vgt 0 2.75 2m
 wrdata driver_ton0.txt i(vdt)
+* 20 ps maximum step: within 0.2 ps and 2 mV of a 5 ps step (ss_hot), in 61 % of its CPU time
 tran 5p 34n 0 20p
 wrdata driver_tran0.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) i(vdd_dut) i(vddd_dut)
 + i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
