@@ -2,7 +2,7 @@
 .subckt rolid_clkbuf clk ck vdd vddd vss
 
 * input, 1.2 V
-* 28 um: ckb0 falls 50 ps after clk (ss_hot) into 180 um of lv gates; its rise is untimed
+* 28 um: ckb0 falls into 180 um of lv gates; its rise is untimed
 XI0P ckb0 clk  vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4
 XI0N ckb0 clk  vss  vss  sg13_lv_nmos w=28u l=0.13u ng=7
 * 140 um: XNA barely conducts below 0.7 V, so ckd0 must reach vddd fast (60 um: 54 ps later)
@@ -10,8 +10,9 @@ XI2P ckd0 ckb0 vddd vddd sg13_lv_pmos w=140u l=0.13u ng=28
 XI2N ckd0 ckb0 vss  vss  sg13_lv_nmos w=30u l=0.13u ng=6
 
 * pulse start: a falls through XNA while k is high
-* XNK cuts the pull-down as soon as k falls, so the pulse end never fights XNA. The first cut
-* let the 1.2 V pulse end it, and at ss, 85 C, vdd 2.75 V k came first.
+* XNK cuts the pull-down as soon as k falls, so the pulse end never races the 1.2 V side, and
+* only a 1 um keeper holds a between pulses. The first cut, with a 40 um pull-up there and a
+* pulse end timed by the 1.2 V side, took 552 ps from clk to ck at ss_hot with vdd 2.75 V.
 * 120 um, half of XNA: it has the full vdd of gate drive
 XNK  a  k    na  vss sg13_hv_nmos w=120u l=0.45u ng=24
 * 240 um: only vddd of gate drive; a at 50 % 0.18 ns after ckd0 at ss_hot
