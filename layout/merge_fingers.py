@@ -6,7 +6,8 @@ Magic writes every gate finger as its own device, which would make rolid_unary's
 ten times the schematic's device count in the whole-DAC transients. Fingers with the same
 gate, bulk, width, length and channel nets are grouped, turned to one source/drain
 orientation, and written as devices of the drawn finger count (FINGERS), each its own
-instance so that each drawn device keeps its own mismatch draw. Areas and perimeters are
+instance. The sixteen unit fingers of a cell's source become one device, as in the schematic:
+as eight devices the static bench's DC sweep needed gmin stepping at most codes. Areas and perimeters are
 summed over the fingers of a device. Fingers whose channel is shorted (drain and source on
 one net, the dummy ring) carry no current and become one instance with m. Capacitors and
 every other line pass unchanged.
@@ -15,7 +16,7 @@ import re
 import sys
 from collections import defaultdict
 
-FINGERS = {("5u", "4u"): 2, ("2u", "0.5u"): 16, ("10u", "0.45u"): 2}
+FINGERS = {("5u", "4u"): 16, ("2u", "0.5u"): 16, ("10u", "0.45u"): 2}
 SUMMED = ("ad", "as", "pd", "ps")
 
 
