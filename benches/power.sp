@@ -1,23 +1,20 @@
-* Rolid power: the whole DAC converts the 128-sample full-scale test tone (k = 51, 99.6 MHz) at
-* 250 MS/s with TRI-DEMRZ running, after 4 clocks of preamble. The post script takes the power
-* from both supplies over whole clock periods, less the power in the two 25 ohm loads, and the
-* spectrum of the continuous output (SFDR, SNDR).
+* rolid power
 .include benches/top_fixture.inc
 .include tests/cases/vec_sine.inc
+
 .control
-* KLU: about 30 % faster than the default solver on the step bench, with the same waveform to
-* the last printed digit (KLU breaks only .noise, which these decks do not run)
+* klu: about 30 % faster here, same waveform to the last printed digit
 option klu
-* reltol 1e-3 for this long transient: on the power bench at tt it moved p_mw by 0.003 mW and
-* SFDR/SNDR by 0.06 dB against reltol 1e-4, in half the time (design notes)
+* reltol 1e-3 on this long transient: against 1e-4 at tt it moved p_mw by 0.003 mW and the
+* tone's sfdr and sndr by 0.06 dB, in half the time
 option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
-* only the vectors that the measurement reads
-save v(clk) v(vdd) v(vddd) i(vmp) i(vmn) i(vdd) i(vddd)
+save v(clk) v(vdd) v(vddd) i(vmp) i(vmn) i(vdd) i(vddd) i(vcells)
 tran 10p 531n 0 50p
 let p_supply = -v(vdd)*i(vdd) - v(vddd)*i(vddd)
 let p_vddd = -v(vddd)*i(vddd)
-wrdata power.txt v(clk) i(vmp) i(vmn) p_supply p_vddd
+let p_cells = v(vddd)*i(vcells)
+wrdata power.txt v(clk) i(vmp) i(vmn) p_supply p_vddd p_cells
 .endc
 .end
