@@ -1,9 +1,3 @@
-"""Reading of ngspice `wrdata` files for the benches' measurement scripts.
-
-The decks write with `set wr_singlescale` and `set wr_vecnames`: one header line of vector
-names, then one row per time point (time first). A missing or unreadable file is an error:
-the bench has no figure then, never a default.
-"""
 import os
 import sys
 
@@ -11,13 +5,11 @@ import numpy as np
 
 
 def fail(msg):
-    """Stop the measurement: the bench then reports no figure, and the run fails."""
     print(f"error: {msg}", file=sys.stderr)
     sys.exit(1)
 
 
 def run_dir():
-    """The run folder that signoff hands the post script."""
     d = os.environ.get("SIGNOFF_DIR")
     if not d or not os.path.isdir(d):
         fail("SIGNOFF_DIR is not set to a run folder")
@@ -25,7 +17,7 @@ def run_dir():
 
 
 def read(path):
-    """Columns of a wrdata file by vector name (lower case), e.g. w['time'], w['i(vmp)']."""
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by lower-case vector name."""
     if not os.path.isfile(path):
         fail(f"{path} was not written by the deck")
     with open(path) as f:
@@ -40,7 +32,6 @@ def read(path):
 
 
 def crossing(t, y, level, t_from, rising=True):
-    """First time after t_from at which y crosses level in the given direction (linear)."""
     i0 = np.searchsorted(t, t_from)
     s = np.sign(y[i0:] - level)
     idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
@@ -51,7 +42,6 @@ def crossing(t, y, level, t_from, rising=True):
 
 
 def read_cycles(path):
-    """The per-cycle table of a vector set (tests/cases/vec_NAME.csv) as a list of dicts."""
     if not os.path.isfile(path):
         fail(f"{path} is missing; run `make vectors`")
     rows = []

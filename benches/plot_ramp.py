@@ -1,7 +1,3 @@
-"""Plot the ramp bench's levels and their error against the end-point line.
-
-Usage: python3 benches/plot_ramp.py RUN_DIR OUT.png
-"""
 import os
 import sys
 
@@ -22,7 +18,7 @@ os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.6), dpi=100, sharex=True)
 a1.plot(codes, levels * 1e3, ".-", ms=4)
 a1.set_ylabel("I_d (mA)")
-a1.set_title("Rolid, transistors at tt: 64-code ramp with TRI-DEMRZ running", fontsize=9)
+a1.set_title(f"Rolid, transistors at tt: {codes.size}-code ramp with TRI-DEMRZ running", fontsize=9)
 a1.grid(alpha=0.3)
 a2.plot(codes, err, ".-", ms=4)
 a2.set_xlabel("code")

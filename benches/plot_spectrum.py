@@ -1,7 +1,3 @@
-"""Plot the spectrum of the test tone from the power bench's run folder.
-
-Usage: python3 benches/plot_spectrum.py RUN_DIR OUT.png
-"""
 import os
 import sys
 

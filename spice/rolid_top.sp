@@ -1,15 +1,14 @@
-* rolid_top: the whole Rolid DAC without its decoder (parent; leaves come from the
-* library). Ports as in the architecture's block table. sa<i>/sb<i> are the 1.2 V
-* cell-selection bits of sub-DACs A and B (bit i of sel, 1 = current to outp); they
-* change at the falling edge of clk and every driver takes them on the next rising
-* edge of the 2.5 V clock ck from the clock buffer, so all 42 cells switch together.
-* Instance names are fixed (benches set latch states through them): xck clock buffer,
-* xda<i> / xdb<i> drivers of A / B, xcore the arrays and bias.
+* rolid_top
+* benches set the drivers' latch states on the nets g<a|b><p|n><i>, which must keep their names
 .subckt rolid_top outp outn clk
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sa17 sa18 sa19 sa20
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sb16 sb17 sb18 sb19 sb20
 + iref vdd vddd vss
+
+* clock buffer
 xck clk ck vdd vddd vss rolid_clkbuf
+
+* drivers of sub-DAC A
 xda0 sa0 ck gap0 gan0 vdd vddd vss rolid_driver
 xda1 sa1 ck gap1 gan1 vdd vddd vss rolid_driver
 xda2 sa2 ck gap2 gan2 vdd vddd vss rolid_driver
@@ -31,6 +30,8 @@ xda17 sa17 ck gap17 gan17 vdd vddd vss rolid_driver
 xda18 sa18 ck gap18 gan18 vdd vddd vss rolid_driver
 xda19 sa19 ck gap19 gan19 vdd vddd vss rolid_driver
 xda20 sa20 ck gap20 gan20 vdd vddd vss rolid_driver
+
+* drivers of sub-DAC B
 xdb0 sb0 ck gbp0 gbn0 vdd vddd vss rolid_driver
 xdb1 sb1 ck gbp1 gbn1 vdd vddd vss rolid_driver
 xdb2 sb2 ck gbp2 gbn2 vdd vddd vss rolid_driver
@@ -52,6 +53,8 @@ xdb17 sb17 ck gbp17 gbn17 vdd vddd vss rolid_driver
 xdb18 sb18 ck gbp18 gbn18 vdd vddd vss rolid_driver
 xdb19 sb19 ck gbp19 gbn19 vdd vddd vss rolid_driver
 xdb20 sb20 ck gbp20 gbn20 vdd vddd vss rolid_driver
+
+* arrays and bias
 xcore outp outn
 + gap0 gap1 gap2 gap3 gap4 gap5 gap6 gap7 gap8 gap9 gap10 gap11 gap12 gap13 gap14 gap15 gap16 gap17 gap18 gap19 gap20
 + gan0 gan1 gan2 gan3 gan4 gan5 gan6 gan7 gan8 gan9 gan10 gan11 gan12 gan13 gan14 gan15 gan16 gan17 gan18 gan19 gan20
