@@ -3,10 +3,9 @@
 .include tests/cases/vec_sine.inc
 
 .control
-* klu: about 30 % faster here, same waveform to the last printed digit
+* klu: about 30 % faster on the step bench, same waveform to the last printed digit
 option klu
-* reltol 1e-3 on this long transient: against 1e-4 at tt it moved p_mw by 0.003 mW and the
-* tone's sfdr and sndr by 0.06 dB, in half the time
+* reltol 1e-3: at 1e-4 this transient stopped at 164 ns with a too-small time step (tt)
 option reltol=1e-3
 set wr_singlescale
 set wr_vecnames

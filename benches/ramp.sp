@@ -3,7 +3,7 @@
 .include tests/cases/vec_ramp.inc
 
 .control
-* klu: about 30 % faster here, same waveform to the last printed digit
+* klu: about 30 % faster on the step bench, same waveform to the last printed digit
 option klu
 option reltol=1e-3
 set wr_singlescale
