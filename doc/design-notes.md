@@ -172,3 +172,98 @@ without new data at every corner, and the step bench 1.40 ns (tt), 2.07 ns (ss_h
   extraction give the same figure, so the change comes from the device split, not from the
   wiring.
 - Not traced further. Both figures are well inside the 35 pA/rtHz row.
+
+## Clock buffer: slow timed edge at high vdd, and a pulse end that raced the 1.2 V side
+
+- Seen: the driver bench at ss_hot with vdd 2.75 V gave 551.8 ps from clk to ck against the
+  500 ps row (536.7 ps on the earlier bench with an ideal clock).
+- Cause: node a was pulled down by XNA with only vddd of gate drive, against a 40 um pull-up
+  pair with vdd - vddd of gate drive. The pulse also ended only if the 1.2 V pulse ended before
+  k fell, a 1.2 V delay racing 2.5 V delays, which the two supplies move apart.
+- Fix: XNK (gate k) in series above XNA cuts the pull-down when k falls, whatever the supplies.
+  The 1.2 V pulse former is gone and ckd0 is the twice-inverted clk. Node a is held by a 1 um
+  keeper between pulses, and b by another while clk is high. The ckd0 driver is 140 um, since
+  XNA barely conducts below 0.7 V, and XNA is 240 um. The driver bench gives 417.9 ps at ss_hot
+  (worst of its three supply runs) and 3.34 mW for the clock buffer at tt.
+
+## Driver: the falling gate's slow tail moved the gates after a flip
+
+- Seen: the driver bench at ss_hot, the first run with holds after flips, gave
+  pending_glitch_v 14.2 mV. The falling gate was still 14 mV above vss when the data changed
+  2.2 ns after the flip.
+- Cause: the 1.5 um pull-down stacks that make the high crossing finish the fall slowly at
+  slow n and vdd 2.25 V.
+- Fix: a late stack beside each main stack (set input over ap or an, 1.5 um each), which turns
+  on once ap or an has turned, after the crossing. 4.0 mV at ss_hot. It costs 14 ps of
+  ck-to-crossing there (467 to 481.5 ps). Halving the feedback PMOS to 1.5 um won back 15 ps
+  but the step at ss_hot then settled in 2.125 ns instead of 2.008 ns, so it was reverted.
+
+## Driver bench: latch states lost at the operating point, turn-on level per supply
+
+- Seen: op_clean 0 at ss_hot once the bias and the unary array joined the bench, every latch
+  flipped. At sf_cold a run at vdd 2.25 V judged against the turn-on level of the 2.75 V run
+  showed a crossing 0.33 V below it.
+- Cause: the .op fell back to gmin stepping, which drops every .nodeset. The switch's source
+  sits about one Vgs below vdd, so its turn-on level follows vdd.
+- Fix: nodesets for vbn, vbc, iref, the outputs and the clock buffer's nodes as a start for
+  Newton, so every corner converges directly. Each supply run sweeps its own turn-on level on
+  a test switch that shares an on-switch's tail.
+
+## Conditional set stage of the driver
+
+The first cut fired a sense amplifier on every edge. Its set inputs fell and rose every cycle
+and coupled through the 12 um set PMOS into the conducting switch's gate (0.11 to 0.14 V),
+which moved I_d by 3 to 4.5 LSB on every edge. In the present driver, while ck is high, sb
+falls only if d = 1 and a 0 is stored, and rb only if d = 0 and a 1 is stored, so an edge that
+brings no new data moves no node next to gp or gn. The arming inverters (ap = not gp,
+an = not gn) enable the only path that can change the state. The rising output is pulled up
+at once by a 16 um PMOS, and the falling one waits until the rising one has turned its 3 um
+feedback PMOS off, then falls through 1.5 um stacks: the high crossing. The fired set input is
+restored by a PMOS gated by the output that fell. The stage is transparent while ck is high,
+and the clock buffer's pulse makes it edge-triggered.
+
+| Node | stored 1 | stored 0 |
+|---|---|---|
+| gp, gn | vdd, 0 | 0, vdd |
+| ap, an | 0, vdd | vdd, 0 |
+| sb, rb, t (ck low) | vdd | vdd |
+
+With d = 1, l = vdd, lb = 0 and db = 0; with d = 0 the opposite. Static levels are exactly the
+rails; only the inner nodes of series stacks float while both of their devices are off.
+
+## Stimulus through kit cells, and the run time it costs
+
+- Seen: `clk` and the 42 selection bits came from ideal sources changing at the falling
+  clock.
+- Fix: a kit sg13g2_buf_16 on `clk` and an sg13g2_buf_4 per selection bit, on `vddd`, standing
+  for the decoder's output stage. The selection changes 0.25 ns after the clock root: an
+  inv_1 clock inverter (0.05 ns) and dfrbpq_1 clock-to-output (0.20 ns at 0.1 ns slew into a
+  buf_4), from the kit's typical Liberty. At the pins of rolid_top it follows the falling `clk`
+  by 0.253 to 0.265 ns over the corners. The power figure includes the 43 cells (0.23 mW at
+  tt) and prints them apart. The driver bench uses the fast library's 150 ps, the short side
+  for the ck pulse's end.
+- Cost: the power bench went from about 18 to 31.9 CPU-minutes at tt (reltol 1e-3), and the
+  step bench from 3.35 to 4.43. The likely cause is a second burst of small time steps each
+  period at the selection change, plus 172 lv transistors; it was not profiled. The ramp was
+  cut to 32 codes, 0 to 255 in steps of about 8.2.
+
+## Drawn unary array: extraction finger by finger
+
+- Seen: signoff's Magic extraction writes every gate finger as its own device, 680 MOS an
+  array. The step bench at tt on that netlist was stopped after 10.7 CPU-minutes, against 5.0
+  on the schematic.
+- Fix: `layout/merge_fingers.py` joins parallel fingers into the drawn devices and merges the
+  shorted-channel dummies into one instance with m. The configuration simulates that netlist
+  through its `extracted` key, and the pex check accepts it (it matches the schematic and keeps
+  every Magic capacitor).
+- Seen next: with a cell's source as eight parallel 2-finger devices, as drawn, the static
+  bench needed gmin stepping at 31 of 766 sweep points at tt and at 129 in one mismatch sample,
+  and 2 of 20 samples passed the 5-minute limit (77 CPU-minutes for 21 runs). The same netlist
+  with one 16-finger device a cell needed it once in 64 codes. Removing the dummy instance
+  alone did not help.
+- Fix: each cell's source is simulated as one 16-finger device, in the schematic and in the
+  joined extraction. LVS still compares the drawn pairs, merged as parallel devices. The cost
+  is one mismatch draw of the length spread a cell instead of eight, which is pessimistic.
+- A planted-fault build that ran `make layout` failed in `signoff extract`, which refuses a
+  layout that does not match, and signoff counts a failed build as no catch. The fault's build
+  is `make gds`, which writes the GDS alone.
