@@ -1,22 +1,23 @@
-# Rolid: make targets. `make` converts the 128-sample test tone with the whole DAC at tt and
-# plots its spectrum; `make test` runs the tests and the project's sign-off.
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rolid.toml
 PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all tone test pytest signoff signoff-unary vectors plots deps tools gds layout layout-png sim-% crossings clean
 
 all: tone
 
-# Tools the project needs: ngspice and the kit for the circuits, signoff for the sign-off.
+# tools the project needs
 tools:
+	@command -v magic >/dev/null || { echo "error: magic not found on PATH (signoff's extraction)" >&2; exit 1; }
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice not found on PATH" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: signoff (the project's sign-off tool) not found on PATH" >&2; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "error: the ihp-sg13g2 kit is not under PDK_ROOT ('$$PDK_ROOT')" >&2; exit 1; }
 
-# Python packages the project imports, installed when missing.
+# python packages, installed when missing
 deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYPKGS)
 
@@ -30,16 +31,13 @@ CORNER ?= tt
 sim-%: deps tools layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
-# The drawn unary array: `make gds` writes build/gds/rolid_unary.gds from the kit's PCells,
-# `make layout` also its extraction with the fingers joined. The benches simulate that in place of the schematic, so every
-# simulating target needs it.
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# drawn unary array and its joined extraction, which every simulating target needs
 gds:
 	mkdir -p build/gds build/tmp
 	TMPDIR=$(CURDIR)/build/tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp/pycache \
 	  $(LAYOUT_PYTHON) layout/rolid_unary.py build/gds/rolid_unary.gds
 
-layout: gds
+layout: tools gds
 	mkdir -p build/extracted
 	$(SIGNOFF) extract signoff/rolid_unary.toml rolid_unary -D fingers= --to build/magic --out build/signoff/magic
 	$(PYTHON) layout/merge_fingers.py build/magic/rolid_unary.spice build/extracted/rolid_unary.fingers.spice
