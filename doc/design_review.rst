@@ -104,14 +104,20 @@ Review of the first cut
      - ``driver_hold`` and ``driver_pending`` were judged on the first edge only, which follows
        no flip. A cell that holds right after a flip was never judged.
      - medium
-     - FILL
-     - FILL
+     - The driver bench drives the two drivers with 0,1,1,0,0,1,0,1 and its complement, and
+       judges hold over every period whose edge brings no new data and pending from every data
+       change to its edge. This found a 14.2 mV tail on the falling gate at ss_hot, mended by
+       late pull-down stacks (design notes).
+     - Rows ``driver_hold`` and ``driver_pending`` at every corner.
    * - R2
      - The driver bench varied only ``vddd``. At ss, 85 C, vdd 2.75 V the clock buffer took
        536.7 ps against the 500 ps row.
      - high
-     - FILL
-     - FILL
+     - Three runs a corner: its own supplies, vdd at its other extreme, vddd at its other
+       extreme. The clock buffer now cuts its pull-down with a series device gated by its own
+       pulse end: 417.9 ps at ss_hot.
+     - Rows ``clock_delay``, ``driver_delay`` and every driver row at every corner; crossing runs
+       of the driver bench at 14 crossed corners.
    * - R3
      - The model's parameters and the agreement levels from two netlists are two mismatch
        draws; the bias reference's gain sigma alone gives about 0.25 LSB rms.
@@ -126,14 +132,17 @@ Review of the first cut
    * - R5
      - The driver bench loaded the driver with estimated wire and tail capacitance.
      - medium
-     - FILL
-     - FILL
+     - The driver bench loads the drivers with ``rolid_unary`` fed by ``rolid_bias``, which
+       signoff replaces by the extracted array: 479.5 ps from ck to the crossing at ss_hot.
+     - Driver bench at every corner.
    * - R6
      - Benches fed ``clk`` and the 42 selection bits from ideal sources with no delay after the
        falling clock.
      - medium
-     - FILL
-     - FILL
+     - A kit sg13g2_buf_16 on ``clk`` and an sg13g2_buf_4 for each selection bit, on
+       ``vddd``, the selection changing 0.25 ns after the clock root (0.15 ns in the driver
+       bench, the fast library).
+     - Step, ramp and power benches; driver bench.
    * - R7
      - The lock lacked the rows for the main function at tt and at every corner, and the
        decoder's bench, reset, slack and routing.
@@ -151,8 +160,8 @@ Review of the first cut
      - The power bench ran the binding power row at reltol 1e-3, shown only on the first-cut
        driver.
      - medium
-     - FILL
-     - FILL
+     - FILL9a
+     - FILL9b
    * - R10
      - ``rolid_bias`` claimed 0.15 V of saturation margin at every corner, and its own
        comment gave 0.13 V with the resistor at the corner opposite to the transistors.
@@ -170,3 +179,29 @@ Review of the first cut
        codes. Whole codes give the same figures to the last printed digit at tt over 20
        samples.
      - Bench ``static`` at every corner; crossing runs.
+   * - R12
+     - Magic's extraction writes every gate finger as a device: 680 MOS an array, and the
+       step bench on it took more than twice the schematic's time.
+     - medium
+     - ``layout/merge_fingers.py`` joins the fingers into the drawn devices; the
+       configuration simulates that netlist, which the pex check accepts.
+     - Every row that reads ``rolid_unary``; its own configuration's LVS.
+   * - R13
+     - With a cell's source as eight parallel devices the static bench's DC sweep needed gmin
+       stepping at many points, and 2 of 20 mismatch samples passed the 5-minute limit.
+     - medium
+     - Each cell's source is simulated as one 16-finger device; LVS compares the drawn pairs
+       merged in parallel.
+     - Bench ``static`` at every corner and its 20 samples.
+   * - R14
+     - The step bench at ss_hot_bcs (ss, 85 C, passives at bcs) stopped with a too-small time
+       step at a driver's set-stage tail on the schematic array.
+     - low
+     - None needed: on the extracted array it settles in 2.022 ns.
+     - Crossing run of the step bench at ss_hot_bcs.
+   * - R15
+     - With the stimulus cells the power bench takes 31.9 CPU-minutes at tt, over the
+       architecture's 25 minutes for one run.
+     - medium
+     - FILL15
+     - ``.ci/run`` wall and CPU time in the README.

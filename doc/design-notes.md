@@ -164,14 +164,15 @@ without new data at every corner, and the step bench 1.40 ns (tt), 2.07 ns (ss_h
   architecture's headroom rule (150 mV at ss_cold with the output at 2.09 V) holds with 0.23 V.
   The comment now states the margin at both resistor corners.
 
-## Unary source as eight drawn devices: lower output noise
+## Unary source as one or as eight devices: output noise
 
-- Seen: with the unary source of a cell as eight 2-finger devices (the drawn array) the noise
-  bench gives 21.70 pA/rtHz at tt, against 22.88 pA/rtHz with one 16-finger device. The
-  source devices' share is 21.56 pA/rtHz in both. The schematic of the new structure and the
-  extraction give the same figure, so the change comes from the device split, not from the
-  wiring.
-- Not traced further. Both figures are well inside the 35 pA/rtHz row.
+- Seen: with a cell's source as eight 2-finger devices (the drawn pairs) the noise bench gave
+  21.70 pA/rtHz at tt, against 22.88 pA/rtHz with one 16-finger device. The source devices'
+  share is 21.56 pA/rtHz in both; the rest fell from 7.6 to 2.4 pA/rtHz. The schematic and the
+  extraction of each structure give the same figure, so the change comes from the device split
+  in the model, not from the wiring.
+- Not traced further. The simulated netlist now has one 16-finger device a cell (see the
+  drawn array below), the higher of the two figures, well inside the 35 pA/rtHz row.
 
 ## Clock buffer: slow timed edge at high vdd, and a pulse end that raced the 1.2 V side
 
@@ -267,3 +268,80 @@ rails; only the inner nodes of series stacks float while both of their devices a
 - A planted-fault build that ran `make layout` failed in `signoff extract`, which refuses a
   layout that does not match, and signoff counts a failed build as no catch. The fault's build
   is `make gds`, which writes the GDS alone.
+
+## Crossed corners
+
+Each block's shortest bench ran once at 14 crossings of the specification's ranges, outside CI
+(`make crossings`, corners in `benches/crossings.toml`): slow and cold with both supplies high,
+fast with both low, sf and fs at 85 C and -40 C with vdd and vddd at opposite extremes, and
+the passives at the corner opposite to the transistors. Supplies are given as vdd/vddd. Every
+run converted and met every row of its bench; nothing failed that needs an own row.
+
+Bias and arrays. The static bench ran on the schematic array (one 16-finger source device a
+cell), ss_cold_high also on the extracted array with the same figures. The noise bench ran on
+the extracted array.
+
+| Corner | Conditions | I_FS (mA) | INL (LSB) | source (mV) | cascode (mV) | switch (mV) | reference (mV) | noise (pA/rtHz) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss, -40 C, 2.75/1.32 V, wcs | 4.0011 | 0.0001 | 308.1 | 661.5 | 847.9 | 300.1 | 21.027 |
+| ss_hot_high | ss, 85 C, 2.75/1.32 V, wcs | 4.0016 | 0.0001 | 221.3 | 585.9 | 791.7 | 212.5 | 23.52 |
+| ff_hot_low | ff, 85 C, 2.25/1.08 V, bcs | 4.0012 | 0.0002 | 165.8 | 361.3 | 602.1 | 161.2 | 23.976 |
+| ff_cold_low | ff, -40 C, 2.25/1.08 V, bcs | 4.0008 | 0.0002 | 252.6 | 431.3 | 657.7 | 248.6 | 21.448 |
+| sf_hot_hl | sf, 85 C, 2.75/1.08 V | 4.0021 | 0.0001 | 190.1 | 657.5 | 758.8 | 180 | 23.625 |
+| sf_hot_lh | sf, 85 C, 2.25/1.32 V | 4 | 0.0002 | 178.5 | 228.9 | 698.3 | 180 | 23.613 |
+| sf_cold_lh | sf, -40 C, 2.25/1.32 V | 4.0002 | 0.0002 | 266.6 | 301 | 755.8 | 267.6 | 21.125 |
+| fs_hot_hl | fs, 85 C, 2.75/1.08 V | 4.0026 | 0.0001 | 208.1 | 720.6 | 692.8 | 194.4 | 23.871 |
+| fs_hot_lh | fs, 85 C, 2.25/1.32 V | 4.0008 | 0.0002 | 197.3 | 289.7 | 634.3 | 194.4 | 23.862 |
+| fs_cold_hl | fs, -40 C, 2.75/1.08 V | 4.0017 | 0.0001 | 294.3 | 793.8 | 747.1 | 273 | 21.34 |
+| fs_cold_lh | fs, -40 C, 2.25/1.32 V | 4.0006 | 0.0002 | 284.3 | 360.6 | 690.4 | 273 | 21.337 |
+| ss_cold_bcs | ss, -40 C, 2.25/1.08 V, bcs | 4 | 0.0002 | 217.5 | 311.9 | 788.5 | 220.1 | 21.025 |
+| ss_hot_bcs | ss, 85 C, 2.25/1.08 V, bcs | 3.9994 | 0.0003 | 129 | 239.3 | 730.3 | 132.3 | 23.468 |
+| ff_hot_wcs | ff, 85 C, 2.75/1.32 V, wcs | 4.0025 | 0.0001 | 257.9 | 711.7 | 659.7 | 132.7 | 24.007 |
+
+The margins are vds - vdsat of b4's devices (a unary cell's current density) and of the bias
+reference, the least over both sweeps.
+
+Driver and clock buffer (driver bench on the schematic unary array, worst of its three supply
+runs a corner). Every driver flipped on every edge and held its latch state at the operating
+point.
+
+| Corner | clk to ck (ps) | ck to crossing (ps) | crossing margin (V) | hold (mV) | pending (mV) |
+|---|---|---|---|---|---|
+| ss_cold_high | 368.9 | 353.8 | 0.1179 | 1.8 | 0.7 |
+| ss_hot_high | 412.2 | 481.3 | 0.1936 | 2.2 | 3.2 |
+| ff_hot_low | 299.0 | 374.8 | 0.1866 | 2.7 | 1.3 |
+| ff_cold_low | 252.4 | 267.1 | 0.1160 | 2.1 | 0.8 |
+| sf_hot_hl | 352.3 | 430.1 | 0.2173 | 2.3 | 2.0 |
+| sf_hot_lh | 352.3 | 430.1 | 0.2173 | 2.3 | 2.0 |
+| sf_cold_lh | 306.3 | 312.0 | 0.1467 | 1.9 | 0.6 |
+| fs_hot_hl | 350.8 | 415.4 | 0.1636 | 2.5 | 1.7 |
+| fs_hot_lh | 350.8 | 415.8 | 0.1636 | 2.5 | 1.8 |
+| fs_cold_hl | 301.1 | 299.0 | 0.0893 | 2.0 | 0.7 |
+| fs_cold_lh | 301.1 | 299.4 | 0.0893 | 2.0 | 0.8 |
+| ss_cold_bcs | 368.9 | 355.0 | 0.1143 | 2.2 | 0.9 |
+| ss_hot_bcs | 417.9 | 482.5 | 0.1948 | 2.8 | 3.6 |
+| ff_hot_wcs | 283.6 | 373.7 | 0.1876 | 2.1 | 1.1 |
+
+Whole DAC (step bench on the schematic array unless said otherwise).
+
+| Corner | settling (ns) |
+|---|---|
+| ss_cold_high | 1.268 |
+| ss_hot_high | 1.594 |
+| ff_hot_low | 1.598 |
+| ff_cold_low | 1.239 |
+| sf_hot_hl | 1.587 |
+| sf_hot_lh | 1.675 |
+| sf_cold_lh | 1.291 |
+| fs_hot_hl | 1.565 |
+| fs_hot_lh | 1.699 |
+| fs_cold_hl | 1.260 |
+| fs_cold_lh | 1.312 |
+| ss_cold_bcs | 1.664 |
+| ss_hot_bcs | 2.022 (extracted; the schematic run stopped, see below) |
+| ff_hot_wcs | 1.267 |
+
+At ss_hot_bcs the schematic run stopped at 12.275 ns with a too-small time step at the tail
+of driver xda0's set stage, at the end of the selection's edge for the 255-to-0 step. The same
+transistors at wcs settle in 2.08 ns, and the run on the extracted array completes, so the stop
+is taken as numerical.
