@@ -1,12 +1,3 @@
-"""Post script of the unary_cout bench: outp capacitance of one unary array, cells half on.
-
-Reads cout_dc.txt and cout.txt in $SIGNOFF_DIR and prints
-  cout_ff       C = Im(I) / (2 pi f) at 100 MHz, the row's figure
-  cout_10m_ff   the same at 10 MHz (own: the load is a capacitance when the two agree)
-  ion_ma        dc current into outp, 8 cells of 16 I_u (own: the bias is right)
-Exits non-zero on a missing file, a current more than 10% off 8 x 251 uA, or a 10 and 100 MHz
-capacitance more than 10% apart.
-"""
 import math
 import os
 import sys

@@ -1,16 +1,9 @@
-"""Joins Magic's finger-by-finger MOS lines back into the drawn multi-finger devices.
+"""usage: python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice
 
-usage: python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice
-
-Magic writes every gate finger as its own device, which would make rolid_unary's extraction
-ten times the schematic's device count in the whole-DAC transients. Fingers with the same
-gate, bulk, width, length and channel nets are grouped, turned to one source/drain
-orientation, and written as devices of the drawn finger count (FINGERS), each its own
-instance. The sixteen unit fingers of a cell's source become one device, as in the schematic:
-as eight devices the static bench's DC sweep needed gmin stepping at most codes. Areas and perimeters are
-summed over the fingers of a device. Fingers whose channel is shorted (drain and source on
-one net, the dummy ring) carry no current and become one instance with m. Capacitors and
-every other line pass unchanged.
+Magic writes every gate finger as a device. Fingers on the same nets join into the drawn
+devices (FINGERS); a cell's sixteen source fingers become one device, as in the schematic,
+since eight parallel devices left the static bench's DC sweep to gmin stepping. Dummies with
+a shorted channel become one instance with m.
 """
 import re
 import sys
