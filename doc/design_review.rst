@@ -160,8 +160,10 @@ Review of the first cut
      - The power bench ran the binding power row at reltol 1e-3, shown only on the first-cut
        driver.
      - medium
-     - FILL9a
-     - FILL9b
+     - Open. At reltol 1e-4 with KLU the power bench stops at 164 ns with a too-small time
+       step at ``ck``; a run without KLU takes about an hour, outside CI. The bench stays at
+       1e-3 and the item stands in the pending list.
+     - Power bench at tt, a pair of runs.
    * - R10
      - ``rolid_bias`` claimed 0.15 V of saturation margin at every corner, and its own
        comment gave 0.13 V with the resistor at the corner opposite to the transistors.
@@ -203,5 +205,6 @@ Review of the first cut
      - With the stimulus cells the power bench takes 31.9 CPU-minutes at tt, over the
        architecture's 25 minutes for one run.
      - medium
-     - FILL15
+     - Open, in the pending list. A 100 ps largest step did not shorten the run (33.8
+       CPU-minutes); the time-out is 40 minutes.
      - ``.ci/run`` wall and CPU time in the README.

@@ -9,17 +9,18 @@ cells. Each sub-DAC has 16 unary cells of 16 LSB and binary cells of 1, 1, 2, 4 
 second 1-LSB cell, the spare, only balances the zero). The full-scale differential output
 current is 4.0 mA into 25 ohm from each output to the 2.5 V supply (50 ohm differential).
 
-This state of the project (step 1 of the architecture's Order of work) is the whole DAC as first-cut transistors,
-driven by TRI-DEMRZ selection vectors from the golden Python model, converting a ramp and a
-sine at the typical corner, with a bench for every transistor row of the specification. The
-Python model of the specification's SFDR and SNDR rows, the SystemVerilog decoder, the drawn
-unary array and the datasheet come later; `signoff/pending` lists them.
+This state of the project is the second step of the architecture's order of work. The whole
+DAC is transistors at every corner, driven by TRI-DEMRZ selection vectors from the golden Python
+model through kit standard cells, and `rolid_unary` (one sub-DAC's 16 unary cells with their
+switches and dummies) is drawn common-centroid by a klayout.db script, extracted and simulated in
+place in both sub-DACs. The Python model of the specification's SFDR and SNDR rows, the
+SystemVerilog decoder and the datasheet come in the last step; `signoff/pending` lists them.
 
 ## Block diagram
 
 ```
  code[7:0] --> decoder (1.2 V, sg13_lv) --sel_a[20:0]--> 21 drivers A --gp/gn--> array A --+
- (now: TRI-DEMRZ vectors from Python)    --sel_b[20:0]--> 21 drivers B --gp/gn--> array B --+ outp/outn
+ (now: vectors from Python, kit buffers) --sel_b[20:0]--> 21 drivers B --gp/gn--> array B --+ outp/outn
    clk ----> clock buffer 1.2 -> 2.5 V --ck--> all 42 drivers                              | summed
  iref (bench, 125.5 uA) --> cascode bias mirror --vbn, vbc--> arrays A and B   25 ohm to vdd <--+ each side
 ```
@@ -27,72 +28,88 @@ unary array and the datasheet come later; `signoff/pending` lists them.
 | Block | File | What it is |
 |---|---|---|
 | `rolid_bias` | `spice/rolid_bias.sp` | Low-voltage cascode mirror: 8 unit sources and cascodes take iref = 8 I_u; vbc = vbn + iref x 3.98 kohm; MIM decoupling on both lines. |
-| `rolid_unary` | `spice/rolid_unary.sp` | One sub-DAC's 16 unary cells: cascoded hv NMOS source of 16 I_u (80u/4u, 320 um2), hv NMOS switch pair (20u/0.45u), edge dummies. |
+| `rolid_unary` | `spice/rolid_unary.sp`, `layout/rolid_unary.py` | One sub-DAC's 16 unary cells: cascoded hv NMOS source of 16 I_u (80u/4u, 320 um2), hv NMOS switch pair (20u/0.45u), dummy ring. Drawn: 16 x 8 unit pairs common-centroid (one quadrant mirrored about both axes), cascodes and switch pairs in one column a cell below, matched drain tracks; 17,021 um2. |
 | `rolid_binary` | `spice/rolid_binary.sp` | Cells of 1, 1, 2, 4, 8 I_u from the same unit device (5u/4u), same current densities. |
 | `rolid_driver` | `spice/rolid_driver.sp` | Latched switch driver: 1.2 V input, level shift to 2.5 V, register on the rising edge of ck, cross-coupled NAND output stage whose outputs cross high (one switch always conducts). |
-| `rolid_clkbuf` | `spice/rolid_clkbuf.sp` | 1.2 V clk to the 2.5 V ck of all 42 drivers. |
+| `rolid_clkbuf` | `spice/rolid_clkbuf.sp` | 1.2 V clk to a 2.5 V ck pulse (0.43 to 0.59 ns) for all 42 drivers, its end cut by a series device so that it never races the 1.2 V side. |
 | `rolid_core` | `spice/rolid_core.sp` | Bias and both sub-DACs' arrays (parent). |
 | `rolid_top` | `spice/rolid_top.sp` | `rolid_core`, 42 drivers, clock buffer (parent). |
 | golden selection | `model/tridemrz.py` | TRI-DEMRZ cell selection (hold, zero, PRBS31 with the dense seed, alternation), bit-exact reference for the decoder; writes the vectors in `tests/cases/`. |
 | spectrum | `model/spectrum.py` | SFDR and SNDR of the continuous output with its hold, DC bin apart. |
+| extraction joiner | `layout/merge_fingers.py` | Joins Magic's finger-by-finger extraction into the drawn devices for simulation. |
+
+![rolid_unary](doc/img/rolid_unary.png)
+
+The drawn `rolid_unary` (`make layout-png`): the source array with its dummy ring above, one
+column a cell with the cascode and switch pair below, and the outp and outn buses.
 
 ## Results
 
-Made by `.ci/run` (`make test`: pytest, then `signoff run signoff/rolid.toml`) on a clean
-clone of commit 6f4136b on 2026-12-19, this machine (8 cores); the figures equal those of an
-earlier `signoff run -j 6` at commit b4fd4df, which has the same circuits. Every block is
-simulated from its SPICE netlist: no layout is drawn yet, so the rows that the specification
-judges on extracted transistors are met on the schematic only, with estimated wire loads. The
-verdict was SIGNOFF OPEN: every failed item stands in `signoff/pending`; the faults check
-(two planted driver faults, each caught by row `settling`) passed.
+Made by `signoff run signoff/rolid.toml -j 6` at commit RUNCOMMIT on 2026-12-20, this machine
+(8 cores): 2955 s and 186 CPU-minutes, verdict SIGNOFF OPEN (every failed item stands in
+`signoff/pending`), faults check 2 of 2 caught. `rolid_unary` is simulated from its extraction
+(capacitance only, fingers joined into the drawn devices) in both sub-DACs; every other block
+from its SPICE netlist with estimated wire loads. signoff labels a row "on the schematic"
+while any block it reads is unextracted, so the rows the specification judges on extracted
+transistors are met with the unary arrays extracted and the binary cells, bias and drivers as
+schematics.
 
 | Row (specification) | Limit | Worst value | Where | State |
 |---|---|---|---|---|
-| `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | ss_hot, ff_hot | met (schematic) |
-| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 2.07 ns | ss_hot (tt 1.40) | met (schematic) |
-| `unary_mismatch` sigma, mean of 20 seeds | <= 0.5 % | 0.180 % | tt | met (schematic) |
+| `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | ss_hot, ff_hot | met |
+| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 2.027 ns | ss_hot (tt 1.409) | met |
+| `unary_mismatch` sigma, mean of 20 seeds | <= 0.5 % | 0.176 % | tt | met |
 | `output_noise` at 10 MHz, midscale | <= 35 pA/rtHz | 23.99 pA/rtHz | ff_hot | met |
-| `power`, both supplies, loads excluded | <= 48 mW | 29.75 mW, decoder not included | tt | met, without the decoder |
+| `power`, both supplies, loads excluded | <= 48 mW | 30.19 mW, decoder not included | tt | met, without the decoder |
+| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.77 dBc | tt | met |
+| `conversion` 32-code ramp, end-point error | <= 0.5 LSB | 0.003 LSB | sf_cold | met at all five corners |
 | `sfdr` model, 5 to 100 MHz, 20 seeds | >= 55 dBc | not measured | | pending: the model |
 | `sndr` model | >= 45 dB | not measured | | pending: the model |
 | `model_agreement` | <= 0.25 LSB | not measured | | pending: the model |
+| `decoder_bench`, `decoder_reset`, `decoder_slack`, `decoder_route` | 0, 0, >= 0 ns, 0 | not measured | | pending: the decoder |
 | `sfdr_stretch` (stretch) | >= 62 dBc | not measured | | with the model |
-| `static_inl` (stretch), 20 seeds | <= 0.5 LSB | 0.164 LSB | tt sample 7 | met (schematic) |
-| `offset` (report), 20 seeds | | -0.149 .. 0.123 LSB | tt | report |
+| `static_inl` (stretch), 20 seeds | <= 0.5 LSB | 0.188 LSB | tt sample 2 | met |
+| `offset` (report), 20 seeds | | -0.156 .. 0.112 LSB | tt | report |
 | `sfdr_randomization_off` (report) | | not measured | | with the model |
 
 | Row (project's own) | Limit | Worst value | Where | State |
 |---|---|---|---|---|
-| `sine_tt` 128-sample tone, 99.6 MHz, transistors | >= 50 dBc | 55.79 dBc | tt | met |
-| `sine_tt_sndr` same tone, 0 to 100 MHz | >= 44 dB | 48.18 dB | tt | met |
-| `ramp_tt` (report) 64-code ramp, end-point error | <= 0.5 LSB | 0.0034 LSB | tt | met |
-| `driver_crossing` gates cross above switch turn-on | >= 0 V | 0.138 V | sf_cold | met |
+| `sine_tt_sndr` 128-sample tone, 0 to 100 MHz | >= 44 dB | 48.21 dB | tt | met |
+| `ab_gain_sigma` A/B gain difference, sigma of 20 seeds | <= 0.09 % | 0.054 % | tt | met |
+| `unary_mismatch_ss_cold` sigma, mean of 20 seeds | <= 0.25 % | 0.192 % | ss_cold | met |
+| `driver_crossing` gates cross above switch turn-on | >= 0 V | 0.126 V | ss_cold | met |
 | `driver_flip` every edge takes new data | 1 | 1 | all corners | met |
 | `driver_state` latch states hold at the operating point | 1 | 1 | all corners | met |
-| `driver_hold` gate movement, edge without new data | <= 10 mV | 2.3 mV | ff_hot | met |
-| `driver_pending` gate movement, data change to its edge | <= 10 mV | 0.9 mV | ss_hot | met |
-| `clock_pulse_hold` ck pulse ends before the data changes | >= 0 ps | 521 ps | ss_hot | met |
-| `clock_delay` clk to ck | <= 500 ps | 464 ps | ss_hot | met |
-| `driver_delay` ck to gate crossing | <= 500 ps | 491 ps | ss_hot | met |
+| `driver_hold` gate movement, periods without new data | <= 10 mV | 2.7 mV | ff_hot | met |
+| `driver_pending` gate movement, data change to its edge | <= 10 mV | 3.6 mV | ss_hot | met |
+| `clock_pulse_hold` ck pulse ends before the data changes | >= 0 ps | 824 ps | ss_hot | met |
+| `clock_delay` clk to ck | <= 500 ps | 417.9 ps | ss_hot | met |
+| `driver_delay` ck to gate crossing | <= 500 ps | 479.5 ps | ss_hot | met |
 
-Other figures of the same run: I_FS with A holding equals I_FS with B holding at every corner
-without mismatch; over 20 seeds at tt the A/B gain difference `ab_gain_pct` lies between -0.110
-and +0.135 % (the design review's DR1: the image at fs/2 - f_in is half of it); the power splits
-into about 20.7 mW for the arrays and bias (static bench), 42 drivers at 269 uW each and
-3.4 mW for the clock buffer at tt (driver bench, every clock toggling), with 0.43 mW of it from
-vddd. The power figure leaves the decoder out until the decoder exists (design review DR4); the
-architecture budgets 6 mW for it.
+The driver rows take the worst of three runs a corner (the corner's own supplies, and each
+supply at its other extreme), with the drivers loaded by the extracted unary array. The
+power splits into 20.74 mW for the arrays and bias (static bench, code 128), 42 drivers at
+242.5 uW each, 3.34 mW for the clock buffer (driver bench, every clock toggling), and 0.23 mW
+for the 43 kit cells that stand for the decoder's output stage, all at tt. The power figure
+leaves the decoder out until the decoder exists (design review DR4); the architecture budgets
+6 mW for it.
+
+`signoff run signoff/rolid_unary.toml` (the drawn array alone, kind analog): DRC 0 errors, LVS
+match, output capacitance 150.9 fF at tt against 560 fF, the planted wrong-drain fault caught
+by LVS; SIGNOFF PASS.
+
+The crossed corners (14 crossings of the supply, temperature, process and passive ranges,
+outside CI) and their figures are in the design notes. Every run met its bench's rows.
 
 The transistor tone's spectrum (`make`, power bench at tt):
 
 ![spectrum](doc/img/sine_tt.png)
 
-The 64-code ramp with TRI-DEMRZ running (ramp bench at tt):
+The 32-code ramp with TRI-DEMRZ running (ramp bench at tt):
 
 ![ramp](doc/img/ramp_tt.png)
 
-Last CI run (`.ci/run` on a clean clone of commit 6f4136b, this machine, 8 cores, empty HOME):
-67 tests passed, SIGNOFF OPEN, wall time 1053 s.
+CICLAUSE
 
 ## Tools the project needs
 
@@ -102,13 +119,17 @@ Last CI run (`.ci/run` on a clean clone of commit 6f4136b, this machine, 8 cores
   last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
   stands in `signoff/pending`.
 - Python 3 with numpy, scipy, matplotlib and pytest (installed by the make targets when
-  missing).
+  missing), and a Python with the klayout module (`$PYTHON_EXE`) for the layout script.
+- Magic, which signoff runs to extract the drawn array.
 
 ## Commands
 
 - `make` converts the 128-sample test tone (99.6 MHz) with the whole DAC at tt, prints SFDR,
   SNDR and power, and writes the spectrum to `build/spectrum.png`.
-- `make test` runs the tests (`pytest`) and the sign-off (`signoff run signoff/rolid.toml`).
+- `make test` draws and extracts `rolid_unary`, runs the tests (`pytest`) and the sign-off of
+  each configuration in `signoff/` (`rolid_unary.toml`, then `rolid.toml`).
 
 While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, and `make vectors`
-regenerates the vector files from the golden model.
+regenerates the vector files from the golden model. `make gds` draws the unary array,
+`make layout` also extracts it, `make layout-png` redraws its picture, and `make crossings`
+runs each block's shortest bench at the crossed corners.
