@@ -45,7 +45,7 @@ column a cell with the cascode and switch pair below, and the outp and outn buse
 
 ## Results
 
-Made by `signoff run signoff/rolid.toml -j 6` at commit RUNCOMMIT on 2026-12-20, this machine
+Made by `signoff run signoff/rolid.toml -j 6` at commit 4fbaf22 on 2026-12-20 (later commits change documents and comments only), this machine
 (8 cores): 2955 s and 186 CPU-minutes, verdict SIGNOFF OPEN (every failed item stands in
 `signoff/pending`), faults check 2 of 2 caught. `rolid_unary` is simulated from its extraction
 (capacitance only, fingers joined into the drawn devices) in both sub-DACs; every other block
@@ -109,7 +109,8 @@ The 32-code ramp with TRI-DEMRZ running (ramp bench at tt):
 
 ![ramp](doc/img/ramp_tt.png)
 
-CICLAUSE
+`.ci/run` runs `make test`: the tests, the drawn array's configuration, then the whole
+sign-off; it prints the pending list, its wall time and its CPU time.
 
 ## Tools the project needs
 
