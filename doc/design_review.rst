@@ -161,8 +161,8 @@ Review of the first cut
        driver.
      - medium
      - Open. At reltol 1e-4 with KLU the power bench stops at 164 ns with a too-small time
-       step at ``ck``; a run without KLU takes about an hour, outside CI. The bench stays at
-       1e-3 and the item stands in the pending list.
+       step at ``ck``; a run without KLU, outside CI, had not finished after 100 minutes. The
+       bench stays at 1e-3 and the item stands in the pending list.
      - Power bench at tt, a pair of runs.
    * - R10
      - ``rolid_bias`` claimed 0.15 V of saturation margin at every corner, and its own

@@ -248,6 +248,17 @@ rails; only the inner nodes of series stacks float while both of their devices a
   period at the selection change, plus 172 lv transistors; it was not profiled. The ramp was
   cut to 32 codes, 0 to 255 in steps of about 8.2.
 
+
+## Power bench: reltol 1e-4 reference not reached
+
+- Seen: at reltol 1e-4 with KLU the power bench at tt stopped at 164.025 ns with a too-small
+  time step at `ck`, after 21.4 CPU-minutes. Without KLU the run had not finished after
+  100 minutes (92 CPU-minutes on a shared machine). A 100 ps largest step at reltol 1e-3 gave
+  p_mw 30.186 mW, SFDR 55.79 dBc and SNDR 48.22 dB in 33.8 CPU-minutes, against 30.190 mW,
+  55.77 dBc and 48.21 dB with 50 ps: the run is not limited by its largest step.
+- Not fixed. The bench stays at reltol 1e-3; that it equals 1e-4 on the present driver is not
+  shown and stands in the pending list.
+
 ## Drawn unary array: extraction finger by finger
 
 - Seen: signoff's Magic extraction writes every gate finger as its own device, 680 MOS an
