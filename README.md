@@ -110,7 +110,14 @@ The 32-code ramp with TRI-DEMRZ running (ramp bench at tt):
 ![ramp](doc/img/ramp_tt.png)
 
 `.ci/run` runs `make test`: the tests, the drawn array's configuration, then the whole
-sign-off; it prints the pending list, its wall time and its CPU time.
+sign-off; it prints the pending list, its wall time and its CPU time. Its last run, on a clean
+clone of commit ff4dfc7 with an empty HOME on this machine (8 cores, one more simulation
+running beside it), passed 67 tests and ended SIGNOFF PASS for `rolid_unary.toml`, but SIGNOFF
+FAIL for `rolid.toml`: the static bench at sf_cold did not finish within its 5-minute time-out
+(every other item as in the table above, faults 2 of 2). The time-out is now 15 minutes; that
+run alone takes 276 s on an idle machine, since some codes still need gmin stepping. Wall time
+3084 s, CPU time 198 minutes, over the architecture's 30 minutes and 180 CPU-minutes (pending
+item `ci_time`); the power bench alone took 38 minutes.
 
 ## Tools the project needs
 

@@ -276,6 +276,9 @@ rails; only the inner nodes of series stacks float while both of their devices a
 - Fix: each cell's source is simulated as one 16-finger device, in the schematic and in the
   joined extraction. LVS still compares the drawn pairs, merged as parallel devices. The cost
   is one mismatch draw of the length spread a cell instead of eight, which is pessimistic.
+  Some codes still need gmin stepping (up to 122 of 1532 sweep points in one sample), the
+  shorted dummies at vbn among the causes: a static run at sf_cold takes 276 s alone and
+  passed its first 5-minute time-out in a loaded CI run. The time-out is 15 minutes.
 - A planted-fault build that ran `make layout` failed in `signoff extract`, which refuses a
   layout that does not match, and signoff counts a failed build as no catch. The fault's build
   is `make gds`, which writes the GDS alone.
