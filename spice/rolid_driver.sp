@@ -61,6 +61,7 @@ XONR gn  rb  nr  vss sg13_hv_nmos w=1.5u l=0.45u
 XONG nr  gp  vss vss sg13_hv_nmos w=1.5u l=0.45u
 * late stacks, on once ap/an has turned, after the crossing. Without them the falling gate
 * was still 14 mV above vss when the data changed 2.2 ns after a flip (ss_hot).
+* 1.5 um: they fight the opposite edge until its set input falls; 3 um cost 28 ps at ss_hot
 XOLS gp  sb  nh  vss sg13_hv_nmos w=1.5u l=0.45u
 XOLA nh  ap  vss vss sg13_hv_nmos w=1.5u l=0.45u
 XOLR gn  rb  nk  vss sg13_hv_nmos w=1.5u l=0.45u

@@ -106,6 +106,7 @@ xp15 outp gp15 t15 vss sg13_hv_nmos w=20u l=0.45u ng=2
 xn15 outn gn15 t15 vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * dummy ring
+* 52 unit pairs of the array's own size, so edge pairs see the same neighbours
 xdum vss vbn vss vss sg13_hv_nmos w=10u l=4u ng=2 m=52
 
 .ends rolid_unary
