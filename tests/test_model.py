@@ -1,0 +1,274 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import bench, blocks, dac, spectrum, tridemrz
+
+N = 4096
+LSB_IDEAL = 2 * 4.0e-3 / 255
+
+
+def sinc(x):
+    return np.sinc(x)
+
+
+def with_cells(params, i_cell):
+    return dac.Parameters(**{**params.__dict__, "i_cell": i_cell})
+
+
+# ideal converter
+
+@pytest.mark.parametrize("f_hz", [5e6, 99.6e6])
+def test_ideal_dac_is_quantisation_limited(f_hz):
+    k = dac.tone_bin(N, f_hz)
+    result = dac.tone(dac.ideal(), N, k)
+    # 8 bits over 0..100 MHz of 125: 6.02 x 8 + 1.76 + 10 log10(125/100) = 50.9 dB; near
+    # 100 MHz the hold lowers the carrier by up to 2.4 dB and the noise by about half that
+    droop = -20 * math.log10(sinc(k / N))
+    assert 50.9 - droop / 2 - 1.5 < result["sndr_db"] < 50.9 + 1.5
+    assert 60 < result["sfdr_db"] < 80
+    assert result["image_dbc"] < -80
+
+
+def test_ideal_dac_randomization_off_is_the_same():
+    k = dac.tone_bin(N, 20e6)
+    on = dac.tone(dac.ideal(), N, k, dem_en=True)
+    off = dac.tone(dac.ideal(), N, k, dem_en=False)
+    assert abs(on["sndr_db"] - off["sndr_db"]) < 0.01
+
+
+def test_seven_bit_loses_six_db():
+    """A factor of 2 in the step (one bit fewer) must show: 7-bit codes lose about 6 dB."""
+    k = dac.tone_bin(N, 5e6)
+    codes = spectrum.tone_codes(N, k)
+    y8 = dac.record(dac.ideal(), codes)
+    y7 = dac.record(dac.ideal(), (codes // 2) * 2)
+    r8 = spectrum.analyse(y8, N, dac.M_POINTS, k)
+    r7 = spectrum.analyse(y7, N, dac.M_POINTS, k)
+    assert 4.5 < r8["sndr_db"] - r7["sndr_db"] < 7.5
+
+
+# channel mismatch
+
+@pytest.mark.parametrize("f_hz", [20e6, 80e6])
+def test_ab_gain_difference_gives_its_image(f_hz):
+    ideal = dac.ideal()
+    cells = ideal.i_cell.copy()
+    cells[0] *= 1.001
+    cells[1] *= 0.999
+    k = dac.tone_bin(N, f_hz)
+    result = dac.tone(with_cells(ideal, cells), N, k, noise=False)
+    image = N // 2 - k
+    expected = 20 * math.log10(0.002 / 2) + 20 * math.log10(sinc(image / N) / sinc(k / N))
+    assert abs(result["image_dbc"] - expected) < 0.5
+
+
+def test_image_follows_the_sign_free_size_of_the_difference():
+    ideal = dac.ideal()
+    k = dac.tone_bin(N, 40e6)
+    levels = []
+    for gain_a, gain_b in ((1.002, 0.998), (0.998, 1.002), (1.001, 0.999)):
+        cells = ideal.i_cell.copy()
+        cells[0] *= gain_a
+        cells[1] *= gain_b
+        levels.append(dac.tone(with_cells(ideal, cells), N, k, noise=False)["image_dbc"])
+    # the quantisation noise in the image bin (-84 dBc or lower) moves each level by up to
+    # 0.3 dB
+    assert abs(levels[0] - levels[1]) < 0.6
+    assert abs(levels[0] - levels[2] - 20 * math.log10(2)) < 0.6
+
+
+# static levels
+
+def test_one_cell_high_gives_its_static_error():
+    ideal = dac.ideal()
+    cells = ideal.i_cell.copy()
+    cells[0, 5] *= 1.01
+    sel_on = tridemrz.sel_hold(200)          # u5 steered to outp
+    sel_off = tridemrz.sel_hold(10)          # u5 steered to outn
+    zero = tridemrz.sel_zero()
+    for sel, sign in ((sel_on, 1), (sel_off, -1)):
+        assert (sel >> 5) & 1 == (sign > 0)
+        error = (dac.static_transfer(with_cells(ideal, cells), [sel], [zero])
+                 - dac.static_transfer(ideal, [sel], [zero]))[0]
+        # 1 % of 16 I_u, to one side: 0.16 I_u = 0.08 LSB of I_d
+        assert error / LSB_IDEAL == pytest.approx(sign * 0.08, abs=1e-9)
+
+
+def test_ideal_levels_follow_the_code():
+    ideal = dac.ideal()
+    cycles = tridemrz.schedule([0, 255, 128, 37])
+    levels = dac.static_transfer(ideal, [c.sel_a for c in cycles], [c.sel_b for c in cycles])
+    i_u = 4.0e-3 / 255
+    assert np.allclose(levels / i_u, [2 * c - 256 for c in (0, 255, 128, 37)], atol=1e-9)
+
+
+def test_output_conductance_lowers_the_larger_side():
+    ideal = dac.ideal()
+    leaky = dac.Parameters(**{**ideal.__dict__, "g_unit": 1e-6})
+    i_p, _ = dac.static_levels(leaky, dac.bits([tridemrz.sel_hold(255)], [tridemrz.sel_zero()]))
+    i_p0, _ = dac.static_levels(ideal, dac.bits([tridemrz.sel_hold(255)], [tridemrz.sel_zero()]))
+    units = 255 + 8 + 136
+    drop = ideal.r_load * i_p0[0]
+    assert i_p[0] == pytest.approx(i_p0[0] - units * 1e-6 * drop, rel=2e-3)
+
+
+# edge charges
+
+def test_late_rise_takes_its_charge():
+    ideal = dac.ideal()
+    late = dac.Parameters(**{**ideal.__dict__, "delay_rise": 20e-12, "delay_fall": 0.0})
+    on = dac.bits([0, 1], [0, 0])            # a0 to outp at edge 1, back at edge 0
+    i_p, i_n = dac.static_levels(late, on)
+    charges = dac.edge_charges(late, on, i_p, i_n, np.zeros((2, dac.NBITS)))
+    # rise 10 ps late and fall 10 ps early against the common delay
+    i_cell = ideal.i_cell[0, 0]
+    assert charges[1] == pytest.approx(-2 * i_cell * 10e-12)
+    assert charges[0] == pytest.approx(-2 * i_cell * 10e-12)
+
+
+def test_glitch_scales_with_weight():
+    ideal = dac.ideal()
+    glitchy = dac.Parameters(**{**ideal.__dict__, "glitch_rise": 1e-15, "glitch_fall": 3e-15})
+    on = dac.bits([0, 1 << 20], [0, 0])      # b4 (8 I_u): half a unary cell's glitch
+    i_p, i_n = dac.static_levels(glitchy, on)
+    charges = dac.edge_charges(glitchy, on, i_p, i_n, np.zeros((2, dac.NBITS)))
+    assert charges[1] == pytest.approx(0.5e-15)
+    assert charges[0] == pytest.approx(1.5e-15)
+
+
+# parameter file
+
+def good_parameters():
+    ideal = dac.ideal()
+    data = {key: getattr(ideal, key) for key in {**dac.STATIC_KEYS, **dac.EDGE_KEYS}}
+    return {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+            for key, value in data.items()}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(good_parameters()))
+    params = dac.load_parameters(str(path))
+    assert params.i_unit == pytest.approx(4.0e-3 / 255)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(dac.ParameterError):
+        dac.load_parameters(str(tmp_path / "none.json"))
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(good_parameters())[:-20])
+    with pytest.raises(dac.ParameterError):
+        dac.load_parameters(str(path))
+
+
+@pytest.mark.parametrize("key, value", [("i_cell", [[1.0] * 21]), ("g_unit", "x"),
+                                        ("c_unit", float("nan")), ("skew_sigma", -1e-12),
+                                        ("vdd", True)])
+def test_bad_parameter_fails(key, value):
+    data = good_parameters()
+    data[key] = value
+    with pytest.raises(dac.ParameterError):
+        dac.parameters_from(data)
+
+
+def test_missing_edge_parameter_fails_unless_static():
+    data = good_parameters()
+    del data["glitch_rise"]
+    with pytest.raises(dac.ParameterError):
+        dac.parameters_from(data)
+    assert dac.parameters_from(data, static_only=True).glitch_rise == 0.0
+
+
+# measurements of the block runs
+
+def step_wave(t50, step, pulse_charge, t0=10e-9):
+    t = np.arange(0, 20e-9, 1e-12)
+    y = np.where(t < t50, 0.0, step)
+    # triangular pulse 100 ps wide after the crossing
+    centre = t50 + 200e-12
+    y = y + pulse_charge / 100e-12 * np.clip(1 - np.abs(t - centre) / 100e-12, 0, None)
+    return t, y
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_figures_known_answer(rising):
+    t0 = 10e-9
+    step = 2e-3 if rising else -2e-3
+    t, y = step_wave(t0 + 600e-12, step, 3e-15)
+    delay, charge, measured = blocks.edge_figures(t, y, t0, rising)
+    assert delay == pytest.approx(600e-12, abs=1.5e-12)
+    assert charge == pytest.approx(3e-15, rel=0.02, abs=2e-17)
+    assert measured == pytest.approx(step)
+
+
+def test_edge_figures_wrong_direction_fails():
+    t, y = step_wave(10.6e-9, 2e-3, 0.0)
+    with pytest.raises(blocks.BlockRunError):
+        blocks.edge_figures(t, y, 10e-9, rising=False)
+
+
+def test_crossings_both_directions():
+    t = np.linspace(0, 1, 1001)
+    y = np.sin(2 * np.pi * 2 * t + 0.3)
+    up = blocks.crossings(t, y, 0.0, True)
+    down = blocks.crossings(t, y, 0.0, False)
+    phase = 0.3 / (4 * np.pi)
+    assert np.allclose(up, [0.5 - phase, 1.0 - phase], atol=1e-4)
+    assert np.allclose(down, [0.25 - phase, 0.75 - phase], atol=1e-4)
+
+
+def test_read_table_missing_and_garbled(tmp_path):
+    with pytest.raises(blocks.BlockRunError):
+        blocks.read_table(str(tmp_path / "none.txt"), 2)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1 2\n3 x\n")
+    with pytest.raises(blocks.BlockRunError):
+        blocks.read_table(str(bad), 2)
+    short = tmp_path / "short.txt"
+    short.write_text("1 2 3\n")
+    with pytest.raises(blocks.BlockRunError):
+        blocks.read_table(str(short), 2)
+
+
+def test_agree_vectors_garbled(tmp_path):
+    path = tmp_path / "vec.csv"
+    path.write_text("# generated\nn,sel_a,sel_b\n0,1,x\n")
+    with pytest.raises(blocks.BlockRunError):
+        blocks.agree_states(str(path))
+    with pytest.raises(blocks.BlockRunError):
+        blocks.agree_states(str(tmp_path / "none.csv"))
+
+
+def test_agree_vectors_are_the_golden_selections():
+    rows = blocks.agree_states("tests/cases/vec_agree.csv")
+    golden = tridemrz.agree_cycles()
+    assert [(r[0], r[1]) for r in rows] == [(c.sel_a, c.sel_b) for c in golden]
+
+
+# worst of the tones
+
+def test_worst_picks_in_both_orders():
+    a = {"sfdr_db": 60.0, "image_dbc": -70.0}
+    b = {"sfdr_db": 58.0, "image_dbc": -65.0}
+    assert bench.worst([a, b], "sfdr_db")[0] == 58.0
+    assert bench.worst([b, a], "sfdr_db")[0] == 58.0
+    assert bench.worst([a, b], "image_dbc", lowest=False)[0] == -65.0
+    assert bench.worst([b, a], "image_dbc", lowest=False)[0] == -65.0
+
+
+def test_worst_refuses_nan():
+    with pytest.raises(ValueError):
+        bench.worst([{"sfdr_db": float("nan")}], "sfdr_db")
+
+
+def test_tone_bins_are_coherent():
+    bins = [dac.tone_bin(N, f) for f in bench.TONES_HZ]
+    assert all(k % 2 == 1 and math.gcd(k, N) == 1 for k in bins)
+    assert abs(bins[-1] / (N * dac.T_CLOCK) - 99.6e6) < 0.1e6
+    assert abs(bins[0] / (N * dac.T_CLOCK) - 5e6) < 0.1e6
