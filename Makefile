@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tone test pytest signoff signoff-unary vectors plots deps tools gds layout layout-png sim-% crossings clean
+.PHONY: all tone test pytest signoff signoff-unary vectors plots model-sweep datasheet deps tools gds layout layout-png sim-% crossings clean
 
 all: tone
 
@@ -60,16 +60,29 @@ crossings: deps tools layout
 vectors: deps
 	$(PYTHON) -m model.tridemrz vectors --out tests/cases
 
-# The README's plots, from the last `signoff run` (build/signoff/rolid).
+# The README's and the datasheet's plots, from the last `signoff run` (build/signoff/rolid).
+RUN := build/signoff/rolid
 plots: deps
-	$(PYTHON) benches/plot_spectrum.py build/signoff/rolid/spec/power/tt doc/img/sine_tt.png
-	$(PYTHON) benches/plot_ramp.py build/signoff/rolid/spec/ramp/tt doc/img/ramp_tt.png
+	$(PYTHON) benches/plot_spectrum.py $(RUN)/spec/power/tt doc/img/sine_tt.png
+	$(PYTHON) benches/plot_ramp.py $(RUN)/spec/ramp/tt doc/img/ramp_tt.png
+	$(PYTHON) benches/plot_step.py $(RUN)/spec/step/tt doc/img/step_tt.png
+	$(PYTHON) benches/plot_inl.py $(RUN) doc/img/inl_tt.png
+
+# SFDR and SNDR against frequency, randomization on and off, over every model run of the last
+# sign-off; its records doc/model_sweep.csv and .md are committed, misses too
+model-sweep: deps
+	$(PYTHON) -m model.sweep $(RUN) doc/model_sweep
+
+datasheet: deps
+	$(PYTHON) benches/datasheet.py $(RUN) doc/datasheet.md
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps tools layout
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	  echo "signoff run $(CONFIG) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown), $$(date -u '+%Y-%m-%d %H:%M UTC')" > $(RUN)/run-info.txt; \
+	  exit $$status
 
 # The drawn unary array alone: DRC, LVS, its output capacitance and its planted fault.
 signoff-unary: deps tools layout

@@ -27,7 +27,9 @@ Review of the plan
      - Unary cell of 320 um2 of source, drawn common-centroid. The static bench measures
        sigma(g_A - g_B) = 0.071 % over 20 samples at tt against the 0.09 % budget.
      - Bench ``static`` (``ifs_ma`` with A and with B holding, ``ab_gain_pct``); own row
-       ``ab_gain_sigma``. The model's image figure comes with the model.
+       ``ab_gain_sigma``; bench ``model`` prints ``image_dbc`` beside ``sfdr_db`` at every
+       corner and sample; test ``tests/test_model.py`` (a 0.2 % A/B gain difference gives its
+       image within 0.5 dB).
    * - DR2
      - 50 um2 at Vov 0.4 V gives 0.50 % unary sigma, not 0.40 %, and cold lowers Vov.
      - high
@@ -37,8 +39,8 @@ Review of the plan
      - The test tone's mean I_d is -1 I_u, a DC spur at -45 dBc that would set SFDR.
      - high
      - The DC bin is the offset and is reported apart. SFDR and SNDR start above DC.
-     - Test ``tests/test_spectrum.py`` (an ideal 8-bit tone measures quantisation-limited
-       SFDR and SNDR).
+     - Tests ``tests/test_spectrum.py`` and ``tests/test_model.py`` (an ideal 8-bit tone
+       measures quantisation-limited SFDR and SNDR, on 128 and on 4096 samples).
    * - DR4
      - The power row could not see the decoder, which d_cosim does not load.
      - medium
@@ -122,13 +124,16 @@ Review of the first cut
      - The model's parameters and the agreement levels from two netlists are two mismatch
        draws; the bias reference's gain sigma alone gives about 0.25 LSB rms.
      - high
-     - One ngspice run on one netlist gives both, with the model.
-     - Row ``model_agreement`` (pending until the model exists).
+     - One ngspice run on one netlist gives both: the ``agree`` bench sweeps each cell alone,
+       the two admittance extremes and the 64 agreement selections in one .dc of one
+       ``rolid_core``, and fits nothing.
+     - Row ``model_agreement`` at five corners, five samples each.
    * - R4
      - A 16 ns ``rolid_top`` transient per seed would cost about 30 minutes of CI in the model.
      - medium
-     - Per seed only .dc, .op, .ac and one driver with its cell.
-     - The model's bench, with the model.
+     - Per seed only .dc, .ac and .noise of ``rolid_core`` and a 10 ns transient of four
+       drivers on their cells (about 20 s of one core at tt).
+     - Bench ``model``; the CPU time of ``.ci/run``.
    * - R5
      - The driver bench loaded the driver with estimated wire and tail capacitance.
      - medium

@@ -2,7 +2,8 @@
 model bench wrote in a sign-off run (python3 -m model.sweep RUN_FOLDER OUT_STEM).
 
 Writes OUT_STEM.csv (every sample and tone), OUT_STEM.md (the worst over samples at each
-corner) and the plots OUT_STEM.png and OUT_STEM_spectrum.png (tt, nominal draw, 99.6 MHz).
+corner) and, in the img folder beside them, the plots NAME.png and NAME_spectrum.png (tt,
+nominal draw, 99.5 MHz).
 """
 
 import argparse
@@ -113,9 +114,10 @@ def main(argv=None):
     worst_key = min(results, key=lambda key: results[key][:, 1].min())
     if worst_key != nominal_key:
         curves.append((f"{worst_key[0]}, seed {worst_key[1]}", results[worst_key]))
-    plot(curves, args.out + ".png", args.out + "_spectrum.png", nominal)
-    for suffix in (".csv", ".md", ".png", "_spectrum.png"):
-        print(f"wrote {args.out}{suffix}")
+    img = os.path.join(os.path.dirname(args.out), "img", os.path.basename(args.out))
+    plot(curves, img + ".png", img + "_spectrum.png", nominal)
+    for path in (args.out + ".csv", args.out + ".md", img + ".png", img + "_spectrum.png"):
+        print(f"wrote {path}")
     return 0
 
 

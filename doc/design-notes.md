@@ -359,3 +359,32 @@ At ss_hot_bcs the schematic run stopped at 12.275 ns with a too-small time step 
 of driver xda0's set stage, at the end of the selection's edge for the 255-to-0 step. The same
 transistors at wcs settle in 2.08 ns, and the run on the extracted array completes, so the stop
 is taken as numerical.
+
+## Model block runs: gmin stepping on selection jumps
+
+The first static block run of the model stepped a .dc source through the cell and agreement
+selections with each switch pair's gates complementary (gn = vdd - gp), so a moving cell
+passed through a point with both switches near 1.25 V. Newton fell back to gmin stepping at
+32 of 237 points even with the gates ramped over three points, and the run took 20 s of the
+model's 30 s budget. The gates now cross high as the drivers' do (gp = vdd min(1, 2 s),
+gn = vdd min(1, 2 - 2 s)), both switches stay on through a move, and the same sweep took 2.2 s
+with one gmin step at the first point (tt, sample 2). The static bench still sweeps with
+complementary gates.
+
+## Model: output conductance per cell below the solver's resolution
+
+Each cell's output conductance was first taken from two .dc states with outp's load top at vdd
+and 0.2 V lower. A unary cell's conductance is about 5 nS, so 0.2 V moves its 250 uA by 1 nA,
+and one point that went through gmin stepping gave -85 nS. The model now takes the
+code-dependent output admittance per I_u from .ac at 1 kHz (conductance) and 100 MHz
+(capacitance) with every cell on outp and with every cell on outn, and spreads it over the
+cells by weight: 0.34 nS and 0.068 fF per I_u at tt.
+
+## Model: transient block run over its budget
+
+The first transient block run (one driver on its cell for glitch and delay, eight more drivers
+on a second extracted array for skew, 16 ns) took 41 s. The drivers' PSP devices dominate the
+load time (25 of 32 s). Four drivers on four cells of one array give the glitch, the delay and
+the skew at once, and the run starts with the data already at 1 so that the first clock edge
+is a measured one: 10 ns, 15 to 17 s of one core at tt. A reltol of 1e-3 saved nothing and moved
+the rising glitch charge from -1.5 fC to -5.4 fC, so the block run keeps 1e-4.
