@@ -43,7 +43,8 @@ None, out of range) raises TypeError or ValueError, never wraps or casts.
 
 Command line, from the repository root:
     python3 -m model.tridemrz vectors --out tests/cases
-writes the vector sets ramp, sine, sine_off, step (each .inc and .csv) and agree (.csv only).
+writes the vector sets ramp, sine, sine_off, step (each .inc and .csv), agree (.csv only) and
+the RTL bench's set rtl (.csv only, with resets).
 """
 
 import argparse
@@ -412,12 +413,68 @@ def write_step_ref(out, cycles):
     return [path]
 
 
+# RTL bench set
+
+IDLE = sel_zero(0, 0)                    # both sub-DACs while the decoder is in reset
+RTL_SEED = 20261220
+RTL_RESET_ROWS = 3
+
+
+def _rtl_segment(rng, count, dem_pattern):
+    """count random codes with 0 and 255 (alone and in runs) and dem_en from dem_pattern(i)."""
+    codes = [int(c) for c in rng.integers(0, 256, count)]
+    for i in range(0, count, 23):
+        codes[i] = 0
+    for i in range(11, count, 29):
+        codes[i] = 255
+    codes[count // 2:count // 2 + 3] = [255, 255, 255]
+    codes[count // 2 + 3:count // 2 + 6] = [0, 0, 0]
+    return [(1, dem_pattern(i), code) for i, code in enumerate(codes)]
+
+
+def rtl_rows():
+    """Rows of the RTL bench: (rst_n, dem_en, code, n, sel_a, sel_b) for each clock. A row
+    with rst_n = 0 holds the decoder in reset (both sub-DACs at IDLE); the first row after it
+    is cycle 0 again, with q_0, A holding."""
+    rng = np.random.default_rng(RTL_SEED)
+    reset_codes = [int(c) for c in rng.integers(0, 256, RTL_RESET_ROWS)]
+    first = _rtl_segment(rng, 150, lambda i: 0 if 60 <= i < 90 else 1)
+    toggles = [int(b) for b in rng.integers(0, 2, 40)]
+    second = _rtl_segment(rng, 150, lambda i: toggles[i - 50] if 50 <= i < 90 else 1)
+    inputs = ([(0, 1, c) for c in reset_codes] + first + [(0, 0, c) for c in reset_codes]
+              + second)
+    rows = []
+    n = 0
+    q = SEED
+    for rst_n, dem_en, code in inputs:
+        if not rst_n:
+            rows.append((0, dem_en, code, -1, IDLE, IDLE))
+            n, q = 0, SEED
+            continue
+        r_h, s, r_z, z = fields(q) if dem_en else (0, 0, 0, 0)
+        c = make_cycle(n, code, "A" if n % 2 == 0 else "B", r_h, s, r_z, z)
+        rows.append((1, dem_en, code, n, c.sel_a, c.sel_b))
+        n, q = n + 1, lfsr_clock(q)
+    return rows
+
+
+def write_rtl_set(out):
+    """tests/cases/vec_rtl.csv: the RTL bench's inputs and golden selection, one row a clock."""
+    lines = ["# " + GEN_LINE, "rst_n,dem_en,code,n,sel_a,sel_b"]
+    lines += [",".join(str(v) for v in row) for row in rtl_rows()]
+    path = os.path.join(out, "vec_rtl.csv")
+    with open(path, "w", newline="\n") as f:
+        f.write("\n".join(lines) + "\n")
+    return [path]
+
+
 def write_vectors(out):
     os.makedirs(out, exist_ok=True)
     written = []
     for name, (what, build, inc) in SETS.items():
         written += write_set(out, name, what, build(), inc)
     written += write_step_ref(out, step_cycles())
+    written += write_rtl_set(out)
     return written
 
 

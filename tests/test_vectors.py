@@ -33,7 +33,7 @@ def test_regeneration_is_byte_equal(fresh):
     made = sorted(p.name for p in fresh.iterdir())
     committed = sorted(p.name for p in CASES.glob("vec_*"))
     expected = sorted([f"vec_{s}.csv" for s in ALL_SETS] + [f"vec_{s}.inc" for s in INC_SETS]
-                      + ["vec_step_ref.inc"])
+                      + ["vec_step_ref.inc", "vec_rtl.csv"])
     assert made == expected
     assert committed == expected
     for name in made:
