@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tone test pytest signoff signoff-unary vectors plots deps tools gds layout layout-png sim-% crossings clean
+.PHONY: all tone test pytest signoff signoff-unary vectors plots deps tools gds layout layout-png sim-% crossings rtl flow clean
 
 all: tone
 
@@ -55,6 +55,13 @@ crossings: deps tools layout
 	  $(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner || exit 1; \
 	done
+
+# decoder's RTL bench and flow, outside signoff
+rtl:
+	$(PYTHON) benches/rtl.py build/rtl
+
+flow:
+	flow/run.sh build/flow
 
 # Vectors for the rolid_top benches, written by the golden selection model.
 vectors: deps
