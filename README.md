@@ -129,6 +129,8 @@ item `ci_time`); the power bench alone took 38 minutes.
 - Python 3 with numpy, scipy, matplotlib and pytest (installed by the make targets when
   missing), and a Python with the klayout module (`$PYTHON_EXE`) for the layout script.
 - Magic, which signoff runs to extract the drawn array.
+- Icarus Verilog (`iverilog -g2012`, `vvp`) for the decoder's RTL bench, and the
+  OpenROAD-flow-scripts under `$FLOW_HOME` (yosys, openroad) for its flow.
 
 ## Commands
 
@@ -141,3 +143,7 @@ While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, and `ma
 regenerates the vector files from the golden model. `make gds` draws the unary array,
 `make layout` also extracts it, `make layout-png` redraws its picture, and `make crossings`
 runs each block's shortest bench at the crossed corners.
+
+`make rtl` runs the decoder's RTL bench in Icarus against the golden selection (bench `rtl`),
+and `make flow` runs the kit's stock OpenROAD flow on the decoder into `build/flow`, then
+times the routed block at the slow and fast libraries (bench `flow`).

@@ -359,3 +359,36 @@ At ss_hot_bcs the schematic run stopped at 12.275 ns with a too-small time step 
 of driver xda0's set stage, at the end of the selection's edge for the 255-to-0 step. The same
 transistors at wcs settle in 2.08 ns, and the run on the extracted array completes, so the stop
 is taken as numerical.
+
+## Decoder flow: detailed placement failed on a 150 um die
+
+- Seen: the first run of the stock flow stopped in the clock-tree step with DPL-0036 (13
+  instances not placed after hold repair). Synthesis gave 513 cells of 9,531 um2, 60 % of it
+  in the 116 registers, which filled the 115 um core to 73 %.
+- Fix: a 200 um die with a 165 um core (35 %). The flow then routes with no violation.
+
+## Decoder flow: hold repair at the inputs cost setup at the slow library
+
+- Seen: in the same run, before the placement failure, hold repair at the fast library put a
+  0.69 ns delay cell (at the slow library) on dem_en, and the path from dem_en into the
+  full-period stage missed setup by 0.37 ns at the slow library, with code and dem_en given
+  2.0 ns of input delay.
+- Cause: the registers' clock tree is about 0.3 ns deep at the fast library and the inputs'
+  minimum delay is 0.1 ns, so every input path needs hold delay, which is three times longer
+  at the slow library.
+- Fix: code and dem_en get 1.5 ns of input delay. The bench `flow` then gives +0.17 ns setup
+  slack at the slow library and +0.07 ns hold slack at the fast library.
+
+## Decoder outputs change later than the vectors assume
+
+- Seen: in the bench `flow` (`signoff sim signoff/rolid.toml flow --corner tt`), sel changes
+  0.74 to 0.92 ns after the falling clk at the clk port at the typical library with the 5 %
+  derate, and 1.44 ns after it at the slow library. The vectors and the transistor benches
+  put the change 0.25 ns after the falling clk.
+- Cause: the stock clock tree has six buffer levels for 116 sinks (0.47 to 0.54 ns to the
+  retime registers at the typical library), and each falling-edge register has its own clock
+  inverter.
+- Fix: none in the decoder yet. The drivers' set-up is not at stake, because the flow holds
+  sel to 1.7 ns after the falling clk at the slow library, which leaves 0.6 ns before the
+  earliest ck. The transistor benches must take sel at these times once the decoder replaces
+  the vectors.
