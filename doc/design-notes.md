@@ -374,8 +374,8 @@ is taken as numerical.
   full-period stage missed setup by 0.37 ns at the slow library, with code and dem_en given
   2.0 ns of input delay.
 - Cause: the registers' clock tree is about 0.3 ns deep at the fast library and the inputs'
-  minimum delay is 0.1 ns, so every input path needs hold delay, which is three times longer
-  at the slow library.
+  minimum delay is 0.1 ns, so every input path needs hold delay, and a delay cell is much
+  slower at the slow library.
 - Fix: code and dem_en get 1.5 ns of input delay. The bench `flow` then gives +0.17 ns setup
   slack at the slow library and +0.07 ns hold slack at the fast library.
 
@@ -388,7 +388,6 @@ is taken as numerical.
 - Cause: the stock clock tree has six buffer levels for 116 sinks (0.47 to 0.54 ns to the
   retime registers at the typical library), and each falling-edge register has its own clock
   inverter.
-- Fix: none in the decoder yet. The drivers' set-up is not at stake, because the flow holds
-  sel to 1.7 ns after the falling clk at the slow library, which leaves 0.6 ns before the
-  earliest ck. The transistor benches must take sel at these times once the decoder replaces
-  the vectors.
+- Fix: none in the decoder yet. The flow holds sel to 1.7 ns after the falling clk at the
+  slow library, 0.6 ns before the earliest ck; the drivers' own set-up time is not measured.
+  The transistor benches must take sel at these times once the decoder replaces the vectors.
