@@ -1,6 +1,3 @@
-"""RTL bench of the decoder: Icarus runs benches/rtl_tb.sv on the golden rows of
-tests/cases/vec_rtl.csv; prints failures and reset_unknowns."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Figures of the decoder's flow: slack from the timing log, violations from the route log."""
-
 import argparse
 import re
 import sys
@@ -54,7 +52,7 @@ def slacks(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="slack and violations of the decoder's flow")
     parser.add_argument("--route", required=True, help="5_2_route.log")
     parser.add_argument("--sta", required=True, help="the timing script's log")
     args = parser.parse_args(argv)
