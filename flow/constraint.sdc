@@ -9,8 +9,8 @@ set sel_outputs [get_ports {sel_a[*] sel_b[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# driver input (lv inverter and hv level-shift pull-down, about 12 fF) and its wire
-set_load 0.03 $sel_outputs
+# driver input (lv inverter and hv level-shift pull-down, 24 fF) and the wire to it
+set_load 0.05 $sel_outputs
 
 # Budgets count from the clk port, not from the decoder's own clock tree. The drivers' ck comes
 # from the same port through the clock buffer, so the tree's latency is a real part of the delay

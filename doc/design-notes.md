@@ -376,14 +376,14 @@ is taken as numerical.
 - Cause: the registers' clock tree is about 0.3 ns deep at the fast library and the inputs'
   minimum delay is 0.1 ns, so every input path needs hold delay, and a delay cell is much
   slower at the slow library.
-- Fix: code and dem_en get 1.5 ns of input delay. The bench `flow` then gives +0.17 ns setup
+- Fix: code and dem_en get 1.5 ns of input delay. The bench `flow` then gives +0.12 ns setup
   slack at the slow library and +0.07 ns hold slack at the fast library.
 
 ## Decoder outputs change later than the vectors assume
 
 - Seen: in the bench `flow` (`signoff sim signoff/rolid.toml flow --corner tt`), sel changes
-  0.74 to 0.92 ns after the falling clk at the clk port at the typical library with the 5 %
-  derate, and 1.44 ns after it at the slow library. The vectors and the transistor benches
+  0.78 to 0.98 ns after the falling clk at the clk port at the typical library with the 5 %
+  derate and 50 fF a port, and 1.53 ns after it at the slow library. The vectors and the transistor benches
   put the change 0.25 ns after the falling clk.
 - Cause: the stock clock tree has six buffer levels for 116 sinks (0.47 to 0.54 ns to the
   retime registers at the typical library), and each falling-edge register has its own clock
