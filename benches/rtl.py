@@ -17,14 +17,14 @@ class LogError(Exception):
 
 
 def expected_counts(text):
-    """Rows of a vector file and the checks that the bench takes on them: one a row, and one
-    more right after each assertion of reset."""
+    """Rows of a vector file and the checks that the bench takes on them: two a row but the
+    first, and one more right after each assertion of reset."""
     lines = text.splitlines()
     if len(lines) < 3 or not lines[0].startswith("# ") or lines[1] != "rst_n,dem_en,code,n,sel_a,sel_b":
         raise LogError("vector file: no generated line and column names")
     resets = [line.split(",", 1)[0] for line in lines[2:]]
     assertions = sum(1 for i, r in enumerate(resets) if r == "0" and (i == 0 or resets[i - 1] != "0"))
-    return len(resets), len(resets) + assertions
+    return len(resets), 2 * len(resets) - 1 + assertions
 
 
 def parse_log(text, rows, checks):

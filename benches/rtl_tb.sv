@@ -16,6 +16,7 @@ module rtl_tb;
     int          file, status, rows, checks, failures, reset_unknowns;
     int          row_rst_n, row_dem_en, row_code, row_n, row_sel_a, row_sel_b;
     logic        in_reset, after_release;
+    logic [20:0] last_a, last_b;
     string       line;
 
     function automatic int unknown_bits(input logic [20:0] value);
@@ -62,9 +63,10 @@ module rtl_tb;
         void'($fgets(line, file));
         if (line.substr(0, 4) != "rst_n") $fatal(1, "%s: unexpected header %s", path, line);
 
-        // One row a clock: inputs at 0, rising clk at 1 ns, falling at 3 ns, check at 3.5 ns.
-        // A reset row asserts rst_n at 2 ns (between the edges) unless it is already low; the
-        // first row after reset releases it at 0, 1 ns ahead of the rising edge.
+        // One row a clock: inputs at 0, rising clk at 1 ns, falling at 3 ns, checks at 1.5 ns
+        // (the last row's sel still held) and 3.5 ns. A reset row asserts rst_n at 2 ns unless
+        // it is already low; the first row after reset releases it at 0, 1 ns ahead of the
+        // rising edge.
         while ($fgets(line, file) > 0) begin
             status = $sscanf(line, "%d,%d,%d,%d,%d,%d", row_rst_n, row_dem_en, row_code, row_n,
                              row_sel_a, row_sel_b);
@@ -78,7 +80,9 @@ module rtl_tb;
                 after_release = 1'b1;
             end
             #1 clk = 1'b1;
-            #1;
+            #0.5;
+            if (rows > 0) check(last_a, last_b, after_release, "before the falling clk");
+            #0.5;
             if (row_rst_n == 0 && !in_reset) begin
                 rst_n = 1'b0;
                 in_reset = 1'b1;
@@ -90,6 +94,8 @@ module rtl_tb;
             clk = 1'b0;
             #0.5 check(row_sel_a[20:0], row_sel_b[20:0], in_reset || after_release, "cycle");
             after_release = 1'b0;
+            last_a = row_sel_a[20:0];
+            last_b = row_sel_b[20:0];
             #0.5;
             rows++;
         end

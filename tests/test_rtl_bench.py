@@ -20,7 +20,7 @@ figures = load("flow/figures.py", "flow_figures")
 
 GOOD_LOG = """mismatch row 9 cycle: sel_a 0fc03f (golden 0fc03e) sel_b 04fffc (golden 04fffc)
 rows = 306
-checks = 308
+checks = 613
 failures = 1
 reset_unknowns = 4
 benches/rtl_tb.sv:102: $finish called at 1224000 (1ps)
@@ -30,14 +30,14 @@ benches/rtl_tb.sv:102: $finish called at 1224000 (1ps)
 # RTL bench log
 
 def test_known_log_gives_its_counts():
-    assert rtl.parse_log(GOOD_LOG, 306, 308) == (1, 4)
+    assert rtl.parse_log(GOOD_LOG, 306, 613) == (1, 4)
 
 
 @pytest.mark.parametrize("drop", ["rows", "checks", "failures", "reset_unknowns"])
 def test_missing_line_fails(drop):
     log = "\n".join(line for line in GOOD_LOG.splitlines() if not line.startswith(drop))
     with pytest.raises(rtl.LogError):
-        rtl.parse_log(log, 306, 308)
+        rtl.parse_log(log, 306, 613)
 
 
 @pytest.mark.parametrize("log", ["", "failures = x\nreset_unknowns = 0\n",
@@ -45,18 +45,18 @@ def test_missing_line_fails(drop):
                                  GOOD_LOG + "failures = 0\n"])
 def test_garbled_log_fails(log):
     with pytest.raises(rtl.LogError):
-        rtl.parse_log(log, 306, 308)
+        rtl.parse_log(log, 306, 613)
 
 
 def test_short_run_fails():
     with pytest.raises(rtl.LogError):
-        rtl.parse_log(GOOD_LOG.replace("rows = 306", "rows = 200"), 306, 308)
+        rtl.parse_log(GOOD_LOG.replace("rows = 306", "rows = 200"), 306, 613)
     with pytest.raises(rtl.LogError):
-        rtl.parse_log(GOOD_LOG, 306, 309)
+        rtl.parse_log(GOOD_LOG, 306, 614)
 
 
 def test_expected_counts_of_committed_set():
-    assert rtl.expected_counts(rtl.VECTORS.read_text()) == (306, 308)
+    assert rtl.expected_counts(rtl.VECTORS.read_text()) == (306, 613)
 
 
 def test_expected_counts_need_header():
