@@ -17,6 +17,12 @@ variant=rolid
 logs=$out/logs/ihp-sg13g2/rolid_decoder/$variant
 results=$out/results/ihp-sg13g2/rolid_decoder/$variant
 
+# The stock flow's make rebuilds only what is older than its inputs, and it does not follow
+# the SDC or this folder's Tcl: clear the variant's earlier run.
+for folder in logs objects reports results; do
+    rm -rf "$out/$folder/ihp-sg13g2/rolid_decoder/$variant"
+done
+
 # stock flow through detailed routing, final database and extraction
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" ROLID_ROOT="$root" \
