@@ -17,8 +17,8 @@ variant=rolid
 logs=$out/logs/ihp-sg13g2/rolid_decoder/$variant
 results=$out/results/ihp-sg13g2/rolid_decoder/$variant
 
-# The stock flow's make rebuilds only what is older than its inputs, and it does not follow
-# the SDC or this folder's Tcl: clear the variant's earlier run.
+# The stock flow's make does not follow changes of config.mk or of this folder's Tcl files, so
+# an earlier run of the variant is cleared.
 for folder in logs objects reports results; do
     rm -rf "$out/$folder/ihp-sg13g2/rolid_decoder/$variant"
 done
