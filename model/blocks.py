@@ -266,6 +266,8 @@ def static_run(env, agree_path=None):
 
 N_SKEW = 4
 T_EDGE = 50e-12
+T_FIRST = 0.5e-9
+SPAN = 3.0e-9
 MAX_STEP = 20e-12
 
 
@@ -273,8 +275,11 @@ def transient_deck(env):
     stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                             "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     per = T_CLOCK
-    data = " ".join(f"{(n * per + 0.25e-9):.4g} {v0} {(n * per + 0.25e-9 + T_EDGE):.4g} {v1}"
-                    for n, (v0, v1) in ((0, ("0", "{vddd}")), (1, ("{vddd}", "0"))))
+    # clock edges at 0.5, 4.5 and 8.5 ns; the first takes no new data and brings the clock
+    # buffer and the drivers into their running state
+    data = " ".join(f"{(t + 0.25e-9):.4g} {v0} {(t + 0.25e-9 + T_EDGE):.4g} {v1}"
+                    for t, (v0, v1) in ((T_FIRST + per / 2, ("0", "{vddd}")),
+                                        (T_FIRST + 3 * per / 2, ("{vddd}", "0"))))
     rest = (16 - N_SKEW) // 2
     cells_p = " ".join([f"gs{i}" for i in range(N_SKEW)] + ["vdd"] * rest + ["0"] * rest)
     cells_n = " ".join([f"hs{i}" for i in range(N_SKEW)] + ["0"] * rest + ["vdd"] * rest)
@@ -289,7 +294,7 @@ def transient_deck(env):
              "xbias iref vbn vbc vdd 0 rolid_bias",
              "",
              "* clock through a kit buffer and the clock buffer; ck wire and the other drivers",
-             f"vclk clk0 0 pulse(0 {{vddd}} {per / 2:.4g} {T_EDGE:.4g} {T_EDGE:.4g} "
+             f"vclk clk0 0 pulse(0 {{vddd}} {T_FIRST - T_EDGE / 2:.4g} {T_EDGE:.4g} {T_EDGE:.4g} "
              f"{per / 2 - T_EDGE:.4g} {per:.4g})",
              "xbclk clk clk0 vddd 0 sg13g2_buf_16",
              "xcb clk ck vdd vddd 0 rolid_clkbuf",
@@ -298,7 +303,7 @@ def transient_deck(env):
              f"cgpl gpl 0 {(42 - N_SKEW) * 60}f",
              f"cgnl gnl 0 {(42 - N_SKEW) * 60}f",
              "",
-             "* data 1, 0 through a kit buffer, 0.25 ns after the falling clock",
+             "* data 0, 1, 0 through a kit buffer, 0.25 ns after the falling clock",
              f"vd d0 0 pwl(0 0 {data})",
              "xbd d d0 vddd 0 sg13g2_buf_4",
              "",
@@ -333,7 +338,7 @@ def transient_deck(env):
               "set wr_singlescale",
               "save v(clk0) v(ck) i(vmp) i(vmn) "
               + " ".join(f"v(gs{i}) v(hs{i})" for i in range(N_SKEW)),
-              f"tran 5p {2.5 * per:.4g} 0 {MAX_STEP:.3g}",
+              f"tran 5p {T_FIRST + 2 * per + SPAN:.4g} 0 {MAX_STEP:.3g}",
               "wrdata transient.txt v(clk0) v(ck) i(vmp) i(vmn) "
               + " ".join(f"v(gs{i}) v(hs{i})" for i in range(N_SKEW)),
               ".endc",
@@ -352,17 +357,17 @@ def crossings(t, y, level, rising):
     return np.array(times)
 
 
-def edge_figures(t, y, t0, rising):
+def edge_figures(t, y, t0, rising, span=SPAN):
     """Delay from t0 to the 50 % crossing of a step of y, the charge beyond an ideal step at
-    that crossing over the period, and the step: levels from the last 0.5 ns before t0 and
-    before t0 + T."""
+    that crossing from t0 to t0 + span, and the step: levels from the 0.5 ns before t0 and
+    the last 0.5 ns of the span."""
     before = (t > t0 - 0.6e-9) & (t < t0 - 0.1e-9)
-    after = (t > t0 + T_CLOCK - 0.6e-9) & (t < t0 + T_CLOCK - 0.1e-9)
+    after = (t > t0 + span - 0.5e-9) & (t <= t0 + span)
     if before.sum() < 3 or after.sum() < 3:
         raise BlockRunError(f"too few points around the edge at {t0:.3e} s")
     level0, level1 = np.mean(y[before]), np.mean(y[after])
     step = level1 - level0
-    window = (t >= t0) & (t <= t0 + T_CLOCK - 0.1e-9)
+    window = (t >= t0) & (t <= t0 + span)
     tw, yw = t[window], y[window]
     t50 = crossings(tw, yw, level0 + 0.5 * step, rising)
     if len(t50) == 0 or (step > 0) != rising:
@@ -378,19 +383,19 @@ def transient_run(env):
     columns = 5 + 2 * N_SKEW
     data = read_table(os.path.join(env["DIR"], "transient.txt"), columns)
     t, clk0, ck, i_p, i_n = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
-    if t[-1] < 2.5 * T_CLOCK * 0.999:
+    if t[-1] < T_FIRST + 2 * T_CLOCK + SPAN - 1e-12:
         raise BlockRunError(f"transient stops at {t[-1]:.3e} s")
     i_d = i_p - i_n
     vddd = env["VDDD"]
     vdd = env["VDD"]
     edges = crossings(t, clk0, 0.5 * vddd, True)
     ck_edges = crossings(t, ck, 0.5 * vdd, True)
-    if len(edges) < 2 or len(ck_edges) < 2:
+    if len(edges) < 3 or len(ck_edges) < 3:
         raise BlockRunError(f"clock edges missing: {len(edges)} clk, {len(ck_edges)} ck")
 
-    # edge 0 moves the driven cells to outp, edge 1 back
+    # edge 1 moves the driven cells to outp, edge 2 back
     results = {}
-    for n, kind in ((0, "rise"), (1, "fall")):
+    for n, kind in ((1, "rise"), (2, "fall")):
         delay, charge, step = edge_figures(t, i_d, edges[n], kind == "rise")
         if not abs(step / (2 * N_SKEW * UNIT_CELL) - (1 if kind == "rise" else -1)) < 0.2:
             raise BlockRunError(f"edge {n}: the cells did not switch ({step:.3e} A)")
@@ -398,13 +403,13 @@ def transient_run(env):
 
     # driver-to-driver skew: gate crossing after each ck edge, spread over the drivers
     spread = []
-    for n in (0, 1):
+    for n in (1, 2):
         lo, hi = ck_edges[n], ck_edges[n] + 1.5e-9
         window = (t > lo) & (t < hi)
         times = []
         for i in range(N_SKEW):
             gp, gn = data[window, 5 + 2 * i], data[window, 6 + 2 * i]
-            cross = crossings(t[window], gp - gn, 0.0, n == 0)
+            cross = crossings(t[window], gp - gn, 0.0, n == 1)
             if len(cross) != 1:
                 raise BlockRunError(f"skew driver {i}, edge {n}: {len(cross)} gate crossings")
             times.append(cross[0])

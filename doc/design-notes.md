@@ -420,3 +420,14 @@ the rising glitch charge from -1.5 fC to -5.4 fC, so the block run keeps 1e-4.
 - Fix: none in the decoder yet. The flow holds sel to 1.7 ns after the falling clk at the
   slow library, 0.6 ns before the earliest ck; the drivers' own set-up time is not measured.
   The transistor benches must take sel at these times once the decoder replaces the vectors.
+
+## Model: the first clock edge after the operating point is slow
+
+With the measured rise on the first clock edge after the operating point, the rise of a unary
+cell's current came 14 ps later than on later edges (tt, sample 2: 678.8 ps against 664.9 ps
+from a run with a preamble), so the rise/fall asymmetry read 17 to 27 ps. Under TRI-DEMRZ every
+toggling cell then adds the same-signed charge, and the model's SNDR at ss_cold fell to 44.98 dB
+in sample 6. The transient now starts with a clock edge that takes no new data, and the rise
+and fall are measured on the next two: sample 6 at ss_cold gives 10.6 ps of asymmetry and
+48.25 dB. The run grew from 10 to 11.5 ns; the after-levels are taken 2.5 to 3.0 ns after each
+edge, where the current is within 0.2 uA of its final level.
