@@ -104,7 +104,13 @@ wrdata driver_op.txt v(vdd_dut) v(vddd_dut) v(gpa) v(gna) v(gpb) v(gnb) v(gpl) v
 
 * each run: the turn-on sweep, then the transient; the corner's own supplies first, then
 * each supply at its other extreme (at tt 2.75 V and 1.08 V)
-dc vgt 0 2.75 2m
+* turn-on: a 20 mV sweep finds where the test switch passes 2.5 uA (1 % of a cell), and the
+* 2 mV sweep that is measured spans 0.2 V around it, on the same grid as a whole sweep
+dc vgt 0 2.75 20m
+let above = abs(i(vdt)) ge 2.5u
+let lo = 2m*floor(10*length(above)*(1 - mean(above)) - 50)
+let hi = lo + 0.2
+dc vgt $&lo $&hi 2m
 wrdata driver_ton0.txt i(vdt)
 * 20 ps maximum step: within 0.2 ps and 2 mV of a 5 ps step (ss_hot), in 61 % of its CPU time
 tran 5p 34n 0 20p
@@ -117,7 +123,11 @@ else
   alterparam vdd = 2.25
 end
 reset
-dc vgt 0 2.75 2m
+dc vgt 0 2.75 20m
+let above = abs(i(vdt)) ge 2.5u
+let lo = 2m*floor(10*length(above)*(1 - mean(above)) - 50)
+let hi = lo + 0.2
+dc vgt $&lo $&hi 2m
 wrdata driver_ton1.txt i(vdt)
 tran 5p 34n 0 20p
 wrdata driver_tran1.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) i(vdd_dut) i(vddd_dut)
@@ -130,7 +140,11 @@ else
   alterparam vddd = 1.08
 end
 reset
-dc vgt 0 2.75 2m
+dc vgt 0 2.75 20m
+let above = abs(i(vdt)) ge 2.5u
+let lo = 2m*floor(10*length(above)*(1 - mean(above)) - 50)
+let hi = lo + 0.2
+dc vgt $&lo $&hi 2m
 wrdata driver_ton2.txt i(vdt)
 tran 5p 34n 0 20p
 wrdata driver_tran2.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) i(vdd_dut) i(vddd_dut)
