@@ -13,8 +13,9 @@ vin nn outn 0
 cpn outn 0 0.5p
 
 * selection, P = code + 8
-* The gates that change move linearly between two codes, so Newton's first step from one
-* code already carries the next code's gate voltages.
+* The sweep steps a third of a code and moves the changing gates linearly between two
+* codes. Whole-code steps swing 2.5 V gates at once and left Newton to gmin stepping at
+* most codes (over 5 minutes at ss, -40 C, vdd 2.75 V); only whole codes are measured.
 vcode code 0 0
 vmode mode 0 0
 bn n 0 v = floor(v(code) + 1e-6) + 8
@@ -145,20 +146,19 @@ xcore outp outn gap0 gap1 gap2 gap3 gap4 gap5 gap6 gap7 gap8 gap9 gap10 gap11 ga
 * headroom probes on A's b4, whose devices run at a unary cell's current density
 .control
 * 1 Tohm from every node: without it Newton met singular matrices at inner nodes and fell
-* back to gmin stepping (4 minutes at sf_cold). It moves I_d by 4 nA (1e-4 LSB). At reltol
-* 1e-5 each whole-code step lands within 2 pA of a third-of-a-code sweep's solution.
-option rshunt=1e12 reltol=1e-5
+* back to gmin stepping (4 minutes at sf_cold). It moves I_d by 4 nA (1e-4 LSB).
+option rshunt=1e12
 save i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
 + @n.xcore.xbias.xcr.nsg13_hv_nmos[vsat] @n.xcore.xbias.xsr.nsg13_hv_nmos[vsat]
-dc vcode 0 255 1
+dc vcode 0 255.01 0.33333333
 wrdata static_a.txt i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
 + @n.xcore.xbias.xcr.nsg13_hv_nmos[vsat] @n.xcore.xbias.xsr.nsg13_hv_nmos[vsat]
 alter vmode dc=1
-dc vcode 0 255 1
+dc vcode 0 255.01 0.33333333
 wrdata static_b.txt i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
