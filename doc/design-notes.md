@@ -359,3 +359,36 @@ At ss_hot_bcs the schematic run stopped at 12.275 ns with a too-small time step 
 of driver xda0's set stage, at the end of the selection's edge for the 255-to-0 step. The same
 transistors at wcs settle in 2.08 ns, and the run on the extracted array completes, so the stop
 is taken as numerical.
+
+## Static bench: singular matrices at inner nodes, and its run time
+
+- Seen: the static bench took 40 to 230 s a run at the five corners and 80 to 86 s a mismatch
+  sample at tt, about 37 CPU-minutes for the 25 runs of the sign-off. Newton met singular
+  matrices at the binary sources' inner nodes and the switches' internal source nodes, and the
+  sweep fell back to dynamic gmin stepping up to 66 times a run (sf_cold).
+- Fix: the deck sets `rshunt=1e12`, 1 Tohm from every node to ground. With the same
+  third-of-a-code sweep, plain ngspice runs of the bench's deck took 58 s instead of 260 s at
+  sf_cold and 35 s instead of 43 s at tt. Three tt samples took 74, 54 and 59 s instead of 88,
+  69 and 62 s, each pair run side by side. The gmin steppings are about as many (68 against 66
+  at sf_cold, fewer in the samples) and converge faster. The shunts load I_d(0) and I_d(255) by
+  4.2 nA (1.4e-4 LSB), in proportion to 1/R (0.04 nA at 1e14 ohm, which took 107 s at sf_cold).
+  Every printed figure at the five corners is unchanged but I_FS at tt, 4.00115 against 4.00116
+  mA, and over the 20 tt samples INL is 0.1879 LSB at sample 2, the A/B gain sigma 0.0539 % and
+  the offset -0.1557 to 0.1121 LSB, as before (`signoff sim ... static`).
+- Not kept: whole-code steps with the shunts and reltol 1e-5 ran each corner in 14 to 29 s and
+  each tt sample in 22 to 40 s, within 2 pA of the third-of-a-code sweep, but at ss_cold_high
+  the sweep fell back to gmin stepping at nearly every code and passed 5 minutes (itl2 200 did
+  not help). Half-code steps ran ss_cold_high in 46 s with 25 gmin steppings, but a tt sample
+  took 61 s against 54 s with thirds. KLU in the DC sweep met singular matrices and failed gmin
+  and source stepping.
+
+## Driver bench: the turn-on sweep
+
+- Seen: each supply run swept the test switch's gate from 0 to 2.75 V in 2 mV steps, 1376
+  points of the whole bench at about 7.5 s, against 50 s for the transient (ngspice's rusage,
+  tt).
+- Fix: a 20 mV sweep finds where the test switch passes 2.5 uA, and the 2 mV sweep that the
+  post reads spans 0.2 V around it on the same grid. Every printed figure at the five corners
+  is unchanged, and the five corners took 593 s instead of 669 s (`signoff sim ... driver`,
+  two runs at a time on a shared machine). The planted low-crossing fault reruns this bench at
+  the five corners, so it gains as much.
