@@ -367,14 +367,16 @@ is taken as numerical.
   matrices at the binary sources' inner nodes and the switches' internal source nodes, and the
   sweep fell back to dynamic gmin stepping up to 66 times a run (sf_cold).
 - Fix: the deck sets `rshunt=1e12`, 1 Tohm from every node to ground. With the same
-  third-of-a-code sweep, plain ngspice runs of the bench's deck took 58 s instead of 260 s at
-  sf_cold and 35 s instead of 43 s at tt. Three tt samples took 74, 54 and 59 s instead of 88,
-  69 and 62 s, each pair run side by side. The gmin steppings are about as many (68 against 66
-  at sf_cold, fewer in the samples) and converge faster. The shunts load I_d(0) and I_d(255) by
-  4.2 nA (1.4e-4 LSB), in proportion to 1/R (0.04 nA at 1e14 ohm, which took 107 s at sf_cold).
-  Every printed figure at the five corners is unchanged but I_FS at tt, 4.00115 against 4.00116
-  mA, and over the 20 tt samples INL is 0.1879 LSB at sample 2, the A/B gain sigma 0.0539 % and
-  the offset -0.1557 to 0.1121 LSB, as before (`signoff sim ... static`).
+  third-of-a-code sweep, plain ngspice runs of the bench's deck, each pair side by side, took
+  58 s instead of 260 s at sf_cold, 34 s instead of 113 s at ss_cold and 35 s instead of 43 s
+  at tt, and as long as before at ss_hot (30 against 28 s) and ff_hot (95 against 93 s). Three
+  tt samples took 74, 54 and 59 s instead of 88, 69 and 62 s. The gmin steppings are about as
+  many (68 against 66 at sf_cold, fewer in the samples) and converge faster. The shunts load
+  I_d(0) and I_d(255) by 4.2 nA (1.4e-4 LSB), in proportion to 1/R (0.04 nA at 1e14 ohm, which
+  took 107 s at sf_cold). Every printed figure at the five corners is unchanged but I_FS at tt,
+  4.00115 against 4.00116 mA, and over the 20 tt samples INL is 0.1879 LSB at sample 2, the A/B
+  gain sigma 0.0539 % and the offset -0.1557 to 0.1121 LSB, as before (`signoff sim ...
+  static`).
 - Not kept: whole-code steps with the shunts and reltol 1e-5 ran each corner in 14 to 29 s and
   each tt sample in 22 to 40 s, within 2 pA of the third-of-a-code sweep, but at ss_cold_high
   the sweep fell back to gmin stepping at nearly every code and passed 5 minutes (itl2 200 did
