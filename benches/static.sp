@@ -145,6 +145,9 @@ xcore outp outn gap0 gap1 gap2 gap3 gap4 gap5 gap6 gap7 gap8 gap9 gap10 gap11 ga
 
 * headroom probes on A's b4, whose devices run at a unary cell's current density
 .control
+* 1 Tohm from every node: without it Newton met singular matrices at inner nodes and fell
+* back to gmin stepping (4 minutes at sf_cold). It moves I_d by 4 nA (1e-4 LSB).
+option rshunt=1e12
 save i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
