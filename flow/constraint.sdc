@@ -26,10 +26,9 @@ set_input_delay -min 0.1 -clock clk $data_inputs
 set_input_delay -max 1.0 -clock clk [get_ports rst_n]
 set_input_delay -min 0.1 -clock clk [get_ports rst_n]
 
-# Setup of sel: the drivers take sel on the rising ck, which follows clk by 0.30 to 0.42 ns.
-# Asking sel to settle 0.3 ns ahead of the rising clk, 1.7 ns after the falling clk, leaves at
-# least 0.6 ns to the earliest ck for the sel wires and the drivers' own set-up.
-set_output_delay -max 0.3 -clock clk $sel_outputs
+# Setup of sel: the drivers need their data 1.08 ns after the falling clk at the latest (ss_hot,
+# the worst of the five corners, data through a kit buf_4); sel's wire takes 0.01 ns of that.
+set_output_delay -max 0.93 -clock clk $sel_outputs
 
 # Hold of sel: the ck pulse that takes sel ends at most 0.42 + 0.59 ns after the rising clk.
 # sel changes after the falling clk, 2 ns later; the -1.1 ns minimum asks sel to hold past the
