@@ -25,15 +25,17 @@ if {![check_setup -verbose]} {
 foreach scene {slow fast} {
     report_checks -path_delay max -scenes $scene -format full_clock_expanded -digits 3
     report_checks -path_delay min -scenes $scene -format full_clock_expanded -digits 3
-    report_checks -path_delay max -scenes $scene -to [get_ports {sel_a[*] sel_b[*]}] \
-        -format full_clock_expanded -digits 3
     foreach {check side} {setup max hold min} {
         set slack [sta::worst_slack -$side -scene $scene]
         puts "rolid_slack $check $scene [format %.4f $slack]"
     }
 }
 
-# sel after the falling clk at the typical library, for the transistor benches
+# sel after the falling clk at each library, for the transistor benches
 set sel_ports [get_ports {sel_a[*] sel_b[*]}]
-report_checks -path_delay max -scenes typ -to $sel_ports -format full_clock_expanded -digits 3
-report_checks -path_delay min -scenes typ -to $sel_ports -format full_clock_expanded -digits 3
+foreach scene {typ slow fast} {
+    foreach side {max min} {
+        report_checks -path_delay $side -scenes $scene -to $sel_ports \
+            -format full_clock_expanded -digits 3
+    }
+}
