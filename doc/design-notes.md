@@ -417,6 +417,79 @@ the rising glitch charge from -1.5 fC to -5.4 fC, so the block run keeps 1e-4.
 - Cause: the stock clock tree has six buffer levels for 116 sinks (0.47 to 0.54 ns to the
   retime registers at the typical library), and each falling-edge register has its own clock
   inverter.
-- Fix: none in the decoder yet. The flow holds sel to 1.7 ns after the falling clk at the
-  slow library, 0.6 ns before the earliest ck; the drivers' own set-up time is not measured.
-  The transistor benches must take sel at these times once the decoder replaces the vectors.
+- Fix: a three-level clock tree and no port buffers on sel (next section). sel now changes
+  0.53 to 0.66 ns after the falling clk at the typical library, 0.82 to 1.02 ns at the slow
+  library and 0.36 to 0.45 ns at the fast library (same derate and load). The transistor
+  benches must take sel at these times once the decoder replaces the vectors.
+
+## Decoder sel against the drivers' set-up time
+
+- Seen: the SDC asked sel to settle 1.65 ns after the falling clk, on the guess that the
+  drivers need under 0.6 ns of set-up, and the routed sel changed 1.53 ns after it at the slow
+  library. The driver bench at ss_hot with its data 1.2 ns after the falling clk (tcq, ahead of
+  the kit sg13g2_buf_4) measured 537.1 ps from ck to the crossing, against the 500 ps row.
+- Cause: at ss_hot the drivers' ck-to-crossing delay grows as their data comes later: 479.5 ps
+  with tcq at 150 ps, 491.3 ps at 900 ps (the data 1.46 ns ahead of ck) and 505.3 ps at
+  1050 ps (1.31 ns ahead). The decoder's six-level clock tree and the port buffers behind its
+  registers made sel late.
+- Fix: the drivers' need was measured at every corner (below), the SDC's sel budget now follows
+  the worst corner, and the flow was closed against it in three attempts.
+
+The need was found by driver bench runs with tcq changed in a scratch copy of the repository
+(`signoff sim signoff/rolid.toml driver --corner C`, three supply runs a corner as always).
+The latest tcq is the last one at which driver_flip, driver_pending and driver_delay were all
+met. The data's arrival is the earlier of its two edges at the driver's input after the
+falling clk, in the run with vddd at 1.08 V, the slow library's supply. In every run
+driver_flip was met and the pending gate movement stayed under 1.1 mV, so driver_delay is
+the row that misses first at every corner.
+
+| Corner | tcq tried (ps) | Latest tcq met (ps) | Data at the driver (ns) | ck to crossing (ps) | First tcq missed (ps) | ck to crossing there (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1300, 1600, 1700, 1800 | 1700 | 1.788 | 484.6 | 1800 | 582.2 |
+| ss_cold | 1300, 1500, 1600, 1700 | 1500 | 1.607 | 437.0 | 1600 | 511.8 |
+| ss_hot | 900, 975, 1050 | 975 | 1.081 | 497.0 | 1050 | 505.3 |
+| sf_cold | 900, 1300, 1700, 1800 | 1700 | 1.785 | 457.0 | 1800 | 553.7 |
+| ff_hot | 1500, 1600 | 1500 | 1.571 | 446.5 | 1600 | 506.0 |
+
+ss_hot sets the budget: sel must reach the drivers 1.08 ns after the falling clk. The sel wire
+(about 130 um, 26 fF, 0.33 kohm of Metal2) takes about 0.01 ns of that, so the SDC's output
+delay is 0.93 ns, and with the clock uncertainty of 0.05 ns sel must settle 1.02 ns after the
+falling clk at the port. The earlier flow met the old budget with 1.53 ns, 0.51 ns too late
+for this one.
+
+Attempts, each a run of `flow/run.sh` (slacks in ns, from its timing script, 5 % derate):
+
+| Attempt | Settings | Setup, slow | Hold, slow | Setup, fast | Hold, fast | Latest sel, slow (ns) | Wall, CPU (s) |
+|---|---|---|---|---|---|---|---|
+| before | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 20 (six levels), 200 um die, port buffers, hold margin 0.1, old budget | +0.1208 | +0.1385 | +0.6457 | +0.0695 | 1.529 | 313, 401 |
+| 1 | buffer every 60 um with an sg13g2_buf_16 root (three levels, fanout at most 8), 175 um die with a 140 um core, no port buffer behind the inverters of bits that reset to 1 | -0.0126 (sel_a[12]) | +0.2102 | +0.5646 | +0.0862 | 1.033 | 430, 451 |
+| 2 | as 1, with no port buffers on sel at all | -0.0396 (rst_n recovery at sel_b[2]) | +0.2502 | +0.5459 | +0.0860 | 1.017 | 418, 452 |
+| 3 | as 2, hold margin 0.05 | +0.0054 (sel_b[16]) | +0.1116 | +0.5704 | +0.0485 | 1.015 | 279, 363 |
+
+In attempt 1 the registers of bits that reset to 0 still drove sel through a port buffer
+(0.33 ns of register and 0.15 ns of sg13g2_buf_8); without it the register drives the 50 fF
+itself. In attempt 2 the repair after global routing found 0.078 ns of removal slack on the
+reset of the full-period registers, less than the flow's 0.1 ns hold margin, and put a 0.67 ns
+delay cell (slow library) on a reset branch that also feeds falling-edge registers, which then
+missed recovery by 0.040 ns. With the 0.05 ns margin that cell is not placed, and the
+sign-off still finds +0.0485 ns of hold at the fast library. A first try of attempt 1 with a
+170 um die stopped at the power grid (its ring needs 17.5 um between core and die) and timed
+nothing.
+
+The bench `flow` (`signoff sim signoff/rolid.toml flow --corner tt`) repeats attempt 3 with
+the same figures: slack_ns 0.0054, violations 0, in 327 s of wall time and 413 s of CPU on
+2 cores.
+
+In attempt 3, sel changes after the falling clk at the clk port as follows (50 fF a port, late
+derate on the latest, early on the earliest):
+
+| Library | Earliest (ns) | Latest (ns) |
+|---|---|---|
+| typical, 1.2 V, 25 C | 0.529 | 0.656 |
+| slow, 1.08 V, 125 C | 0.824 | 1.015 |
+| fast, 1.32 V, -40 C | 0.361 | 0.450 |
+
+On the latest sel path at the slow library, the clock tree's three buffers take 0.50 ns, the
+register's clock inverter 0.07 ns, the register 0.34 ns and the inverter at the port 0.11 ns.
+The tree is the largest share, and 116 sinks with a fanout limit of 8 need three levels. The
+setup margin at the slow library is 5 ps.
