@@ -51,3 +51,36 @@ def read_cycles(path):
     for ln in lines[1:]:
         rows.append(dict(zip(head, ln.split(","))))
     return rows
+
+
+# The decoder registers a code on one rising clk and the drivers take its selection on the
+# next, so every vector cycle reaches rolid_top one period later than its t_edge_ns.
+DECODER_LATENCY = 4e-9
+NBITS = 21
+
+
+def check_selection(path, rows, vddd, prefix="s"):
+    """The selection at the nodes PREFIX a/b BIT (rolid_top's pins sa/sb by default), read at each cycle's driver edge, must equal
+    the vectors' sel_a/sel_b bit for bit, at a valid logic level."""
+    w = read(path)
+    t = w["time"]
+    last = float(rows[-1]["t_edge_ns"]) * 1e-9 + DECODER_LATENCY
+    if t[-1] < last:
+        fail(f"{path}: the transient stops at {t[-1]:.3e} s, before the last cycle's edge")
+    wrong = []
+    for r in rows:
+        t_edge = float(r["t_edge_ns"]) * 1e-9 + DECODER_LATENCY
+        for sub in ("a", "b"):
+            want = int(r[f"sel_{sub}"])
+            for bit in range(NBITS):
+                name = f"v({prefix}{sub}{bit})"
+                if name not in w:
+                    fail(f"{path} has no {name}")
+                v = float(np.interp(t_edge, t, w[name]))
+                level = 1 if v > 0.9 * vddd else 0 if v < 0.1 * vddd else None
+                if level != (want >> bit) & 1:
+                    wrong.append(f"cycle {r['n']} {prefix}{sub}{bit} = {v:.3f} V")
+    if wrong:
+        fail(f"{path}: the selection differs from the vectors in {len(wrong)} bits: "
+             + ", ".join(wrong[:8]))
+    print(f"{os.path.basename(path)}: {len(rows)} cycles of 42 bits equal the vectors")
