@@ -53,23 +53,21 @@ def read_cycles(path):
     return rows
 
 
-# The decoder registers a code on one rising clk and the drivers take its selection on the
-# next, so every vector cycle reaches rolid_top one period later than its t_edge_ns.
-DECODER_LATENCY = 4e-9
 NBITS = 21
 
 
-def check_selection(path, rows, vddd, prefix="s"):
-    """The selection at the nodes PREFIX a/b BIT (rolid_top's pins sa/sb by default), read at each cycle's driver edge, must equal
-    the vectors' sel_a/sel_b bit for bit, at a valid logic level."""
+def check_selection(path, rows, vddd, prefix="s", delay=0.0):
+    """The selection at the nodes PREFIX a/b BIT (rolid_top's pins sa/sb by default), read at
+    each cycle's driver edge (t_edge_ns plus delay), must equal the vectors' sel_a/sel_b bit
+    for bit, at a valid logic level."""
     w = read(path)
     t = w["time"]
-    last = float(rows[-1]["t_edge_ns"]) * 1e-9 + DECODER_LATENCY
+    last = float(rows[-1]["t_edge_ns"]) * 1e-9 + delay
     if t[-1] < last:
         fail(f"{path}: the transient stops at {t[-1]:.3e} s, before the last cycle's edge")
     wrong = []
     for r in rows:
-        t_edge = float(r["t_edge_ns"]) * 1e-9 + DECODER_LATENCY
+        t_edge = float(r["t_edge_ns"]) * 1e-9 + delay
         for sub in ("a", "b"):
             want = int(r[f"sel_{sub}"])
             for bit in range(NBITS):

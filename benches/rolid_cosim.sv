@@ -4,6 +4,7 @@ module rolid_cosim (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
+    input  logic        prime,
     output logic [20:0] sel_a,
     output logic [20:0] sel_b
 );
@@ -16,12 +17,14 @@ module rolid_cosim (
 
     initial $readmemh("cosim_codes.mem", codes);
 
-    // clock gate: a removed edge holds the selection (the step bench's held cycles)
+    // A clock gate removes edges, which holds the selection (the step bench's held cycles).
+    // The prime pulse after reset is one extra edge that brings cycle 0 to the drivers' inputs
+    // before their first clock, as the vectors have it.
     always_latch
         if (!clk)
             enable_latched = enable;
 
-    assign decoder_clk = clk & enable_latched;
+    assign decoder_clk = (clk & enable_latched) | prime;
 
     always_ff @(posedge decoder_clk or negedge rst_n) begin
         if (!rst_n)

@@ -44,7 +44,6 @@ def main():
 
     ngwave.check_selection(os.path.join(d, "selection.txt"), cyc, vddd)
     sel = ngwave.read(os.path.join(d, "selection.txt"))
-    latency = ngwave.DECODER_LATENCY
 
     t = w["time"]
     clk = w["v(clk)"]
@@ -53,17 +52,17 @@ def main():
     lsb = (levels[1] - levels[3]) / 255.0
 
     # selection change after the falling clk, at rolid_top's pins
-    t_fall = ngwave.crossing(t, clk, vddd / 2, 3.5e-9 + latency, rising=False)
+    t_fall = ngwave.crossing(t, clk, vddd / 2, 3.5e-9, rising=False)
     t_sel = ngwave.crossing(sel["time"], sel["v(sa0)"], vddd / 2, t_fall, rising=True)
-    t_root = ngwave.crossing(t, w["v(clock_root)"], vddd / 2, 3.5e-9 + latency, rising=False)
+    t_root = ngwave.crossing(t, w["v(clock_root)"], vddd / 2, 3.5e-9, rising=False)
     print(f"clk_cell_ps = {(t_fall - t_root) * 1e12:.1f}")
     print(f"sel_after_clk_ns = {(t_sel - t_fall) * 1e9:.4f}")
 
     worst = 0.0
     for k, k_next, name in ((1, 3, "rise"), (3, 5, "fall")):
-        t_nom = float(cyc[k]["t_edge_ns"]) * 1e-9 + latency
+        t_nom = float(cyc[k]["t_edge_ns"]) * 1e-9
         t_edge = ngwave.crossing(t, clk, vddd / 2, t_nom - 0.5e-9, rising=True)
-        t_end = float(cyc[k_next]["t_edge_ns"]) * 1e-9 + latency if k_next < len(cyc) else t[-1]
+        t_end = float(cyc[k_next]["t_edge_ns"]) * 1e-9 if k_next < len(cyc) else t[-1]
         settle = settle_time(t, i_d, levels[k], lsb, t_edge, t_end, name)
         print(f"settle_{name}_ns = {settle:.4f}")
         worst = max(worst, settle)

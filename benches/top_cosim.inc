@@ -1,7 +1,8 @@
 * rolid decoder through d_cosim
-* clock root and reset pulse
+* clock root, reset pulse, and the decoder's prime pulse after reset
 Vclk clock_root 0 PULSE(0 {vddd} 1.975n 50p 50p 1.95n 4n)
-Vreset reset_root 0 PWL(0 {vddd} 0.2n {vddd} 0.25n 0 1n 0 1.05n {vddd})
+Vreset reset_root 0 PWL(0 {vddd} 0.05n {vddd} 0.1n 0 0.2n 0 0.25n {vddd})
+Vprime prime 0 PWL(0 0 0.45n 0 0.5n {vddd} 0.7n {vddd} 0.75n 0)
 
 * The reset cell sits on a supply of its own, outside the measured vddd, because the
 * decoder's transistor run counts its reset buffering.
@@ -10,8 +11,8 @@ xreset reset_n reset_root vddd_decoder 0 sg13g2_buf_1
 
 * decoder
 * the decoder takes rolid_top's own clk
-adecoder_in [clk reset_n clock_enable] [clk_d reset_n_d clock_enable_d] cosim_in
-adecoder [clk_d reset_n_d clock_enable_d]
+adecoder_in [clk reset_n clock_enable prime] [clk_d reset_n_d clock_enable_d prime_d] cosim_in
+adecoder [clk_d reset_n_d clock_enable_d prime_d]
 + [decoded_a20 decoded_a19 decoded_a18 decoded_a17 decoded_a16 decoded_a15 decoded_a14 decoded_a13 decoded_a12 decoded_a11 decoded_a10 decoded_a9 decoded_a8 decoded_a7 decoded_a6 decoded_a5 decoded_a4 decoded_a3 decoded_a2 decoded_a1 decoded_a0
 + decoded_b20 decoded_b19 decoded_b18 decoded_b17 decoded_b16 decoded_b15 decoded_b14 decoded_b13 decoded_b12 decoded_b11 decoded_b10 decoded_b9 decoded_b8 decoded_b7 decoded_b6 decoded_b5 decoded_b4 decoded_b3 decoded_b2 decoded_b1 decoded_b0] null cosim_decoder
 adecoder_out [decoded_a20 decoded_a19 decoded_a18 decoded_a17 decoded_a16 decoded_a15 decoded_a14 decoded_a13 decoded_a12 decoded_a11 decoded_a10 decoded_a9 decoded_a8 decoded_a7 decoded_a6 decoded_a5 decoded_a4 decoded_a3 decoded_a2 decoded_a1 decoded_a0
