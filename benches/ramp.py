@@ -22,7 +22,12 @@ def settled_levels(t, i_d, rows):
 def main():
     d = ngwave.run_dir()
     w = ngwave.read(os.path.join(d, "ramp.txt"))
-    rows = ngwave.read_cycles("tests/cases/vec_ramp.csv")[4:]
+    cyc = ngwave.read_cycles("tests/cases/vec_ramp.csv")
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
+    if not np.isfinite(vddd):
+        ngwave.fail("SIGNOFF_VDDD is not set")
+    ngwave.check_selection(os.path.join(d, "selection.txt"), cyc, vddd)
+    rows = cyc[4:]
     t = w["time"]
     if t[-1] < float(rows[-1]["t_edge_ns"]) * 1e-9 + T - 1e-12:
         ngwave.fail(f"the transient stops at {t[-1]:.3e} s, before the last level")
