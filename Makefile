@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tone test pytest signoff signoff-unary vectors plots deps tools gds layout layout-png sim-% crossings clean
+.PHONY: all tone test pytest signoff signoff-unary vectors cosim plots deps tools gds layout layout-png sim-% crossings clean
 
 all: tone
 
@@ -59,6 +59,10 @@ crossings: deps tools layout
 # Vectors for the rolid_top benches, written by the golden selection model.
 vectors: deps
 	$(PYTHON) -m model.tridemrz vectors --out tests/cases
+
+# Code streams, latch states and the step set for the decoder in d_cosim, from the golden model.
+cosim: deps
+	$(PYTHON) benches/cosim_sets.py
 
 # The README's plots, from the last `signoff run` (build/signoff/rolid).
 plots: deps

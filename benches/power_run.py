@@ -25,6 +25,14 @@ def check(proc, what):
         ngwave.fail(f"{what} exited with {proc.returncode}")
 
 
+def check_log(d, log):
+    """ngspice and the Icarus shim report some failures on an 'Error' line and still exit 0."""
+    with open(os.path.join(d, log)) as f:
+        errors = [ln.strip() for ln in f if ln.lstrip().lower().startswith("error")]
+    if errors:
+        ngwave.fail(f"{log}: {errors[0]}")
+
+
 def synthesise(root, d):
     script = "\n".join([
         f"read_slang {root}/rtl/rolid_decoder.sv",
@@ -152,6 +160,8 @@ def main():
     decoder = run(["ngspice", "-b", "decoder.sp"], "decoder.log", d)
     check(top, "ngspice on power.sp")
     check(decoder, "ngspice on decoder.sp")
+    check_log(d, "power.log")
+    check_log(d, "decoder.log")
 
     measure = subprocess.run([sys.executable, f"{root}/benches/power.py"], cwd=root)
     sys.exit(measure.returncode)
