@@ -10,17 +10,19 @@ second 1-LSB cell, the spare, only balances the zero). The full-scale differenti
 current is 4.0 mA into 25 ohm from each output to the 2.5 V supply (50 ohm differential).
 
 This state of the project is the second step of the architecture's order of work. The whole
-DAC is transistors at every corner, driven by TRI-DEMRZ selection vectors from the golden Python
-model through kit standard cells, and `rolid_unary` (one sub-DAC's 16 unary cells with their
+DAC is transistors at every corner, driven by the SystemVerilog TRI-DEMRZ decoder in d_cosim
+(Icarus) through kit standard cells, its selection checked in every cycle against the vectors
+of the golden Python model, and `rolid_unary` (one sub-DAC's 16 unary cells with their
 switches and dummies) is drawn common-centroid by a klayout.db script, extracted and simulated in
 place in both sub-DACs. The Python model of the specification's SFDR and SNDR rows, the
-SystemVerilog decoder and the datasheet come in the last step; `signoff/pending` lists them.
+decoder's own bench and flow, and the datasheet come in the last step; `signoff/pending` lists
+them.
 
 ## Block diagram
 
 ```
  code[7:0] --> decoder (1.2 V, sg13_lv) --sel_a[20:0]--> 21 drivers A --gp/gn--> array A --+
- (now: vectors from Python, kit buffers) --sel_b[20:0]--> 21 drivers B --gp/gn--> array B --+ outp/outn
+ (benches: d_cosim, kit buffers)       --sel_b[20:0]--> 21 drivers B --gp/gn--> array B --+ outp/outn
    clk ----> clock buffer 1.2 -> 2.5 V --ck--> all 42 drivers                              | summed
  iref (bench, 125.5 uA) --> cascode bias mirror --vbn, vbc--> arrays A and B   25 ohm to vdd <--+ each side
 ```
@@ -35,6 +37,8 @@ SystemVerilog decoder and the datasheet come in the last step; `signoff/pending`
 | `rolid_core` | `spice/rolid_core.sp` | Bias and both sub-DACs' arrays (parent). |
 | `rolid_top` | `spice/rolid_top.sp` | `rolid_core`, 42 drivers, clock buffer (parent). |
 | golden selection | `model/tridemrz.py` | TRI-DEMRZ cell selection (hold, zero, PRBS31 with the dense seed, alternation), bit-exact reference for the decoder; writes the vectors in `tests/cases/`. |
+| decoder in the benches | `benches/rolid_cosim.sv`, `benches/top_cosim.inc`, `benches/cosim_sets.py` | `rolid_decoder` in d_cosim (Icarus) with its code stream, reset, a prime pulse that brings cycle 0 to the drivers before their first clock, and a clock gate for the step bench's held cycles; its 42 outputs reach `rolid_top` through kit sg13g2_buf_4 cells. |
+| decoder in transistors | `benches/power_run.py`, `benches/decoder_netlist.py` | The power bench synthesises `rolid_decoder` (yosys, the kit's typical Liberty) at run time and simulates its kit-cell netlist for 32 clocks of the test tone beside `rolid_top`. |
 | spectrum | `model/spectrum.py` | SFDR and SNDR of the continuous output with its hold, DC bin apart. |
 | extraction joiner | `layout/merge_fingers.py` | Joins Magic's finger-by-finger extraction into the drawn devices for simulation. |
 
@@ -91,8 +95,9 @@ supply at its other extreme), with the drivers loaded by the extracted unary arr
 power splits into 20.74 mW for the arrays and bias (static bench, code 128), 42 drivers at
 242.5 uW each, 3.34 mW for the clock buffer (driver bench, every clock toggling), and 0.23 mW
 for the 43 kit cells that stand for the decoder's output stage, all at tt. The power figure
-leaves the decoder out until the decoder exists (design review DR4); the architecture budgets
-6 mW for it.
+above leaves the decoder out. The power bench now adds the decoder's synthesised netlist in
+kit transistors (`p_decoder_mw`, design review DR4; the architecture budgets 6 mW for it); that
+bench has not yet run whole with it (design notes).
 
 `signoff run signoff/rolid_unary.toml` (the drawn array alone, kind analog): DRC 0 errors, LVS
 match, output capacitance 150.9 fF at tt against 560 fF, the planted wrong-drain fault caught
@@ -137,7 +142,8 @@ item `ci_time`); the power bench alone took 38 minutes.
 - `make test` draws and extracts `rolid_unary`, runs the tests (`pytest`) and the sign-off of
   each configuration in `signoff/` (`rolid_unary.toml`, then `rolid.toml`).
 
-While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, and `make vectors`
-regenerates the vector files from the golden model. `make gds` draws the unary array,
+While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, `make vectors`
+regenerates the vector files from the golden model, and `make cosim` the decoder's code streams
+and step set for d_cosim. `make gds` draws the unary array,
 `make layout` also extracts it, `make layout-png` redraws its picture, and `make crossings`
 runs each block's shortest bench at the crossed corners.

@@ -259,6 +259,67 @@ rails; only the inner nodes of series stacks float while both of their devices a
 - Not fixed. The bench stays at reltol 1e-3; that it equals 1e-4 on the present driver is not
   shown and stands in the pending list.
 
+## Decoder in d_cosim: the golden step set is out of the decoder's reach
+
+- Seen: the step set of the vectors repeats cycle 1 (B holds 255 with the fields of q_1) and
+  then has A hold 0 with the fields of q_3. After k rising edges from reset the decoder uses
+  q_k and gives the hold to A exactly when k is even, so no clock sequence makes that set.
+- Fix: the step bench has a set of its own (`benches/cosim_sets.py`, from the golden model's
+  functions): a held cycle is a rising edge removed from the decoder's clock by a clock gate
+  in the d_cosim wrapper, so every selection bit stays, and the fall is to A holding 0 with
+  the fields of q_2. The check of the selection, the latch states and the two reference cores
+  come from that set. Sine and ramp use the vectors' codes and are checked against the
+  vectors themselves.
+
+## d_cosim: Icarus ahead of the analog time
+
+- Seen: with the clock-to-output delay written in Verilog (`#0.155` at 1 ps precision) the
+  step bench at tt printed "Error: time reversal (1.6217e-08->1.621590863e-08) in Icarus Shim
+  VPI!" at 16.2 ns, and signoff voided the run although the transient had finished.
+- Cause: Icarus ran ahead to its own next event, and the analog solver then took a point
+  before it after a rejected step.
+- Fix: the decoder's outputs change at the time of its input, at 1 fs precision, and d_cosim
+  adds the 155 ps (`delay`). No later run printed the message.
+
+## d_cosim: one period of pipeline doubled the step bench
+
+- Seen: the decoder registers a code on one rising clk and the drivers take its selection on
+  the next, so a first version ran every cycle one period late. The drivers then took the
+  reset selection at the first edge and cycle 0 at the second, two flips the vectors do not
+  have (step at tt, 532 CPU-s against 240).
+- Fix: a prime pulse after reset gives the decoder one extra clock edge before the first
+  rising `clk`, so cycle 0 is at the drivers' inputs before their first clock, as with the
+  vectors. The benches keep the vectors' times, stop times and latch states.
+
+## d_cosim: any XSPICE event instance costs about 70 % more time points
+
+- Seen: with the decoder in d_cosim the step bench at tt took 470 CPU-s against 240 with the
+  vectors (3746 accepted and 921 rejected points against 2525 and 366), and the ramp 1221
+  against 552 (10843 and 3457 against 5929 and 1512). Every figure came out the same (below).
+- Measured on 14 ns of the step deck (reltol 1e-3, 50 ps largest step, tt, plain ngspice on a
+  loaded machine): with the PWL vectors 530 accepted and 125 rejected points, 2250 iterations;
+  the same deck with only an adc_bridge on `clk` into one digital inverter added, 906, 272 and
+  3887; the PWL sources replaced by dac_bridges fed from a d_source at the same times, 903,
+  269 and 3864. Breakpoints at the bridges' ramp ends (916, 273, 3917) and 1 ps bridge edges
+  through 2 kohm (898, 270, 3836) changed nothing. The iterations a point stay about 4.3; the
+  solver takes smaller steps wherever the drivers switch as soon as the circuit holds one
+  event-driven instance, whatever it does. The lgcp_1 clock gate and the reset buffer of a
+  first version cost another 35 % of iterations in a small test, so the decoder takes
+  rolid_top's own `clk` and the gate is in the wrapper.
+- Not fixed: the step and ramp benches with d_cosim take about twice the CPU time of the
+  vector benches, against the 10 % they may grow.
+
+## Power bench: where its time goes
+
+- Measured (power bench of the vectors at tt, reltol 1e-3, 50 ps largest step): 2092 CPU-s,
+  21484 accepted and 5531 rejected points, 98670 iterations, 18.2 ms an iteration, 86 % of
+  the time in the device load. That is 163 accepted points, 42 rejected ones and 750
+  iterations a clock period. On the step deck the points sit in three places a period: about
+  60 where the drivers switch (0 to 0.75 ns after the rising clock root), about 40 at the
+  falling clock and the selection change 0.25 ns later, and the rest at the largest step.
+- The decoder's own transistor run (456 kit cells, 116 of them dfrbpq_1, 20890 equations)
+  takes about 87 ms an iteration: 22 ns took 286 CPU-s.
+
 ## Drawn unary array: extraction finger by finger
 
 - Seen: signoff's Magic extraction writes every gate finger as its own device, 680 MOS an
