@@ -317,8 +317,13 @@ rails; only the inner nodes of series stacks float while both of their devices a
   iterations a clock period. On the step deck the points sit in three places a period: about
   60 where the drivers switch (0 to 0.75 ns after the rising clock root), about 40 at the
   falling clock and the selection change 0.25 ns later, and the rest at the largest step.
-- The decoder's own transistor run (456 kit cells, 116 of them dfrbpq_1, 20890 equations)
-  takes about 87 ms an iteration: 22 ns took 286 CPU-s.
+- The decoder's own transistor run (456 kit cells, 116 of them dfrbpq_1, 20302 equations,
+  146 ns: reset, 4 clocks, then the 32 measured clocks of the test tone) took 1442 CPU-s at tt
+  (4170 accepted and 331 rejected points, 19221 iterations, about 75 ms an iteration). Its
+  selection equalled the vectors in all 35 checked cycles, and it drew 1.811 mW from vddd
+  (deck and measurement of the power bench, run by hand at tt outside signoff). With the
+  rolid_top run at about twice the vectors' time, the power bench would take about 100
+  CPU-minutes against the 25 a run may take.
 
 ## Drawn unary array: extraction finger by finger
 
