@@ -291,6 +291,22 @@ rails; only the inner nodes of series stacks float while both of their devices a
   rising `clk`, so cycle 0 is at the drivers' inputs before their first clock, as with the
   vectors. The benches keep the vectors' times, stop times and latch states.
 
+## Decoder in d_cosim: figures against the vectors
+
+The step and ramp benches were run at tt with the vectors (the benches before d_cosim) and with
+the decoder in d_cosim, and at one slow corner each with d_cosim.
+
+| Bench, corner | Figure | Vectors | d_cosim | CPU-s, vectors | CPU-s, d_cosim |
+|---|---|---|---|---|---|
+| step, tt | settle_ns (rise, fall) | 1.4094 (1.4094, 1.3994) | 1.4076 (1.4076, 1.3963) | 240.5 | 469.9 |
+| step, tt | sel_after_clk_ns | 0.2578 | 0.2584 | | |
+| step, ss_hot | settle_ns | 2.027 (last whole sign-off) | 2.0258 | | 404.4 |
+| ramp, tt | ramp_err_lsb, ramp_ifs_ma | 0.0025, 4.0013 | 0.0025, 4.0013 | 551.7 | 1221.1 |
+| ramp, sf_cold | ramp_err_lsb, ramp_ifs_ma | 0.003 (last whole sign-off) | 0.0029, 4.0015 | | 1179.0 |
+
+The selection at rolid_top's pins equalled the vectors' (or the step set's) in every cycle of
+every run. The power bench with d_cosim has not run whole.
+
 ## d_cosim: any XSPICE event instance costs about 70 % more time points
 
 - Seen: with the decoder in d_cosim the step bench at tt took 470 CPU-s against 240 with the
@@ -301,9 +317,10 @@ rails; only the inner nodes of series stacks float while both of their devices a
   the same deck with only an adc_bridge on `clk` into one digital inverter added, 906, 272 and
   3887; the PWL sources replaced by dac_bridges fed from a d_source at the same times, 903,
   269 and 3864. Breakpoints at the bridges' ramp ends (916, 273, 3917) and 1 ps bridge edges
-  through 2 kohm (898, 270, 3836) changed nothing. The iterations a point stay about 4.3; the
-  solver takes smaller steps wherever the drivers switch as soon as the circuit holds one
-  event-driven instance, whatever it does. The lgcp_1 clock gate and the reset buffer of a
+  through 2 kohm (898, 270, 3836) changed nothing, and an adc_bridge on a node held by a DC
+  source, which never makes an event, cost the same (905, 270, 3871). The iterations a point
+  stay about 4.3; the solver takes smaller steps wherever the drivers switch as soon as the
+  circuit holds one event-driven instance, whatever it does. The lgcp_1 clock gate and the reset buffer of a
   first version cost another 35 % of iterations in a small test, so the decoder takes
   rolid_top's own `clk` and the gate is in the wrapper.
 - Not fixed: the step and ramp benches with d_cosim take about twice the CPU time of the
