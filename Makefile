@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tone test pytest signoff signoff-unary vectors plots model-sweep datasheet deps tools gds layout layout-png sim-% crossings rtl flow clean
+.PHONY: all tone test pytest signoff signoff-unary vectors cosim plots model-sweep datasheet deps tools gds layout layout-png sim-% crossings rtl flow clean
 
 all: tone
 
@@ -66,6 +66,10 @@ flow:
 # Vectors for the rolid_top benches, written by the golden selection model.
 vectors: deps
 	$(PYTHON) -m model.tridemrz vectors --out tests/cases
+
+# Code streams, latch states and the step set for the decoder in d_cosim, from the golden model.
+cosim: deps
+	$(PYTHON) benches/cosim_sets.py
 
 # The README's and the datasheet's plots, from the last `signoff run` (build/signoff/rolid).
 RUN := build/signoff/rolid

@@ -51,3 +51,34 @@ def read_cycles(path):
     for ln in lines[1:]:
         rows.append(dict(zip(head, ln.split(","))))
     return rows
+
+
+NBITS = 21
+
+
+def check_selection(path, rows, vddd, prefix="s", delay=0.0):
+    """The selection at the nodes PREFIX a/b BIT (rolid_top's pins sa/sb by default), read at
+    each cycle's driver edge (t_edge_ns plus delay), must equal the vectors' sel_a/sel_b bit
+    for bit, at a valid logic level."""
+    w = read(path)
+    t = w["time"]
+    last = float(rows[-1]["t_edge_ns"]) * 1e-9 + delay
+    if t[-1] < last:
+        fail(f"{path}: the transient stops at {t[-1]:.3e} s, before the last cycle's edge")
+    wrong = []
+    for r in rows:
+        t_edge = float(r["t_edge_ns"]) * 1e-9 + delay
+        for sub in ("a", "b"):
+            want = int(r[f"sel_{sub}"])
+            for bit in range(NBITS):
+                name = f"v({prefix}{sub}{bit})"
+                if name not in w:
+                    fail(f"{path} has no {name}")
+                v = float(np.interp(t_edge, t, w[name]))
+                level = 1 if v > 0.9 * vddd else 0 if v < 0.1 * vddd else None
+                if level != (want >> bit) & 1:
+                    wrong.append(f"cycle {r['n']} {prefix}{sub}{bit} = {v:.3f} V")
+    if wrong:
+        fail(f"{path}: the selection differs from the vectors in {len(wrong)} bits: "
+             + ", ".join(wrong[:8]))
+    print(f"{os.path.basename(path)}: {len(rows)} cycles of 42 bits equal the vectors")

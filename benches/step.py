@@ -35,12 +35,15 @@ def settle_time(t, i_d, level, lsb, t_edge, t_end, name):
 def main():
     d = ngwave.run_dir()
     w = ngwave.read(os.path.join(d, "step.txt"))
-    cyc = ngwave.read_cycles("tests/cases/vec_step.csv")
+    cyc = ngwave.read_cycles("tests/cases/cosim_step.csv")
     vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
     if not np.isfinite(vddd):
         ngwave.fail("SIGNOFF_VDDD is not set")
     if int(cyc[1]["code"]) != 255 or int(cyc[3]["code"]) != 0:
-        ngwave.fail("tests/cases/vec_step.csv does not step 0 -> 255 -> 0 at cycles 1 and 3")
+        ngwave.fail("tests/cases/cosim_step.csv does not step 0 -> 255 -> 0 at cycles 1 and 3")
+
+    ngwave.check_selection(os.path.join(d, "selection.txt"), cyc, vddd)
+    sel = ngwave.read(os.path.join(d, "selection.txt"))
 
     t = w["time"]
     clk = w["v(clk)"]
@@ -50,7 +53,7 @@ def main():
 
     # selection change after the falling clk, at rolid_top's pins
     t_fall = ngwave.crossing(t, clk, vddd / 2, 3.5e-9, rising=False)
-    t_sel = ngwave.crossing(t, w["v(sa0)"], vddd / 2, t_fall, rising=True)
+    t_sel = ngwave.crossing(sel["time"], sel["v(sa0)"], vddd / 2, t_fall, rising=True)
     t_root = ngwave.crossing(t, w["v(clock_root)"], vddd / 2, 3.5e-9, rising=False)
     print(f"clk_cell_ps = {(t_fall - t_root) * 1e12:.1f}")
     print(f"sel_after_clk_ns = {(t_sel - t_fall) * 1e9:.4f}")
