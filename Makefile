@@ -15,6 +15,8 @@ tools:
 	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice not found on PATH" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: signoff (the project's sign-off tool) not found on PATH" >&2; exit 1; }
+	@for tool in iverilog vvp yosys openroad; do command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH (the decoder's benches)" >&2; exit 1; }; done
+	@test -n "$$FLOW_HOME" && test -d "$$FLOW_HOME/platforms/ihp-sg13g2" || { echo "error: OpenROAD-flow-scripts with ihp-sg13g2 not under FLOW_HOME ('$$FLOW_HOME')" >&2; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "error: the ihp-sg13g2 kit is not under PDK_ROOT ('$$PDK_ROOT')" >&2; exit 1; }
 
 # python packages, installed when missing
