@@ -44,15 +44,18 @@ Review of the plan
    * - DR4
      - The power row could not see the decoder, which d_cosim does not load.
      - medium
-     - The decoder's synthesised netlist joins the power bench with the decoder. Until then
-       the power figure says that it leaves the decoder out.
-     - Row ``power``; ``decoder`` in the pending list.
+     - The power bench synthesises the decoder with the kit's typical Liberty, runs its netlist
+       in kit transistors for 36 clocks of the test tone beside the tone of ``rolid_top``, and
+       adds its vddd power (1.81 mW at tt in a run outside CI) to ``p_mw``.
+     - Row ``power`` (``p_decoder_mw`` printed apart); the decoder run's selection is checked
+       against the vectors in 35 cycles.
    * - DR5
      - An LFSR reset to 1 leaves the random bits mostly 0 for hundreds of clocks.
      - medium
      - Dense seed 31'h6A09E667, 4 clocks of preamble, latch states from the first vector.
-     - Test ``tests/test_tridemrz.py`` (bits balanced from the first clock). The RTL bench's
-       bit-for-bit match comes with the decoder.
+     - Test ``tests/test_tridemrz.py`` (bits balanced from the first clock); bench ``rtl``
+       (row ``decoder_bench``: the RTL against the golden rows bit for bit, with resets in the
+       middle of the run); planted fault ``decoder_lfsr_tap`` caught by ``decoder_bench``.
    * - DR6
      - The corners missed the level shift's worst case, and settling taken to the held level
        passed a cell that never steered.
@@ -65,7 +68,9 @@ Review of the plan
      - The decoder's half-period path was never timed at the slow library.
      - medium
      - Full-period stage and a falling-edge retime; the flow at the slow and fast libraries.
-     - Rows ``decoder_slack`` and ``decoder_route`` (pending until the decoder exists).
+     - Rows ``decoder_slack`` and ``decoder_route`` (bench ``flow``: the stock flow, then
+       OpenSTA at the slow and fast libraries with a 5 % derate; the sel budget comes from the
+       drivers' measured set-up time).
    * - DR8
      - A whole sign-off with four corners, 20 seeds and long transients would take about
        10 hours on 2 cores.
@@ -147,7 +152,9 @@ Review of the first cut
      - A kit sg13g2_buf_16 on ``clk`` and an sg13g2_buf_4 for each selection bit, on
        ``vddd``, the selection changing 0.25 ns after the clock root (0.15 ns in the driver
        bench, the fast library).
-     - Step, ramp and power benches; driver bench.
+     - Step, ramp and power benches; driver bench. In the step and ramp benches the decoder
+       itself, in d_cosim, drives the kit cells, its selection checked against the vectors in
+       every cycle.
    * - R7
      - The lock lacked the rows for the main function at tt and at every corner, and the
        decoder's bench, reset, slack and routing.
@@ -155,7 +162,7 @@ Review of the first cut
      - Rows ``conversion_tt``, ``conversion``, ``decoder_bench``, ``decoder_reset``,
        ``decoder_slack``, ``decoder_route`` in the lock; the own row that ``conversion_tt``
        duplicated is gone.
-     - The rows; the decoder's four stand in the pending list.
+     - The rows, all measured.
    * - R8
      - Two review tables in two folders, and files that named work items by number.
      - low
