@@ -9,14 +9,14 @@ cells. Each sub-DAC has 16 unary cells of 16 LSB and binary cells of 1, 1, 2, 4 
 second 1-LSB cell, the spare, only balances the zero). The full-scale differential output
 current is 4.0 mA into 25 ohm from each output to the 2.5 V supply (50 ohm differential).
 
-This state of the project is the second step of the architecture's order of work. The whole
-DAC is transistors at every corner, driven by the SystemVerilog TRI-DEMRZ decoder in d_cosim
-(Icarus) through kit standard cells, its selection checked in every cycle against the vectors
-of the golden Python model, and `rolid_unary` (one sub-DAC's 16 unary cells with their
-switches and dummies) is drawn common-centroid by a klayout.db script, extracted and simulated in
-place in both sub-DACs. The Python model of the specification's SFDR and SNDR rows, the
-decoder's own bench and flow, and the datasheet come in the last step; `signoff/pending` lists
-them.
+Every part of the architecture's order of work is built. The whole DAC is transistors at every
+corner; `rolid_unary` (one sub-DAC's 16 unary cells with their switches and dummies) is drawn
+common-centroid by a klayout.db script, extracted and simulated in place in both sub-DACs; the
+SystemVerilog TRI-DEMRZ decoder drives the drivers through d_cosim (Icarus) and kit standard
+cells in the step and ramp benches, goes through the kit's stock OpenROAD flow, and runs in kit
+transistors in the power bench; a Python model with its parameters from block runs of the same
+netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. The datasheet is
+`doc/datasheet.md`. What is not met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -36,9 +36,11 @@ them.
 | `rolid_clkbuf` | `spice/rolid_clkbuf.sp` | 1.2 V clk to a 2.5 V ck pulse (0.43 to 0.59 ns) for all 42 drivers, its end cut by a series device so that it never races the 1.2 V side. |
 | `rolid_core` | `spice/rolid_core.sp` | Bias and both sub-DACs' arrays (parent). |
 | `rolid_top` | `spice/rolid_top.sp` | `rolid_core`, 42 drivers, clock buffer (parent). |
+| `rolid_decoder` | `rtl/rolid_decoder.sv`, `flow/` | TRI-DEMRZ selection in SystemVerilog: PRBS31 from the dense seed, 10 steps a clock, rotation, balanced zero, a full-period stage on the rising clk and a falling-edge retime; asynchronous reset puts both sub-DACs at their zero. 116 registers, 456 kit cells; routed by the stock flow on a 175 um die. |
+| model | `model/dac.py`, `model/blocks.py`, `model/bench.py` | Behavioural model of the output current and the block runs that give its parameters (section Model). |
 | golden selection | `model/tridemrz.py` | TRI-DEMRZ cell selection (hold, zero, PRBS31 with the dense seed, alternation), bit-exact reference for the decoder; writes the vectors in `tests/cases/`. |
 | decoder in the benches | `benches/rolid_cosim.sv`, `benches/top_cosim.inc`, `benches/cosim_sets.py` | `rolid_decoder` in d_cosim (Icarus) with its code stream, reset, a prime pulse that brings cycle 0 to the drivers before their first clock, and a clock gate for the step bench's held cycles; its 42 outputs reach `rolid_top` through kit sg13g2_buf_4 cells. |
-| decoder in transistors | `benches/power_run.py`, `benches/decoder_netlist.py` | The power bench synthesises `rolid_decoder` (yosys, the kit's typical Liberty) at run time and simulates its kit-cell netlist for 32 clocks of the test tone beside `rolid_top`. |
+| decoder in transistors | `benches/power_run.py`, `benches/decoder_netlist.py` | The power bench synthesises `rolid_decoder` (yosys, the kit's typical Liberty) at run time and simulates its kit-cell netlist for 36 clocks of the test tone beside `rolid_top`. |
 | spectrum | `model/spectrum.py` | SFDR and SNDR of the continuous output with its hold, DC bin apart. |
 | extraction joiner | `layout/merge_fingers.py` | Joins Magic's finger-by-finger extraction into the drawn devices for simulation. |
 
@@ -46,6 +48,47 @@ them.
 
 The drawn `rolid_unary` (`make layout-png`): the source array with its dummy ring above, one
 column a cell with the cascode and switch pair below, and the outp and outn buses.
+
+## Model
+
+The Python model (`model/dac.py`) writes the output current as held levels and one charge at
+every clock edge. The held level of cycle n is the static I_d of that cycle's selection: each
+cell's current, corrected by its output conductance for the level of its output, into the
+25 ohm loads, plus output noise of the density that .noise gives. The charge of an edge adds,
+for every cell that switches, its delay against the common delay (rise or fall) and its own
+random driver skew, its glitch charge scaled by weight, and the charge of its tail
+capacitance moved between the two output levels. The selection is the golden
+`model/tridemrz.py`, so randomization on and off, the alternation and the image at fs/2 - f_in
+come out of the same code as the vectors and the decoder's bench.
+
+Every parameter comes from block runs of the netlist that signoff hands the bench, at the same
+corner and mismatch sample (`model/blocks.py`), in one command bench run:
+
+| Parameter | Block run |
+|---|---|
+| 42 cell currents | .dc of `rolid_core` (extracted `rolid_unary`), each cell alone on outp |
+| Output conductance and capacitance per I_u | .ac of outp at 1 kHz and 100 MHz, every cell on outp and every cell on outn |
+| Output noise | .noise of I_d at 10 MHz, midscale, loads noiseless |
+| Rise and fall delay, glitch charge | 11.5 ns transient of the clock buffer and four drivers on four cells of an extracted `rolid_unary`, clock and data through kit cells |
+| Random skew | the spread of the same four drivers' gate crossings |
+
+The bench `model` runs full-scale tones at 5, 20, 40, 60, 80 and 99.5 MHz on 4096 samples with
+randomization on and off and prints the worst tone's `sfdr_db`, `sndr_db`, `sfdr_off_db` and
+`image_dbc`. The bench `agree` sweeps the 64 agreement selections in the same .dc as the cell
+currents and prints the rms difference `rms_lsb`. `make model-sweep` runs 20 tones from 5 to
+100 MHz on every model sample of the last sign-off and records the results in
+`doc/model_sweep.md` and `doc/model_sweep.csv`.
+
+## Decoder timing
+
+The decoder computes `sel` in a full-period stage on the rising `clk` and retimes it on the
+falling `clk`; the drivers take it on the next rising `ck`, 0.30 to 0.42 ns after `clk`. The
+drivers' level shift sets the latest `sel` arrival: at ss_hot the data must reach a driver
+1.08 ns after the falling `clk` for `driver_delay` to stay within 500 ps (driver bench with the
+data delayed, five corners, in the design notes). `flow/constraint.sdc` asks `sel` to settle
+1.02 ns after the falling `clk` at the slow library, and to hold past the end of the `ck` pulse.
+The routed decoder changes `sel` 0.53 to 0.66 ns after the falling `clk` at the typical library,
+0.82 to 1.02 ns at the slow one and 0.36 to 0.45 ns at the fast one (bench `flow`, 5 % derate).
 
 ## Results
 

@@ -626,3 +626,15 @@ On the latest sel path at the slow library, the clock tree's three buffers take 
 register's clock inverter 0.07 ns, the register 0.34 ns and the inverter at the port 0.11 ns.
 The tree is the largest share, and 116 sinks with a fanout limit of 8 need three levels. The
 setup margin at the slow library is 5 ps.
+
+## d_cosim in the whole-DAC benches: the CPU time it costs
+
+With the decoder in d_cosim the step bench took 470 CPU-s at tt against 240 s on the vectors,
+and the 32-code ramp 1221 s against 552 s: any XSPICE event instance in a `rolid_top` deck costs
+about 70 % more time points, even a lone adc_bridge on a node that never moves (530 against
+905 points on 14 ns of the step deck). Moving breakpoints and bridge edges did not help. The
+ramp now converts 16 codes (0 to 255 in steps of 17) with the decoder, which halves its time
+points, and the step bench keeps the decoder. The 128-sample tone of the power bench stays on
+the vectors: with d_cosim it is estimated at over 70 CPU-minutes from the step and ramp
+figures, past the 25 minutes allowed for one run. The decoder's transistor run beside it took
+1442 CPU-s at tt for 36 clocks (1.81 mW from vddd).
