@@ -75,27 +75,6 @@ def write_step_csv(cycles):
     return path
 
 
-def write_step_ref(cycles):
-    lines = ["* " + GEN_LINE,
-             "* step bench reference cores"]
-    for k in (1, 3):
-        c = cycles[k]
-        lines.append(f"* xr{k}: cycle {k}, {c.holder} holds code {c.code}")
-        lines.append(f"Ir{k} vdd r{k}iref 125.5u")
-        lines.append(f"xr{k} r{k}p r{k}n")
-        for nets in tridemrz.core_gates(c.sel_a, c.sel_b):
-            lines.append("+ " + " ".join(nets))
-        lines.append(f"+ r{k}iref vdd 0 rolid_core")
-        for side in ("p", "n"):
-            lines.append(f"Rr{k}{side} vdd r{k}l{side} 25")
-            lines.append(f"Vr{k}{side} r{k}l{side} r{k}{side} 0")
-            lines.append(f"Cr{k}{side} r{k}{side} 0 0.5p")
-    path = os.path.join(OUT, "cosim_step_ref.inc")
-    with open(path, "w", newline="\n") as f:
-        f.write("\n".join(lines) + "\n")
-    return path
-
-
 def main():
     written = []
     for name, build in (("sine", lambda: tridemrz.sine_cycles(True)),
@@ -108,7 +87,7 @@ def main():
     written.append(write_inc("step", "A holds 0 (q_0), B holds 255 (q_1), held, A holds 0 "
                              "(q_2), held; DEM on", cycles, STEP_HELD))
     written.append(write_step_csv(cycles))
-    written.append(write_step_ref(cycles))
+    written += tridemrz.write_step_ref(OUT, cycles, "cosim_step_ref.inc", GEN_LINE)
     for path in written:
         print(path)
 

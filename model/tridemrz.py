@@ -389,11 +389,11 @@ def core_gates(sel_a, sel_b):
     return nets
 
 
-def write_step_ref(out, cycles):
-    """tests/cases/vec_step_ref.inc: reference cores xr1 and xr3 of the step bench, with cycle 1's
+def write_step_ref(out, cycles, name="vec_step_ref.inc", gen_line=GEN_LINE):
+    """tests/cases/vec_step_ref.inc (or name): reference cores xr1 and xr3 of the step bench, with cycle 1's
     and cycle 3's selections on static gates, each with its own reference current, loads and
     meters Vr<k>p / Vr<k>n (the DC level that the same selection gives in rolid_core)."""
-    lines = ["* " + GEN_LINE,
+    lines = ["* " + gen_line,
              "* step bench reference cores"]
     for k in (1, 3):
         c = cycles[k]
@@ -407,7 +407,7 @@ def write_step_ref(out, cycles):
             lines.append(f"Rr{k}{side} vdd r{k}l{side} 25")
             lines.append(f"Vr{k}{side} r{k}l{side} r{k}{side} 0")
             lines.append(f"Cr{k}{side} r{k}{side} 0 0.5p")
-    path = os.path.join(out, "vec_step_ref.inc")
+    path = os.path.join(out, name)
     with open(path, "w", newline="\n") as f:
         f.write("\n".join(lines) + "\n")
     return [path]
