@@ -390,9 +390,10 @@ def core_gates(sel_a, sel_b):
 
 
 def write_step_ref(out, cycles, name="vec_step_ref.inc", gen_line=GEN_LINE):
-    """tests/cases/vec_step_ref.inc (or name): reference cores xr1 and xr3 of the step bench, with cycle 1's
-    and cycle 3's selections on static gates, each with its own reference current, loads and
-    meters Vr<k>p / Vr<k>n (the DC level that the same selection gives in rolid_core)."""
+    """tests/cases/vec_step_ref.inc (or name): reference cores xr1 and xr3 of the step bench,
+    with cycle 1's and cycle 3's selections on static gates, each with its own reference
+    current, loads and meters Vr<k>p / Vr<k>n (the DC level that the same selection gives in
+    rolid_core)."""
     lines = ["* " + gen_line,
              "* step bench reference cores"]
     for k in (1, 3):
