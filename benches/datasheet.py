@@ -47,7 +47,7 @@ CURVES = [
      "(model, tt, nominal draw)."),
     ("step_tt.png", "Full-scale step from code 0 to 255 and back (transistors, extracted "
      "unary arrays, tt)."),
-    ("inl_tt.png", "Static INL with randomization off over the 20 mismatch samples at tt "
+    ("inl_tt.png", "Static INL with A holding and randomization off, over the 20 mismatch samples at tt "
      "(transistors, extracted unary arrays)."),
     ("rolid_unary.png", "The drawn unary array of one sub-DAC."),
 ]
@@ -96,14 +96,24 @@ def worst_of(row, values):
 
 
 def source_of(row, values):
+    bench = row["figure"].split(".")[0]
     netlists = {v[2] for v in values}
-    if row["figure"].startswith("model."):
-        return "model (block runs on the " + "/".join(sorted(netlists)) + " netlist)"
-    return "transistors, " + "/".join(sorted(netlists))
+    if bench == "rtl":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed decoder in OpenSTA"
+    blocks = ("rolid_unary extracted, other blocks schematic" if "schematic" in netlists
+              else "/".join(sorted(netlists)))
+    if bench == "model":
+        return f"model (block runs: {blocks})"
+    return f"transistors ({blocks})"
 
 
 def fmt(value):
-    return f"{value:.4g}"
+    text = f"{value:.4g}"
+    if value != int(value) and "." not in text and "e" not in text:
+        text = f"{value:.2f}"
+    return text
 
 
 def main():

@@ -92,80 +92,57 @@ The routed decoder changes `sel` 0.53 to 0.66 ns after the falling `clk` at the 
 
 ## Results
 
-Made by `signoff run signoff/rolid.toml -j 6` at commit 4fbaf22 on 2026-12-20 (later commits change documents and comments only), this machine
-(8 cores): 2955 s and 186 CPU-minutes, verdict SIGNOFF OPEN (every failed item stands in
-`signoff/pending`), faults check 2 of 2 caught. `rolid_unary` is simulated from its extraction
-(capacitance only, fingers joined into the drawn devices) in both sub-DACs; every other block
-from its SPICE netlist with estimated wire loads. signoff labels a row "on the schematic"
-while any block it reads is unextracted, so the rows the specification judges on extracted
-transistors are met with the unary arrays extracted and the binary cells, bias and drivers as
-schematics.
+Made by the clean-clone `.ci/run` of commit 9b6f9b1 on 2026-12-20 (empty HOME, this machine
+with 8 cores): 137 tests passed, `signoff run signoff/rolid_unary.toml` SIGNOFF PASS and
+`signoff run signoff/rolid.toml` SIGNOFF PASS (spec 26 of 26 items, faults 4 of 4 caught). Later
+commits change documents, plots, the datasheet generator and one writer of generated files
+whose output is unchanged. `rolid_unary` is simulated from its extraction (capacitance only,
+fingers joined) in both sub-DACs; the bias, binary cells, drivers and clock buffer from their
+SPICE netlists. The datasheet (`doc/datasheet.md`, `make datasheet`) lists every row with its
+typical and worst value, corner and sample.
 
-| Row (specification) | Limit | Worst value | Where | State |
+| Row (specification) | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | ss_hot, ff_hot | met |
-| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 2.027 ns | ss_hot (tt 1.409) | met |
-| `unary_mismatch` sigma, mean of 20 seeds | <= 0.5 % | 0.176 % | tt | met |
-| `output_noise` at 10 MHz, midscale | <= 35 pA/rtHz | 23.99 pA/rtHz | ff_hot | met |
-| `power`, both supplies, loads excluded | <= 48 mW | 30.19 mW, decoder not included | tt | met, without the decoder |
-| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.77 dBc | tt | met |
-| `conversion` 32-code ramp, end-point error | <= 0.5 LSB | 0.003 LSB | sf_cold | met at all five corners |
-| `sfdr` model, 5 to 100 MHz, 20 seeds | >= 55 dBc | not measured | | pending: the model |
-| `sndr` model | >= 45 dB | not measured | | pending: the model |
-| `model_agreement` | <= 0.25 LSB | not measured | | pending: the model |
-| `decoder_bench`, `decoder_reset`, `decoder_slack`, `decoder_route` | 0, 0, >= 0 ns, 0 | not measured | | pending: the decoder |
-| `sfdr_stretch` (stretch) | >= 62 dBc | not measured | | with the model |
-| `static_inl` (stretch), 20 seeds | <= 0.5 LSB | 0.188 LSB | tt sample 2 | met |
-| `offset` (report), 20 seeds | | -0.156 .. 0.112 LSB | tt | report |
-| `sfdr_randomization_off` (report) | | not measured | | with the model |
+| `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | all corners | transistors |
+| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 2.026 ns | ss_hot (tt 1.408) | transistors, decoder in d_cosim |
+| `unary_mismatch` sigma, mean of 20 samples | <= 0.5 % | 0.176 % | tt | transistors |
+| `output_noise` at 10 MHz, midscale | <= 35 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors, .noise estimate |
+| `sfdr` 5 to 100 MHz, 20 samples | >= 55 dBc | 61.52 dBc | ss_cold sample 14 | model |
+| `sndr` 0 to 100 MHz, 20 samples | >= 45 dB | 46.28 dB | ss_hot sample 8 | model |
+| `power`, both supplies, loads excluded | <= 48 mW | 32.00 mW (30.19 rolid_top and stimulus cells, 1.81 decoder) | tt | transistors |
+| `model_agreement`, 64 codes, 5 samples | <= 0.25 LSB | 0.004 LSB | ss_hot sample 5 | model against transistors |
+| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.77 dBc | tt | transistors, vectors |
+| `conversion` 16-code ramp, end-point error | <= 0.5 LSB | 0.004 LSB | sf_cold | transistors, decoder in d_cosim |
+| `decoder_bench`, `decoder_reset` | 0, 0 | 0, 0 | | RTL in Icarus |
+| `decoder_slack`, `decoder_route` | >= 0 ns, 0 | +0.0054 ns, 0 | fast library hold, slow library setup | routed decoder |
+| `sfdr_stretch` (stretch) | >= 62 dBc | 61.52 dBc, 4 of 100 samples below | ss_cold sample 14 | model, missed |
+| `static_inl` (stretch), 20 samples | <= 0.5 LSB | 0.188 LSB | tt sample 2 | transistors |
+| `offset` (report), 20 samples | | -0.156 .. 0.112 LSB | tt | transistors |
+| `sfdr_randomization_off` (report) | | 48.66 .. 67.12 dBc | ss_hot .. ff_hot | model |
 
-| Row (project's own) | Limit | Worst value | Where | State |
-|---|---|---|---|---|
-| `sine_tt_sndr` 128-sample tone, 0 to 100 MHz | >= 44 dB | 48.21 dB | tt | met |
-| `ab_gain_sigma` A/B gain difference, sigma of 20 seeds | <= 0.09 % | 0.054 % | tt | met |
-| `unary_mismatch_ss_cold` sigma, mean of 20 seeds | <= 0.25 % | 0.192 % | ss_cold | met |
-| `driver_crossing` gates cross above switch turn-on | >= 0 V | 0.126 V | ss_cold | met |
-| `driver_flip` every edge takes new data | 1 | 1 | all corners | met |
-| `driver_state` latch states hold at the operating point | 1 | 1 | all corners | met |
-| `driver_hold` gate movement, periods without new data | <= 10 mV | 2.7 mV | ff_hot | met |
-| `driver_pending` gate movement, data change to its edge | <= 10 mV | 3.6 mV | ss_hot | met |
-| `clock_pulse_hold` ck pulse ends before the data changes | >= 0 ps | 824 ps | ss_hot | met |
-| `clock_delay` clk to ck | <= 500 ps | 417.9 ps | ss_hot | met |
-| `driver_delay` ck to gate crossing | <= 500 ps | 479.5 ps | ss_hot | met |
+Every one of the project's own rows is met; the datasheet gives their figures. The model's
+worst SFDR is set by the image at fs/2 - f_in (A/B gain mismatch, design review DR1) in every
+corner's worst sample. The longer sweep of 20 tones over every model sample of the same run
+(`make model-sweep`, recorded in `doc/model_sweep.md`) gives 61.75 dBc at worst (ss_cold), and
+48.59 dBc with randomization off:
 
-The driver rows take the worst of three runs a corner (the corner's own supplies, and each
-supply at its other extreme), with the drivers loaded by the extracted unary array. The
-power splits into 20.74 mW for the arrays and bias (static bench, code 128), 42 drivers at
-242.5 uW each, 3.34 mW for the clock buffer (driver bench, every clock toggling), and 0.23 mW
-for the 43 kit cells that stand for the decoder's output stage, all at tt. The power figure
-above leaves the decoder out. The power bench now adds the decoder's synthesised netlist in
-kit transistors (`p_decoder_mw`, design review DR4; the architecture budgets 6 mW for it); that
-bench has not yet run whole with it (design notes).
+![model sweep](doc/img/model_sweep.png)
 
-`signoff run signoff/rolid_unary.toml` (the drawn array alone, kind analog): DRC 0 errors, LVS
-match, output capacitance 150.9 fF at tt against 560 fF, the planted wrong-drain fault caught
-by LVS; SIGNOFF PASS.
-
-The crossed corners (14 crossings of the supply, temperature, process and passive ranges,
-outside CI) and their figures are in the design notes. Every run met its bench's rows.
-
-The transistor tone's spectrum (`make`, power bench at tt):
+The transistor tone's spectrum (power bench at tt) and the 16-code ramp with the decoder in
+d_cosim (ramp bench at tt):
 
 ![spectrum](doc/img/sine_tt.png)
-
-The 32-code ramp with TRI-DEMRZ running (ramp bench at tt):
 
 ![ramp](doc/img/ramp_tt.png)
 
 `.ci/run` runs `make test`: the tests, the drawn array's configuration, then the whole
-sign-off; it prints the pending list, its wall time and its CPU time. Its last run, on a clean
-clone of commit ff4dfc7 with an empty HOME on this machine (8 cores, one more simulation
-running beside it), passed 67 tests and ended SIGNOFF PASS for `rolid_unary.toml`, but SIGNOFF
-FAIL for `rolid.toml`: the static bench at sf_cold did not finish within its 5-minute time-out
-(every other item as in the table above, faults 2 of 2). The time-out is now 15 minutes; that
-run alone takes 276 s on an idle machine, since some codes still need gmin stepping. Wall time
-3084 s, CPU time 198 minutes, over the architecture's 30 minutes and 180 CPU-minutes (pending
-item `ci_time`); the power bench alone took 38 minutes.
+sign-off; it prints the pending list, its wall time and its CPU time. The run above took 4264 s
+of wall time and 296 CPU-minutes, over the architecture's 30 minutes and 180 CPU-minutes
+(pending item `ci_time`). The spec check took 3040 s, its end set by the power bench's tone
+(about 37 minutes of wall time); the faults check took 1135 s after it.
+
+The crossed corners (14 crossings of the supply, temperature, process and passive ranges, run
+outside CI on the vector benches) and their figures are in the design notes.
 
 ## Tools the project needs
 
@@ -189,10 +166,16 @@ item `ci_time`); the power bench alone took 38 minutes.
 
 While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, `make vectors`
 regenerates the vector files from the golden model, and `make cosim` the decoder's code streams
-and step set for d_cosim. `make gds` draws the unary array,
-`make layout` also extracts it, `make layout-png` redraws its picture, and `make crossings`
-runs each block's shortest bench at the crossed corners.
+and step set for d_cosim. `make gds` draws the unary array, `make layout` also extracts it,
+`make layout-png` redraws its picture, and `make crossings` runs each block's shortest bench
+at the crossed corners.
 
 `make rtl` runs the decoder's RTL bench in Icarus against the golden selection (bench `rtl`),
 and `make flow` runs the kit's stock OpenROAD flow on the decoder into `build/flow`, then
 times the routed block at the slow and fast libraries (bench `flow`).
+
+After a whole sign-off (`make signoff`, which leaves its run in `build/signoff/rolid`), `make
+plots` redraws the README's and the datasheet's plots, `make model-sweep` runs the model's
+20-tone sweep over every model sample of that run and records it in `doc/model_sweep.md` and
+`doc/model_sweep.csv`, and `make datasheet` writes `doc/datasheet.md`. `RUN=FOLDER` points all
+three at another run folder.
