@@ -218,5 +218,45 @@ Review of the first cut
        architecture's 25 minutes for one run.
      - medium
      - Open, in the pending list. A 100 ps largest step did not shorten the run (33.8
-       CPU-minutes); the time-out is 40 minutes.
+       CPU-minutes); the time-out is 60 minutes.
      - ``.ci/run`` wall and CPU time in the README.
+
+Findings while the model and the decoder were built
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The routed decoder changed ``sel`` 1.53 ns after the falling ``clk`` at the slow
+       library, and its constraints assumed the drivers need under 0.6 ns of set-up. At ss_hot
+       the drivers miss ``driver_delay`` with data 1.2 ns after the falling ``clk`` and do not
+       flip at 1.6 ns, so the whole DAC would not have taken its data.
+     - high
+     - The drivers' set-up need measured at five corners (1.08 ns after the falling ``clk`` at
+       ss_hot sets the budget); the SDC asks ``sel`` to settle 1.02 ns after the falling
+       ``clk``; a three-level clock tree with a buf_16 root and unbuffered outputs close it
+       (latest ``sel`` 1.015 ns at slow).
+     - Row ``decoder_slack`` (+0.0054 ns); the set-up table in the design notes.
+   * - F2
+     - The model's transient measured the rise on the first clock edge after the operating
+       point, 14 ps slower than on later edges, so the rise/fall asymmetry read 17 to 27 ps and
+       SNDR fell to 44.98 dB in one ss_cold sample.
+     - medium
+     - A clock edge without new data first; rise and fall measured on the next two edges.
+     - Bench ``model`` at every corner and sample.
+   * - F3
+     - Any XSPICE event instance in a ``rolid_top`` deck costs about 70 % more time points, so
+       the decoder in d_cosim doubles the step and ramp benches and would put the power tone
+       past 70 CPU-minutes.
+     - medium
+     - The ramp converts 16 codes with the decoder; the step bench keeps the decoder; the tone
+       stays on the vectors, its selection checked at the drivers' pins.
+     - Pending items ``decoder`` and ``ci_time``.
+
