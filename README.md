@@ -103,7 +103,7 @@ typical and worst value, corner and sample.
 
 | Row (specification) | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | all corners | transistors |
+| `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | ss_hot .. ff_hot | transistors |
 | `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 2.026 ns | ss_hot (tt 1.408) | transistors, decoder in d_cosim |
 | `unary_mismatch` sigma, mean of 20 samples | <= 0.5 % | 0.176 % | tt | transistors |
 | `output_noise` at 10 MHz, midscale | <= 35 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors, .noise estimate |
@@ -114,7 +114,7 @@ typical and worst value, corner and sample.
 | `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.77 dBc | tt | transistors, vectors |
 | `conversion` 16-code ramp, end-point error | <= 0.5 LSB | 0.004 LSB | sf_cold | transistors, decoder in d_cosim |
 | `decoder_bench`, `decoder_reset` | 0, 0 | 0, 0 | | RTL in Icarus |
-| `decoder_slack`, `decoder_route` | >= 0 ns, 0 | +0.0054 ns, 0 | fast library hold, slow library setup | routed decoder |
+| `decoder_slack`, `decoder_route` | >= 0 ns, 0 | +0.0054 ns, 0 | setup at the slow library | routed decoder |
 | `sfdr_stretch` (stretch) | >= 62 dBc | 61.52 dBc, 4 of 100 samples below | ss_cold sample 14 | model, missed |
 | `static_inl` (stretch), 20 samples | <= 0.5 LSB | 0.188 LSB | tt sample 2 | transistors |
 | `offset` (report), 20 samples | | -0.156 .. 0.112 LSB | tt | transistors |
