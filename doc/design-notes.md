@@ -360,8 +360,9 @@ every run. The power bench with d_cosim has not run whole.
   joined extraction. LVS still compares the drawn pairs, merged as parallel devices. The cost
   is one mismatch draw of the length spread a cell instead of eight, which is pessimistic.
   Some codes still need gmin stepping (up to 122 of 1532 sweep points in one sample), the
-  shorted dummies at vbn among the causes: a static run at sf_cold takes 276 s alone and
-  passed its first 5-minute time-out in a loaded CI run. The time-out is 15 minutes.
+  shorted dummies at vbn among the causes: a static run at sf_cold took 276 s alone and
+  passed its first 5-minute time-out in a loaded CI run. The node shunts described below
+  brought it to about 60 s; the time-out is now 10 minutes.
 - A planted-fault build that ran `make layout` failed in `signoff extract`, which refuses a
   layout that does not match, and signoff counts a failed build as no catch. The fault's build
   is `make gds`, which writes the GDS alone.
