@@ -639,3 +639,13 @@ points, and the step bench keeps the decoder. The 128-sample tone of the power b
 the vectors: with d_cosim it is estimated at over 70 CPU-minutes from the step and ramp
 figures, past the 25 minutes allowed for one run. The decoder's transistor run beside it took
 1442 CPU-s at tt for 36 clocks (1.81 mW from vddd).
+
+## Whole-DAC benches: sel earlier than the routed decoder gives it
+
+In the step and ramp benches d_cosim gives the decoder's outputs a fixed 155 ps, so `sel`
+reaches rolid_top's pins about 0.26 ns after the falling clk at every corner (step bench at tt:
+`sel_after_clk_ns` 0.258). The routed decoder changes `sel` 0.53 to 0.66 ns after the falling
+clk at the typical library and up to 1.02 ns at the slow one. The drivers' set-up table above
+covers the gap (at ss_hot they meet every row with the data 1.08 ns after the falling clk), but
+the whole-DAC benches do not yet run with the routed times. Setting d_cosim's delay per corner
+from the flow's report would close it; it was not done in this change, so no run shows it.
