@@ -172,9 +172,10 @@ Review of the first cut
      - The power bench ran the binding power row at reltol 1e-3, shown only on the first-cut
        driver.
      - medium
-     - Open. At reltol 1e-4 with KLU the power bench stops at 164 ns with a too-small time
-       step at ``ck``; a run without KLU, outside CI, had not finished after 100 minutes. The
-       bench stays at 1e-3 and the item stands in the pending list.
+     - Shown: with KLU, reltol 1e-4 and itl4 = 50 the tone ran through (4019 CPU-s) and gave
+       30.178 mW, 55.817 dBc and 48.228 dB against 30.190 mW, 55.765 dBc and 48.206 dB at
+       1e-3 in the CI run of 9b6f9b1 (rolid_top's share, decoder run apart). The bench stays
+       at 1e-3.
      - Power bench at tt, a pair of runs.
    * - R10
      - ``rolid_bias`` claimed 0.15 V of saturation margin at every corner, and its own

@@ -649,3 +649,18 @@ clk at the typical library and up to 1.02 ns at the slow one. The drivers' set-u
 covers the gap (at ss_hot they meet every row with the data 1.08 ns after the falling clk), but
 the whole-DAC benches do not yet run with the routed times. Setting d_cosim's delay per corner
 from the flow's report would close it; it was not done in this change, so no run shows it.
+
+## Power bench: reltol 1e-3 against 1e-4
+
+The tone deck of the CI run of 9b6f9b1 (its own header and netlist, tt) was run again outside
+CI with `option reltol=1e-4` and `option itl4=50` beside KLU; the earlier stop at 164 ns with a
+too-small time step did not come back. It took 4019 CPU-s. The figures of rolid_top's share,
+measured as the power bench measures them:
+
+| reltol | p_top_mw | sine_sfdr_db | sine_sndr_db |
+|---|---|---|---|
+| 1e-3 (CI run) | 30.1904 | 55.765 | 48.206 |
+| 1e-4 | 30.1782 | 55.817 | 48.228 |
+
+The differences (0.012 mW, 0.05 dB, 0.02 dB) are within the 0.1 mW and 0.2 dB asked, so the
+bench stays at 1e-3. The decoder's transistor run was not repeated at 1e-4.
