@@ -11,6 +11,10 @@ T_NS = 4
 # vector cycles that repeat the one before: the decoder's clock loses the edge before them
 STEP_HELD = (2, 4)
 
+# The tone runs in parts side by side, each from 4 cycles before its share of the record.
+SINE_PARTS = 4
+PREAMBLE = 4
+
 
 def step_cycles():
     """The step set as the decoder makes it: A holds 0, B holds 255, held, A holds 0 (the
@@ -50,12 +54,12 @@ def gate_source(held):
     return "Vgate clock_enable 0 PWL(" + " ".join(points) + ")"
 
 
-def write_inc(name, what, cycles, held=()):
+def write_inc(name, what, cycles, held=(), first=0):
     lines = ["* " + GEN_LINE,
              f"* set {name}: {what}",
              "* decoder clock enable",
              gate_source(held)]
-    lines += tridemrz.driver_ic_lines(cycles[0])
+    lines += tridemrz.driver_ic_lines(cycles[first])
     path = os.path.join(OUT, f"cosim_{name}.inc")
     with open(path, "w", newline="\n") as f:
         f.write("\n".join(lines) + "\n")
@@ -77,11 +81,17 @@ def write_step_csv(cycles):
 
 def main():
     written = []
-    for name, build in (("sine", lambda: tridemrz.sine_cycles(True)),
-                        ("ramp", tridemrz.ramp_cycles)):
-        cycles = build()
-        written.append(write_mem(name, decoder_codes(cycles)))
-        written.append(write_inc(name, tridemrz.SETS[name][0], cycles))
+    cycles = tridemrz.sine_cycles(True)
+    written.append(write_mem("sine", decoder_codes(cycles)))
+    share = (len(cycles) - PREAMBLE) // SINE_PARTS
+    for part in range(SINE_PARTS):
+        first = part * share
+        what = (f"part {part} of the test tone (DEM on): cycles {first}..{first + share + PREAMBLE - 1}, "
+                f"the record's cycles {first + PREAMBLE}..{first + share + PREAMBLE - 1}")
+        written.append(write_inc(f"sine_{part}", what, cycles, first=first))
+    cycles = tridemrz.ramp_cycles()
+    written.append(write_mem("ramp", decoder_codes(cycles)))
+    written.append(write_inc("ramp", tridemrz.SETS["ramp"][0], cycles))
     cycles = step_cycles()
     written.append(write_mem("step", decoder_codes(cycles)))
     written.append(write_inc("step", "A holds 0 (q_0), B holds 255 (q_1), held, A holds 0 "
@@ -92,4 +102,5 @@ def main():
         print(path)
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 import ngwave
+from cosim_sets import PREAMBLE, SINE_PARTS
 
 sys.path.insert(0, os.getcwd())
 from model import spectrum  # noqa: E402
@@ -12,9 +13,9 @@ R_LOAD = 25.0
 N, K, M, T = 128, 51, 64, 4e-9
 LSB = 2 * 15.686e-6
 # The decoder's transistor run has no prime pulse, so its cycles come one period after the
-# vectors': 4 clocks after reset, then 32 measured ones.
+# vectors': one clock after reset, then 32 measured ones.
 DECODER_CLOCKS = 32
-DECODER_CHECKED = 35
+DECODER_CHECKED = 32
 
 
 def mean_over(t, y, t0, t1):
@@ -28,11 +29,34 @@ def decoder_power(d, cyc, vddd):
                            vddd, prefix="sel_", delay=T)
     w = ngwave.read(os.path.join(d, "decoder.txt"))
     t = w["time"]
-    t0 = float(cyc[4]["t_edge_ns"]) * 1e-9
+    t0 = float(cyc[1]["t_edge_ns"]) * 1e-9
     t1 = t0 + DECODER_CLOCKS * T
     if t[-1] < t1 - 1e-12:
         ngwave.fail(f"the decoder's transient stops at {t[-1]:.3e} s, before {t1:.3e} s")
     return -vddd * mean_over(t, w["i(vdecoder)"], t0, t1)
+
+
+def part_rows(cyc, part):
+    """The vectors' cycles of one part of the tone, timed from that part's own start."""
+    share = N // SINE_PARTS
+    rows = [dict(r) for r in cyc[part * share:(part + 1) * share + PREAMBLE]]
+    for k, r in enumerate(rows):
+        r["t_edge_ns"] = str(k * T * 1e9 + 2)
+    return rows
+
+
+def read_part(d, cyc, part, vddd):
+    """One part's record window: its waveforms and its share of the record's start and end."""
+    folder = os.path.join(d, f"part{part}")
+    rows = part_rows(cyc, part)
+    ngwave.check_selection(os.path.join(folder, "selection.txt"), rows, vddd)
+    w = ngwave.read(os.path.join(folder, "power.txt"))
+    t0 = float(rows[PREAMBLE]["t_edge_ns"]) * 1e-9
+    t1 = t0 + (N // SINE_PARTS) * T
+    if w["time"][-1] < t1 - 1e-12:
+        ngwave.fail(f"part {part}: the transient stops at {w['time'][-1]:.3e} s, "
+                    f"before its record's end {t1:.3e} s")
+    return w, t0, t1
 
 
 def main():
@@ -41,30 +65,32 @@ def main():
     if not np.isfinite(vddd):
         ngwave.fail("SIGNOFF_VDDD is not set")
     cyc = ngwave.read_cycles("tests/cases/vec_sine.csv")
-    ngwave.check_selection(os.path.join(d, "selection.txt"), cyc, vddd)
+    if len(cyc) != N + PREAMBLE or N % SINE_PARTS:
+        ngwave.fail(f"vec_sine.csv holds {len(cyc)} cycles, not {N} in {SINE_PARTS} parts "
+                    f"after {PREAMBLE}")
     p_decoder = decoder_power(d, cyc, vddd)
 
-    w = ngwave.read(os.path.join(d, "power.txt"))
-    t = w["time"]
-    t0 = float(cyc[4]["t_edge_ns"]) * 1e-9
-    t1 = t0 + N * T
-    if t[-1] < t1 - 1e-12:
-        ngwave.fail(f"the transient stops at {t[-1]:.3e} s, before the record's end {t1:.3e} s")
-
     # power over the 128 whole periods, loads excluded; the stimulus cells count in vddd
-    i_p, i_n = w["i(vmp)"], w["i(vmn)"]
-    p_load = mean_over(t, R_LOAD * (i_p ** 2 + i_n ** 2), t0, t1)
-    p_supply = mean_over(t, w["p_supply"], t0, t1)
-    print(f"p_supply_mw = {p_supply * 1e3:.4f}")
-    print(f"p_load_mw = {p_load * 1e3:.4f}")
-    print(f"p_vddd_mw = {mean_over(t, w['p_vddd'], t0, t1) * 1e3:.4f}")
-    print(f"p_cells_mw = {mean_over(t, w['p_cells'], t0, t1) * 1e3:.4f}")
-    print(f"p_top_mw = {(p_supply - p_load) * 1e3:.4f}")
+    means = {"p_supply": [], "p_load": [], "p_vddd": [], "p_cells": []}
+    held = []
+    for part in range(SINE_PARTS):
+        w, t0, t1 = read_part(d, cyc, part, vddd)
+        t, i_p, i_n = w["time"], w["i(vmp)"], w["i(vmn)"]
+        means["p_load"].append(mean_over(t, R_LOAD * (i_p ** 2 + i_n ** 2), t0, t1))
+        for name in ("p_supply", "p_vddd", "p_cells"):
+            means[name].append(mean_over(t, w[name], t0, t1))
+        held.append(spectrum.resample(t, i_p - i_n, t0, N // SINE_PARTS, M, T))
+    p = {name: float(np.mean(v)) for name, v in means.items()}
+    print(f"p_supply_mw = {p['p_supply'] * 1e3:.4f}")
+    print(f"p_load_mw = {p['p_load'] * 1e3:.4f}")
+    print(f"p_vddd_mw = {p['p_vddd'] * 1e3:.4f}")
+    print(f"p_cells_mw = {p['p_cells'] * 1e3:.4f}")
+    print(f"p_top_mw = {(p['p_supply'] - p['p_load']) * 1e3:.4f}")
     print(f"p_decoder_mw = {p_decoder * 1e3:.4f}")
-    print(f"p_mw = {(p_supply - p_load + p_decoder) * 1e3:.4f}")
+    print(f"p_mw = {(p['p_supply'] - p['p_load'] + p_decoder) * 1e3:.4f}")
 
-    # spectrum of the continuous output with its hold
-    y = spectrum.resample(t, i_p - i_n, t0, N, M, T)
+    # spectrum of the continuous output with its hold, the parts end to end
+    y = np.concatenate(held)
     r = spectrum.analyse(y, N, M, K, T)
     print(f"sine_sfdr_db = {r['sfdr_db']:.3f}")
     print(f"sine_sndr_db = {r['sndr_db']:.3f}")

@@ -5,14 +5,16 @@ import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 import ngwave  # noqa: E402
+from cosim_sets import PREAMBLE, SINE_PARTS  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 LIBERTY = os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 CELLS = os.path.join(KIT, "spice", "sg13g2_stdcell.spice")
 NBITS = 21
 T_NS = 4
-# decoder run: reset, 4 clocks, then the 32 measured clocks
-DECODER_CYCLES = 36
+# decoder run: reset, one clock, then the 32 measured clocks
+DECODER_CYCLES = 33
+TONE_N = 128
 
 
 def run(cmd, log, cwd):
@@ -131,12 +133,22 @@ def decoder_deck(root, d, header):
         f.write("\n".join(lines) + "\n")
 
 
-def top_deck(root, d, header, netlist):
+def top_decks(root, d, header, netlist):
+    """One deck a part of the tone, each in its own folder with its own decoder."""
     with open(f"{root}/benches/power.sp") as f:
         body = f.read().replace("$ROOT", root).splitlines()
-    lines = [body[0], f".include {header}", f".include {netlist}"] + body[1:]
-    with open(os.path.join(d, "power.sp"), "w") as f:
-        f.write("\n".join(lines) + "\n")
+    stop = 2 + T_NS * (TONE_N // SINE_PARTS + PREAMBLE) + 1
+    folders = []
+    for part in range(SINE_PARTS):
+        folder = os.path.join(d, f"part{part}")
+        os.makedirs(folder, exist_ok=True)
+        lines = [body[0], f".include {header}", f".include {netlist}"] + body[1:]
+        text = "\n".join(lines).replace("@PART@", str(part)).replace("@STOP@", str(stop))
+        text = text.replace("@SKIP@", str(part * (TONE_N // SINE_PARTS)))
+        with open(os.path.join(folder, "power.sp"), "w") as f:
+            f.write(text + "\n")
+        folders.append(folder)
+    return folders
 
 
 def main():
@@ -153,15 +165,17 @@ def main():
 
     synthesise(root, d)
     decoder_deck(root, d, header)
-    top_deck(root, d, header, netlist)
+    folders = top_decks(root, d, header, netlist)
 
-    # the two transistor runs side by side, one thread each
-    top = run(["ngspice", "-b", "power.sp"], "power.log", d)
+    # every transistor run side by side, one thread each
     decoder = run(["ngspice", "-b", "decoder.sp"], "decoder.log", d)
-    check(top, "ngspice on power.sp")
+    parts = [run(["ngspice", "-b", "power.sp"], "power.log", folder) for folder in folders]
     check(decoder, "ngspice on decoder.sp")
-    check_log(d, "power.log")
+    for folder, proc in zip(folders, parts):
+        check(proc, f"ngspice on {os.path.basename(folder)}/power.sp")
     check_log(d, "decoder.log")
+    for folder in folders:
+        check_log(folder, "power.log")
 
     measure = subprocess.run([sys.executable, f"{root}/benches/power.py"], cwd=root)
     sys.exit(measure.returncode)

@@ -7,10 +7,13 @@
 * decoder compiled here, by the Icarus on PATH that loads it
 shell iverilog -g2012 -o rolid_cosim.vvp $ROOT/benches/rolid_cosim.sv $ROOT/rtl/rolid_decoder.sv
 shell cp $ROOT/tests/cases/cosim_ramp.mem cosim_codes.mem
+echo 0 > cosim_skip.txt
 
 * klu: about 30 % faster on the step bench, same waveform to the last printed digit
 option klu
 option reltol=1e-3
+* ngspice cuts trtol from 7 to 1 once any XSPICE device is present; keep the default
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vmp) i(vmn)

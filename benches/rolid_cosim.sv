@@ -14,8 +14,23 @@ module rolid_cosim (
     logic [7:0]  index;
     logic        enable_latched;
     logic        decoder_clk;
+    logic        forward;
+    logic        forwarding;
+    int          skip;
+    logic [20:0] decoded_a, decoded_b;
+    logic [20:0] reset_a, reset_b;
 
     initial $readmemh("cosim_codes.mem", codes);
+
+    initial begin
+        int fd;
+        forward = 1'b0;
+        fd = $fopen("cosim_skip.txt", "r");
+        if (fd == 0 || $fscanf(fd, "%d", skip) != 1)
+            $fatal(1, "cosim_skip.txt holds no edge count");
+        $fclose(fd);
+        forwarding = skip > 0;
+    end
 
     // A clock gate removes edges, which holds the selection (the step bench's held cycles).
     // The prime pulse after reset is one extra edge that brings cycle 0 to the drivers' inputs
@@ -24,7 +39,19 @@ module rolid_cosim (
         if (!clk)
             enable_latched = enable;
 
-    assign decoder_clk = (clk & enable_latched) | prime;
+    // A part of a long record starts where the whole record's decoder would be: after the
+    // prime pulse, skip more edges 1 fs apart bring its first cycle to the drivers' inputs.
+    // The pins keep the reset selection until then, because every change on them costs the
+    // analog run time steps.
+    always @(negedge prime) begin
+        repeat (skip) begin
+            #0.000001 forward = 1'b1;
+            #0.000001 forward = 1'b0;
+        end
+        forwarding = 1'b0;
+    end
+
+    assign decoder_clk = (clk & enable_latched) | prime | forward;
 
     always_ff @(posedge decoder_clk or negedge rst_n) begin
         if (!rst_n)
@@ -40,8 +67,17 @@ module rolid_cosim (
         .rst_n  (rst_n),
         .dem_en (1'b1),
         .code   (codes[index]),
-        .sel_a  (sel_a),
-        .sel_b  (sel_b)
+        .sel_a  (decoded_a),
+        .sel_b  (decoded_b)
     );
+
+    always_latch
+        if (!rst_n) begin
+            reset_a = decoded_a;
+            reset_b = decoded_b;
+        end
+
+    assign sel_a = forwarding ? reset_a : decoded_a;
+    assign sel_b = forwarding ? reset_b : decoded_b;
 
 endmodule

@@ -8,9 +8,13 @@
 * decoder compiled here, by the Icarus on PATH that loads it
 shell iverilog -g2012 -o rolid_cosim.vvp $ROOT/benches/rolid_cosim.sv $ROOT/rtl/rolid_decoder.sv
 shell cp $ROOT/tests/cases/cosim_step.mem cosim_codes.mem
+echo 0 > cosim_skip.txt
 
 * klu: about 30 % faster here, same waveform to the last printed digit
 option klu
+* ngspice cuts trtol from 7 to 1 once any XSPICE device is present (the decoder's bridges),
+* which takes about 70 % more time points; keep the analog benches' default
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(clock_root) i(vmp) i(vmn) i(vr1p) i(vr1n) i(vr3p) i(vr3n)

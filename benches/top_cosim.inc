@@ -20,5 +20,9 @@ adecoder_out [decoded_a20 decoded_a19 decoded_a18 decoded_a17 decoded_a16 decode
 + [qa20 qa19 qa18 qa17 qa16 qa15 qa14 qa13 qa12 qa11 qa10 qa9 qa8 qa7 qa6 qa5 qa4 qa3 qa2 qa1 qa0
 + qb20 qb19 qb18 qb17 qb16 qb15 qb14 qb13 qb12 qb11 qb10 qb9 qb8 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0] cosim_out
 .model cosim_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-.model cosim_decoder d_cosim(simulation="ivlng" sim_args=["rolid_cosim.vvp"] delay=155p)
+* The decoder's outputs change as late as the routed decoder's do at the library of this vddd
+* (flow bench: 1.02, 0.66 and 0.45 ns after the falling clk at 1.08, 1.2 and 1.32 V), less
+* about 0.1 ns that the bridges and the output cells add.
+.param sel_delay = {vddd < 1.14 ? 915e-12 : vddd > 1.26 ? 345e-12 : 555e-12}
+.model cosim_decoder d_cosim(simulation="ivlng" sim_args=["rolid_cosim.vvp"] delay={sel_delay})
 .model cosim_out dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)

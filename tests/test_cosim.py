@@ -13,8 +13,9 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import ngwave  # noqa: E402
 
-MADE = ["cosim_ramp.inc", "cosim_ramp.mem", "cosim_sine.inc", "cosim_sine.mem",
-        "cosim_step.csv", "cosim_step.inc", "cosim_step.mem", "cosim_step_ref.inc"]
+MADE = ["cosim_ramp.inc", "cosim_ramp.mem", "cosim_sine.mem", "cosim_sine_0.inc",
+        "cosim_sine_1.inc", "cosim_sine_2.inc", "cosim_sine_3.inc", "cosim_step.csv",
+        "cosim_step.inc", "cosim_step.mem", "cosim_step_ref.inc"]
 
 
 @pytest.fixture(scope="module")
@@ -130,3 +131,15 @@ def test_netlist_fails_an_unknown_cell_or_open_pin(tmp_path):
                                      "connections": {"A": [2], "Y": [3]}}}).returncode != 0
     assert netlist(tmp_path, {"u1": {"type": "sg13g2_inv_1",
                                      "connections": {"A": [2]}}}).returncode != 0
+
+
+def test_sine_parts_start_where_the_decoder_is():
+    rows = ngwave.read_cycles(str(CASES / "vec_sine.csv"))
+    for part in range(4):
+        first = part * 32
+        text = (CASES / f"cosim_sine_{part}.inc").read_text()
+        sel_a = int(rows[first]["sel_a"])
+        for bit in range(21):
+            on = (sel_a >> bit) & 1
+            want = f"v(xdut.gap{bit})={'{vdd}' if on else '0'}"
+            assert want in text, (part, bit)

@@ -13,8 +13,8 @@ Every part of the architecture's order of work is built. The whole DAC is transi
 corner; `rolid_unary` (one sub-DAC's 16 unary cells with their switches and dummies) is drawn
 common-centroid by a klayout.db script, extracted and simulated in place in both sub-DACs; the
 SystemVerilog TRI-DEMRZ decoder drives the drivers through d_cosim (Icarus) and kit standard
-cells in the step and ramp benches, goes through the kit's stock OpenROAD flow, and runs in kit
-transistors in the power bench; a Python model with its parameters from block runs of the same
+cells in the step, ramp and power benches, goes through the kit's stock OpenROAD flow, and runs
+in kit transistors beside the power bench's tone; a Python model with its parameters from block runs of the same
 netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. The datasheet is
 `doc/datasheet.md`. What is not met stands in `signoff/pending`.
 
@@ -39,8 +39,8 @@ netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. 
 | `rolid_decoder` | `rtl/rolid_decoder.sv`, `flow/` | TRI-DEMRZ selection in SystemVerilog: PRBS31 from the dense seed, 10 steps a clock, rotation, balanced zero, a full-period stage on the rising clk and a falling-edge retime; asynchronous reset puts both sub-DACs at their zero. 116 registers, 456 kit cells; routed by the stock flow on a 175 um die. |
 | model | `model/dac.py`, `model/blocks.py`, `model/bench.py` | Behavioural model of the output current and the block runs that give its parameters (section Model). |
 | golden selection | `model/tridemrz.py` | TRI-DEMRZ cell selection (hold, zero, PRBS31 with the dense seed, alternation), bit-exact reference for the decoder; writes the vectors in `tests/cases/`. |
-| decoder in the benches | `benches/rolid_cosim.sv`, `benches/top_cosim.inc`, `benches/cosim_sets.py` | `rolid_decoder` in d_cosim (Icarus) with its code stream, reset, a prime pulse that brings cycle 0 to the drivers before their first clock, and a clock gate for the step bench's held cycles; its 42 outputs reach `rolid_top` through kit sg13g2_buf_4 cells. |
-| decoder in transistors | `benches/power_run.py`, `benches/decoder_netlist.py` | The power bench synthesises `rolid_decoder` (yosys, the kit's typical Liberty) at run time and simulates its kit-cell netlist for 36 clocks of the test tone beside `rolid_top`. |
+| decoder in the benches | `benches/rolid_cosim.sv`, `benches/top_cosim.inc`, `benches/cosim_sets.py` | `rolid_decoder` in d_cosim (Icarus) with its code stream, reset, a prime pulse that brings cycle 0 to the drivers before their first clock, edges that bring a later part of the tone to its first cycle, and a clock gate for the step bench's held cycles; its 42 outputs change as late after the falling `clk` as the routed decoder's at the library of the corner's `vddd`, and reach `rolid_top` through kit sg13g2_buf_4 cells. |
+| decoder in transistors | `benches/power_run.py`, `benches/decoder_netlist.py` | The power bench synthesises `rolid_decoder` (yosys, the kit's typical Liberty) at run time and simulates its kit-cell netlist for 33 clocks of the test tone (32 measured) beside the four parts of the tone. |
 | spectrum | `model/spectrum.py` | SFDR and SNDR of the continuous output with its hold, DC bin apart. |
 | extraction joiner | `layout/merge_fingers.py` | Joins Magic's finger-by-finger extraction into the drawn devices for simulation. |
 
@@ -89,6 +89,9 @@ data delayed, five corners, in the design notes). `flow/constraint.sdc` asks `se
 1.02 ns after the falling `clk` at the slow library, and to hold past the end of the `ck` pulse.
 The routed decoder changes `sel` 0.53 to 0.66 ns after the falling `clk` at the typical library,
 0.82 to 1.02 ns at the slow one and 0.36 to 0.45 ns at the fast one (bench `flow`, 5 % derate).
+In the whole-DAC benches d_cosim holds the decoder's outputs back so that `sel` reaches
+`rolid_top` at the latest of these times for the library of the corner's `vddd` (1.08, 1.2 and
+1.32 V), about 1.02, 0.66 and 0.45 ns after the falling `clk`.
 
 ## Results
 

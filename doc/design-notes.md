@@ -307,7 +307,7 @@ the decoder in d_cosim, and at one slow corner each with d_cosim.
 The selection at rolid_top's pins equalled the vectors' (or the step set's) in every cycle of
 every run. The power bench with d_cosim has not run whole.
 
-## d_cosim: any XSPICE event instance costs about 70 % more time points
+## d_cosim: any XSPICE device costs about 70 % more time points
 
 - Seen: with the decoder in d_cosim the step bench at tt took 470 CPU-s against 240 with the
   vectors (3746 accepted and 921 rejected points against 2525 and 366), and the ramp 1221
@@ -323,8 +323,16 @@ every run. The power bench with d_cosim has not run whole.
   circuit holds one event-driven instance, whatever it does. The lgcp_1 clock gate and the reset buffer of a
   first version cost another 35 % of iterations in a small test, so the decoder takes
   rolid_top's own `clk` and the gate is in the wrapper.
-- Not fixed: the step and ramp benches with d_cosim take about twice the CPU time of the
-  vector benches, against the 10 % they may grow.
+- Cause: ngspice lowers the truncation-error factor `trtol` from 7 to 1 for the whole circuit
+  as soon as it holds an XSPICE device, and prints "Reducing trtol to 1 for xspice 'A'
+  devices" in the log. The time step where the drivers switch shrinks with it.
+- Fix: the step, ramp and power decks `set xtrtol=7`, which keeps the default that the vector
+  benches ran at (the log then prints "Override trtol to 7"). The step bench at tt took 253
+  CPU-s against 470 (2601 accepted and 393 rejected points) and gave settle_ns 1.4048 (rise)
+  and 1.3948 (fall) against 1.4076 and 1.3963, clk_cell_ps 68.7 against 69.1. The ramp at tt
+  took 310 s against 780 s in the CI run of 9b6f9b1, with ramp_err_lsb 0.0033 and
+  ramp_ifs_ma 4.0013 as there (`signoff sim signoff/rolid.toml step` and `ramp`, tt, with the
+  decoder's 155 ps delay of that commit).
 
 ## Power bench: where its time goes
 
@@ -635,20 +643,52 @@ and the 32-code ramp 1221 s against 552 s: any XSPICE event instance in a `rolid
 about 70 % more time points, even a lone adc_bridge on a node that never moves (530 against
 905 points on 14 ns of the step deck). Moving breakpoints and bridge edges did not help. The
 ramp now converts 16 codes (0 to 255 in steps of 17) with the decoder, which halves its time
-points, and the step bench keeps the decoder. The 128-sample tone of the power bench stays on
-the vectors: with d_cosim it is estimated at over 70 CPU-minutes from the step and ramp
+points, and the step bench keeps the decoder. The 128-sample tone of the power bench stayed on
+the vectors: with d_cosim it was estimated at over 70 CPU-minutes from the step and ramp
 figures, past the 25 minutes allowed for one run. The decoder's transistor run beside it took
-1442 CPU-s at tt for 36 clocks (1.81 mW from vddd).
+1442 CPU-s at tt for 36 clocks (1.81 mW from vddd). The cause of the 70 % was `trtol` (above).
 
-## Whole-DAC benches: sel earlier than the routed decoder gives it
+## Power bench: the tone in four parts with the decoder
+
+- Seen: with the decoder in d_cosim and `xtrtol=7` the 132-cycle tone is about 2100 CPU-s in
+  one run, and the decoder's transistor run beside it about 1300 s, so the bench's wall time
+  was over the 25 minutes a run may take on a shared machine.
+- Fix: the tone runs as four parts side by side, each 36 cycles long: 4 cycles of its own
+  before its 32 cycles of the record. Every part's drivers start from its first cycle's latch
+  states, and its decoder starts where the whole record's would be: after the prime pulse the
+  wrapper gives the decoder that many more clock edges, 1 fs apart in Icarus, and keeps the
+  reset selection on its pins until they are done. Edges from an analog source cost about 20
+  time points each (97 edges for the last part took 2700 extra points, 1900 with the pins
+  held); inside Icarus they cost none (109 points in the first 2 ns, against 104 in the
+  first part). The power is the mean of the four record windows and the spectrum is taken on
+  the four windows end to end. The selection at rolid_top's pins equals the vectors' in every
+  cycle of every part. The decoder's transistor run became 33 clocks (32 measured).
+- Figures at tt (`signoff sim signoff/rolid.toml power`):
+
+  | Run | p_top_mw | p_decoder_mw | sine_sfdr_db | sine_sndr_db |
+  |---|---|---|---|---|
+  | vectors, one run (CI of 9b6f9b1) | 30.190 | 1.811 (36 clocks) | 55.765 | 48.206 |
+  | d_cosim, four parts, sel 0.26 ns after the falling clk | 30.200 | 1.811 (36 clocks) | 55.770 | 48.217 |
+  | d_cosim, four parts, sel at the routed time | 30.201 | 1.807 (33 clocks) | 55.704 | 48.161 |
+
+- Cost: each part took 6128 accepted points (24,500 in all against 21,484 for the single
+  vector run, the 16 extra cycles) and 770 to 780 s on a machine loaded with nine runs; the
+  decoder run 1535 s. The bench took 25.7 minutes of wall time and 67.6 CPU-minutes there.
+
+## Whole-DAC benches: sel earlier than the routed decoder gave it
 
 In the step and ramp benches d_cosim gives the decoder's outputs a fixed 155 ps, so `sel`
 reaches rolid_top's pins about 0.26 ns after the falling clk at every corner (step bench at tt:
 `sel_after_clk_ns` 0.258). The routed decoder changes `sel` 0.53 to 0.66 ns after the falling
 clk at the typical library and up to 1.02 ns at the slow one. The drivers' set-up table above
 covers the gap (at ss_hot they meet every row with the data 1.08 ns after the falling clk), but
-the whole-DAC benches do not yet run with the routed times. Setting d_cosim's delay per corner
-from the flow's report would close it; it was not done in this change, so no run shows it.
+the whole-DAC benches did not run with the routed times.
+
+Fix: d_cosim's delay now follows the corner's `vddd`, 915, 555 and 345 ps at 1.08, 1.2 and
+1.32 V, so that `sel` reaches the pins as late as the routed decoder's latest output at the slow,
+typical and fast library. The step bench at tt gave `sel_after_clk_ns` 0.659 and at ss_hot
+1.053 with settle_ns 2.0462 (rise) and 2.0337 (fall), against 2.0258 with 155 ps (`signoff sim
+signoff/rolid.toml step`, 262 CPU-s at ss_hot).
 
 ## Power bench: reltol 1e-3 against 1e-4
 
