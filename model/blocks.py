@@ -373,8 +373,11 @@ def edge_figures(t, y, t0, rising, span=SPAN):
     if len(t50) == 0 or (step > 0) != rising:
         raise BlockRunError(f"edge at {t0:.3e} s: no {'rising' if rising else 'falling'} step")
     t50 = t50[0]
-    ideal = np.where(tw < t50, level0, level1)
-    return t50 - t0, float(np.trapezoid(yw - ideal, tw)), step
+    # The ideal step is integrated exactly. A trapezoid across the interval that holds t50
+    # would count up to half that interval times the step, several fC at the time steps the
+    # transient takes there.
+    ideal = level0 * (t50 - tw[0]) + level1 * (tw[-1] - t50)
+    return t50 - t0, float(np.trapezoid(yw, tw) - ideal), step
 
 
 def transient_run(env):

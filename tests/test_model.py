@@ -207,6 +207,19 @@ def test_edge_figures_known_answer(rising):
     assert measured == pytest.approx(step)
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_figures_coarse_steps_at_the_crossing(rising):
+    # a 40 ps ramp sampled exactly, with the 50 % point 13 ps into a 20 ps interval
+    t0 = 10e-9
+    step = 2e-3 if rising else -2e-3
+    t_ps = list(range(0, 10100, 10)) + [10100, 10107, 10127, 10140] + list(range(10150, 20000, 10))
+    t = np.array(t_ps) * 1e-12
+    y = np.interp(t, t0 + np.array([100e-12, 140e-12]), [0.0, step])
+    delay, charge, _ = blocks.edge_figures(t, y, t0, rising)
+    assert delay == pytest.approx(120e-12, abs=1e-15)
+    assert abs(charge) < 1e-19
+
+
 def test_edge_figures_wrong_direction_fails():
     t, y = step_wave(10.6e-9, 2e-3, 0.0)
     with pytest.raises(blocks.BlockRunError):
