@@ -165,8 +165,7 @@ def edge_charges(params, on, i_p, i_n, skews):
 
 def record(params, codes, dem_en=True, seed=1, noise=True):
     """Continuous record of I_d (M_POINTS a period) for a periodic run of codes."""
-    cycles = tridemrz.schedule([int(c) for c in codes], dem_en=dem_en)
-    on = bits([c.sel_a for c in cycles], [c.sel_b for c in cycles])
+    on = bits(*tridemrz.selections(codes, dem_en=dem_en))
     i_p, i_n = static_levels(params, on)
     held = i_p - i_n
     if noise and params.noise_density > 0:

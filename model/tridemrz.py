@@ -188,6 +188,51 @@ def schedule(codes, dem_en=True, start_cycle=0):
     return cycles
 
 
+def clock_states(n_cycles, seed=SEED):
+    """lfsr_states as an int64 array. Ten steps only shift the register and feed back
+    q[30 - j] ^ q[27 - j] of the old state (j = 0..9), so a clock is one shift."""
+    n_cycles = _check_int("n_cycles", n_cycles, 0, 10 ** 7)
+    q = _check_int("seed", seed, 0, LFSR_MASK)
+    states = np.empty(n_cycles, dtype=np.int64)
+    for n in range(n_cycles):
+        states[n] = q
+        q = ((q << STEPS_PER_CLOCK) & LFSR_MASK) | (((q >> 21) ^ (q >> 18)) & 0x3FF)
+    return states
+
+
+def _rotate16(word, r):
+    return ((word << r) | (word >> (16 - r))) & 0xFFFF
+
+
+def selections(codes, dem_en=True):
+    """sel_a and sel_b of schedule(codes, dem_en) as int64 arrays, computed on whole arrays
+    for the model's long records."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.dtype.kind not in "iu":
+        raise TypeError(f"codes must be a sequence of integers, got {codes.dtype} {codes.shape}")
+    if codes.size and (codes.min() < 0 or codes.max() > 255):
+        raise ValueError("codes must be in 0..255")
+    codes = codes.astype(np.int64)
+    if dem_en:
+        q = clock_states(len(codes))
+        r_h, s, r_z, z = q & 15, (q >> 4) & 1, (q >> 5) & 15, (q >> 9) & 1
+    else:
+        r_h = s = r_z = z = np.zeros(len(codes), dtype=np.int64)
+
+    # hold
+    p = codes + 8
+    low = p & 15
+    hold = (_rotate16((1 << (p >> 4)) - 1, r_h) | ((low & 1) << (B0 + s))
+            | (((low >> 1) & 1) << B2) | (((low >> 2) & 1) << B3) | (((low >> 3) & 1) << B4))
+
+    # zero
+    zero = _rotate16(np.full(len(codes), 0xFF, dtype=np.int64), r_z) \
+        | np.where(z == 1, 1 << B4, (1 << B0) | (1 << B1) | (1 << B2) | (1 << B3))
+
+    a_holds = np.arange(len(codes)) % 2 == 0
+    return np.where(a_holds, hold, zero), np.where(a_holds, zero, hold)
+
+
 # ---------------------------------------------------------------- agreement codes
 
 AGREE_LEN = 64

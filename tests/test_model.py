@@ -50,6 +50,32 @@ def test_seven_bit_loses_six_db():
     assert 4.5 < r8["sndr_db"] - r7["sndr_db"] < 7.5
 
 
+# selection on whole arrays
+
+@pytest.mark.parametrize("dem_en", [True, False])
+def test_selections_match_the_schedule(dem_en):
+    rng = np.random.default_rng(7)
+    runs = [spectrum.tone_codes(N, dac.tone_bin(N, 99.6e6)), rng.integers(0, 256, 6000),
+            np.tile(np.arange(256), 17)]
+    for codes in runs:
+        sel_a, sel_b = tridemrz.selections(codes, dem_en=dem_en)
+        cycles = tridemrz.schedule([int(c) for c in codes], dem_en=dem_en)
+        assert sel_a.tolist() == [c.sel_a for c in cycles]
+        assert sel_b.tolist() == [c.sel_b for c in cycles]
+
+
+def test_clock_states_match_the_lfsr():
+    assert tridemrz.clock_states(5000).tolist() == tridemrz.lfsr_states(5000)
+
+
+@pytest.mark.parametrize("codes, exc", [([1.0, 2.0], TypeError), ([True], TypeError),
+                                        ([0, 256], ValueError), ([-1], ValueError),
+                                        ([[1, 2]], TypeError)])
+def test_selections_refuse_bad_codes(codes, exc):
+    with pytest.raises(exc):
+        tridemrz.selections(codes)
+
+
 # channel mismatch
 
 @pytest.mark.parametrize("f_hz", [20e6, 80e6])
