@@ -138,8 +138,12 @@ def static_deck(env, states):
 
 
 def static_control(x_last, x_full, x_empty, x_mid):
+    # Go straight to gmin stepping, which every operating point of this deck needs; the
+    # direct attempt spent 100 iterations on each at ss_cold. The tiny pivtol keeps Sparse
+    # from refusing the cold array's small diagonals, which took 15 times the fill-in.
     return [".control",
             "set wr_singlescale",
+            "option noopiter pivtol=1e-30",
             f"alter vk dc={x_mid}",
             f"noise v(outp,outn) iref lin 1 {F_NOISE:g} {F_NOISE:g}",
             "wrdata static_noise.txt onoise_spectrum",
@@ -148,14 +152,10 @@ def static_control(x_last, x_full, x_empty, x_mid):
             f"ac lin 1 {F_NOISE:g} {F_NOISE:g}",
             "wrdata static_zt.txt v(outp) v(outn)",
             f"alter vk dc={x_full}",
-            f"ac lin 1 {F_LOW:g} {F_LOW:g}",
-            "wrdata static_gp.txt v(outp)",
-            f"ac lin 1 {F_AC:g} {F_AC:g}",
+            f"ac lin 3 {F_LOW:g} {F_AC:g}",
             "wrdata static_yp.txt v(outp)",
             f"alter vk dc={x_empty}",
-            f"ac lin 1 {F_LOW:g} {F_LOW:g}",
-            "wrdata static_gn.txt v(outp)",
-            f"ac lin 1 {F_AC:g} {F_AC:g}",
+            f"ac lin 3 {F_LOW:g} {F_AC:g}",
             "wrdata static_yn.txt v(outp)",
             "save i(vip) i(vin) v(outp) v(outn)",
             f"dc vk 0 {x_last} 1",
@@ -223,9 +223,11 @@ def static_run(env, agree_path=None):
     # code-dependent output admittance per I_u, from outp's impedance in both extremes
     y = []
     for side in ("p", "n"):
+        name = f"static_y{side}.txt"
+        # ac lin 2 gives one point in ngspice 45: three, and the middle one is not used
+        rows = read_table(os.path.join(d, name), 3, 3)[[0, 2]]
         pair = []
-        for name, f_expect in ((f"static_g{side}.txt", F_LOW), (f"static_y{side}.txt", F_AC)):
-            row = read_table(os.path.join(d, name), 3, 1)[0]
+        for row, f_expect in zip(rows, (F_LOW, F_AC)):
             if abs(row[0] / f_expect - 1) > 1e-6:
                 raise BlockRunError(f"{name}: analysis at {row[0]} Hz, not {f_expect} Hz")
             pair.append(-1.0 / complex(row[1], row[2]))
