@@ -336,7 +336,10 @@ def transient_deck(env):
               ".nodeset v(vbn)=1.1 v(vbc)=1.65 v(iref)=1.65",
               "",
               ".control",
-              "option klu",
+              # A truncation-error tolerance of 30 (ngspice's default is 7) takes a third
+              # fewer time points. At tt and ss_cold it moved the delays by less than 1.5 ps
+              # and the worst SFDR and SNDR by less than 0.05 dB.
+              "option klu trtol=30",
               "set wr_singlescale",
               "save v(clk0) v(ck) i(vmp) i(vmn) "
               + " ".join(f"v(gs{i}) v(hs{i})" for i in range(N_SKEW)),
