@@ -336,10 +336,10 @@ def transient_deck(env):
               ".nodeset v(vbn)=1.1 v(vbc)=1.65 v(iref)=1.65",
               "",
               ".control",
-              # A truncation-error tolerance of 30 (ngspice's default is 7) takes a third
-              # fewer time points. At tt and ss_cold it moved the delays by less than 1.5 ps
-              # and the worst SFDR and SNDR by less than 0.05 dB.
-              "option klu trtol=30",
+              # A truncation-error tolerance of 15 (ngspice's default is 7) takes a fifth fewer
+              # time points, and moves the delays and glitch charges less than a tolerance of
+              # 1e-5 moves them. Looser tolerances moved the glitch charges more.
+              "option klu trtol=15",
               "set wr_singlescale",
               "save v(clk0) v(ck) i(vmp) i(vmn) "
               + " ".join(f"v(gs{i}) v(hs{i})" for i in range(N_SKEW)),
