@@ -664,3 +664,90 @@ measured as the power bench measures them:
 
 The differences (0.012 mW, 0.05 dB, 0.02 dB) are within the 0.1 mW and 0.2 dB asked, so the
 bench stays at 1e-3. The decoder's transistor run was not repeated at 1e-4.
+
+## Model: a glitch charge that followed the time step, and the run time
+
+The glitch charge of a block run was the trapezoid integral of the current less an ideal step
+at its 50 % crossing, and the trapezoid drew the ideal step as a ramp across the time step that
+holds the crossing. That counts up to half the time step times the 2 mA step of four cells, a
+few fC. At ss_cold sample 4 the rising glitch charge read 1.52 fC from the transient as run and
+-3.80 fC from the same deck with a 50 ps maximum step. The ideal step is now integrated
+exactly, and the two give -1.58 and -1.61 fC. The reltol trial in the section Model: transient
+block run over its budget (-1.5 against -5.4 fC) met the same error. Over the mismatch samples
+run at tt, ss_cold, ss_hot, sf_cold and ff_hot the glitch charges are now -3.2 to -1.5 fC
+rising and 1.2 to 3.0 fC falling, where the same corners gave -3.9 to +2.2 fC and -2.2 to
++6.1 fC before. Against the old code the SFDR moved by 0.4 dB at most, the SNDR by -1.0 to +0.3 dB
+(ss_hot sample 1: 49.01 to 48.02 dB) and the SFDR with randomization off by up to 7.5 dB
+(ff_hot sample 1: 66.97 to 59.45 dBc). At ss_hot the 20 samples now give 47.55 to 48.28 dB of
+SNDR and 63.34 dBc of SFDR at worst
+(`signoff sim signoff/rolid.toml model --corner ss_hot -j 2`).
+
+A model run took 21 s of one core at tt and 29 s at ss_cold (sample folders of
+`signoff sim signoff/rolid.toml model --corner tt --samples 2` and `--corner ss_cold
+--samples 4`, rerun by hand). The decks alone:
+
+| Part | tt, sample 1 | ss_cold, sample 4 |
+|---|---|---|
+| Static block run (.noise, four .ac, 51 .dc points) | 2.9 s | 10.0 s |
+| Transient block run (1,587 time points, 5,352 iterations) | 15.0 s | 14.8 s |
+| Records (12 of 4096 cycles, the same work at every corner) | 2.1 s | 2.1 s |
+
+Three changes cut it:
+
+- Records: 1.8 s of the 2.1 s went to the golden selection's loops. `tridemrz.selections` gives
+  the same words on whole arrays (checked against the golden schedule in the tests), 0.34 s.
+- Static block run: at ss_cold every operating point spent 100 direct Newton iterations before
+  gmin stepping, and ngspice's Sparse solver refused the cold array's small pivots at its
+  default pivot tolerance, so the factors held 14,796 fill-ins against 998 at tt (5.1 s of
+  factoring). The
+  run now goes to gmin stepping at once, with a pivot tolerance of 1e-30, and takes the 1 kHz
+  and 100 MHz points of each extreme from one .ac sweep (ngspice 45 gives one point for
+  `ac lin 2`, so the sweep has three). Its output files are unchanged to the last digit
+  written. Run back to back on the same folders, the deck took 2.9 s against 13.5 s at ss_cold
+  and 2.7 s against 3.1 s at tt.
+- Transient block run: the PSP devices' load takes 85 % of it. A truncation-error tolerance of
+  15 takes 4,395 iterations at tt and 4,283 at ss_cold. Over tt (nominal, samples 1 and 2) and
+  ss_cold (nominal, samples 1 to 4) it moved the delays by 0.3 to 0.9 ps and the glitch
+  charges by 0.01 to 0.09 fC, about as far as a run at reltol 1e-5 lies from the default
+  (0.3 to 0.7 ps, 0.05 to 0.10 fC), and the skew sigma of the mismatch samples by -2.5 to
+  +3.2 %. A tolerance of 30 (3,570 iterations) moved the glitch charges by 0.10 to 0.26 fC,
+  and reltol 1e-3 (2,864) the delays by up to 2.0 ps and the skew sigma by 6.6 %, so neither
+  is used.
+
+Kept as they are: the first clock edge, which takes no data (without it the rise at ss_cold
+sample 4 came 28 ps later, 836.5 against 808.6 ps, and a second such edge moves it by 0.2 ps),
+and three .dc points per large selection change (with two, 73 points of the ss_cold
+agreement sweep went through gmin stepping and its deck took 24 s, with one 34 points and
+15 s, against 3 s).
+
+The figures, old code, the exact glitch integral alone (same transient output) and the present
+code:
+
+| Figure | tt 1, old | tt 1, glitch | tt 1, now | ss_cold 4, old | ss_cold 4, glitch | ss_cold 4, now |
+|---|---|---|---|---|---|---|
+| sfdr_db | 66.825 | 66.889 | 66.881 | 65.913 | 65.935 | 65.941 |
+| sndr_db | 48.677 | 48.811 | 48.795 | 48.309 | 48.375 | 48.391 |
+| sfdr_off_db | 56.355 | 57.542 | 57.389 | 55.693 | 56.188 | 56.301 |
+| image_dbc | -80.290 | -80.160 | -80.045 | -72.319 | -72.398 | -72.553 |
+| delay_rise_ps | 660.98 | 660.98 | 661.48 | 808.58 | 808.58 | 809.20 |
+| delay_fall_ps | 651.35 | 651.35 | 651.66 | 796.65 | 796.65 | 797.47 |
+| glitch_rise_fc | -2.695 | -1.864 | -1.805 | 1.521 | -1.585 | -1.520 |
+| glitch_fall_fc | 1.691 | 1.718 | 1.648 | -2.233 | 1.281 | 1.206 |
+| skew_sigma_ps | 1.2790 | 1.2790 | 1.2982 | 1.7567 | 1.7567 | 1.7125 |
+
+The cell currents, output conductance and capacitance and noise density are the same to 4e-11,
+and the agreement run's rms_lsb is unchanged at tt (samples 1, 2) and ss_cold (1 to 4).
+
+CPU time (user and system) of one run, the old and the present code one after the other on the
+same sample folder, two rounds. The shared machine's speed moved by up to 1.7 times between
+rounds, so only the pairs compare:
+
+| Run | Old | Now |
+|---|---|---|
+| model, tt sample 1 | 29.7, 23.3 s | 24.5, 21.4 s |
+| model, ss_cold sample 4 | 40.4, 35.1 s | 22.6, 20.5 s |
+| model, ss_hot sample 1 | 18.9 s | 14.8 s |
+| model, sf_cold sample 1 | 30.9 s | 15.7 s |
+| model, ff_hot sample 1 | 18.8 s | 19.5 s |
+| agree, tt sample 1 | 5.5, 5.1 s | 5.6, 4.4 s |
+| agree, ss_cold sample 4 | 21.1, 17.9 s | 5.7, 4.1 s |
