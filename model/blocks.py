@@ -138,9 +138,9 @@ def static_deck(env, states):
 
 
 def static_control(x_last, x_full, x_empty, x_mid):
-    # Go straight to gmin stepping, which every operating point of this deck needs; the
-    # direct attempt spent 100 iterations on each at ss_cold. The tiny pivtol keeps Sparse
-    # from refusing the cold array's small diagonals, which took 15 times the fill-in.
+    # Go straight to gmin stepping, which every operating point of this deck needs, because
+    # the direct attempt spent 100 iterations on each at ss_cold. The tiny pivtol keeps Sparse
+    # from refusing the cold array's small diagonals, which cost 15 times the fill-in.
     return [".control",
             "set wr_singlescale",
             "option noopiter pivtol=1e-30",
@@ -224,7 +224,7 @@ def static_run(env, agree_path=None):
     y = []
     for side in ("p", "n"):
         name = f"static_y{side}.txt"
-        # ac lin 2 gives one point in ngspice 45: three, and the middle one is not used
+        # ngspice 45 gives one point for ac lin 2, so the sweep has three and the middle is unused
         rows = read_table(os.path.join(d, name), 3, 3)[[0, 2]]
         pair = []
         for row, f_expect in zip(rows, (F_LOW, F_AC)):
@@ -337,8 +337,8 @@ def transient_deck(env):
               "",
               ".control",
               # A truncation-error tolerance of 15 (ngspice's default is 7) takes a fifth fewer
-              # time points, and moves the delays and glitch charges less than a tolerance of
-              # 1e-5 moves them. Looser tolerances moved the glitch charges more.
+              # time points. It moves the delays and glitch charges about as much as a reltol
+              # of 1e-5 does, and looser settings moved the glitch charges more.
               "option klu trtol=15",
               "set wr_singlescale",
               "save v(clk0) v(ck) i(vmp) i(vmn) "
