@@ -138,8 +138,12 @@ def static_deck(env, states):
 
 
 def static_control(x_last, x_full, x_empty, x_mid):
+    # Go straight to gmin stepping, which every operating point of this deck needs, because
+    # the direct attempt spent 100 iterations on each at ss_cold. The tiny pivtol keeps Sparse
+    # from refusing the cold array's small diagonals, which cost 15 times the fill-in.
     return [".control",
             "set wr_singlescale",
+            "option noopiter pivtol=1e-30",
             f"alter vk dc={x_mid}",
             f"noise v(outp,outn) iref lin 1 {F_NOISE:g} {F_NOISE:g}",
             "wrdata static_noise.txt onoise_spectrum",
@@ -148,14 +152,10 @@ def static_control(x_last, x_full, x_empty, x_mid):
             f"ac lin 1 {F_NOISE:g} {F_NOISE:g}",
             "wrdata static_zt.txt v(outp) v(outn)",
             f"alter vk dc={x_full}",
-            f"ac lin 1 {F_LOW:g} {F_LOW:g}",
-            "wrdata static_gp.txt v(outp)",
-            f"ac lin 1 {F_AC:g} {F_AC:g}",
+            f"ac lin 3 {F_LOW:g} {F_AC:g}",
             "wrdata static_yp.txt v(outp)",
             f"alter vk dc={x_empty}",
-            f"ac lin 1 {F_LOW:g} {F_LOW:g}",
-            "wrdata static_gn.txt v(outp)",
-            f"ac lin 1 {F_AC:g} {F_AC:g}",
+            f"ac lin 3 {F_LOW:g} {F_AC:g}",
             "wrdata static_yn.txt v(outp)",
             "save i(vip) i(vin) v(outp) v(outn)",
             f"dc vk 0 {x_last} 1",
@@ -223,9 +223,11 @@ def static_run(env, agree_path=None):
     # code-dependent output admittance per I_u, from outp's impedance in both extremes
     y = []
     for side in ("p", "n"):
+        name = f"static_y{side}.txt"
+        # ngspice 45 gives one point for ac lin 2, so the sweep has three and the middle is unused
+        rows = read_table(os.path.join(d, name), 3, 3)[[0, 2]]
         pair = []
-        for name, f_expect in ((f"static_g{side}.txt", F_LOW), (f"static_y{side}.txt", F_AC)):
-            row = read_table(os.path.join(d, name), 3, 1)[0]
+        for row, f_expect in zip(rows, (F_LOW, F_AC)):
             if abs(row[0] / f_expect - 1) > 1e-6:
                 raise BlockRunError(f"{name}: analysis at {row[0]} Hz, not {f_expect} Hz")
             pair.append(-1.0 / complex(row[1], row[2]))
@@ -334,7 +336,10 @@ def transient_deck(env):
               ".nodeset v(vbn)=1.1 v(vbc)=1.65 v(iref)=1.65",
               "",
               ".control",
-              "option klu",
+              # A truncation-error tolerance of 15 (ngspice's default is 7) takes a fifth fewer
+              # time points. It moves the delays and glitch charges about as much as a reltol
+              # of 1e-5 does, and looser settings moved the glitch charges more.
+              "option klu trtol=15",
               "set wr_singlescale",
               "save v(clk0) v(ck) i(vmp) i(vmn) "
               + " ".join(f"v(gs{i}) v(hs{i})" for i in range(N_SKEW)),
@@ -373,8 +378,11 @@ def edge_figures(t, y, t0, rising, span=SPAN):
     if len(t50) == 0 or (step > 0) != rising:
         raise BlockRunError(f"edge at {t0:.3e} s: no {'rising' if rising else 'falling'} step")
     t50 = t50[0]
-    ideal = np.where(tw < t50, level0, level1)
-    return t50 - t0, float(np.trapezoid(yw - ideal, tw)), step
+    # The ideal step is integrated exactly. A trapezoid across the interval that holds t50
+    # would count up to half that interval times the step, several fC at the time steps the
+    # transient takes there.
+    ideal = level0 * (t50 - tw[0]) + level1 * (tw[-1] - t50)
+    return t50 - t0, float(np.trapezoid(yw, tw) - ideal), step
 
 
 def transient_run(env):
