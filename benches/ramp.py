@@ -1,8 +1,12 @@
 import os
+import sys
 
 import numpy as np
 
 import ngwave
+
+sys.path.insert(0, os.getcwd())
+from model.tridemrz import RAMP_PREAMBLE  # noqa: E402
 
 T = 4e-9
 WINDOW = 0.5e-9
@@ -27,7 +31,7 @@ def main():
     if not np.isfinite(vddd):
         ngwave.fail("SIGNOFF_VDDD is not set")
     ngwave.check_selection(os.path.join(d, "selection.txt"), cyc, vddd)
-    rows = cyc[4:]
+    rows = cyc[RAMP_PREAMBLE:]
     t = w["time"]
     if t[-1] < float(rows[-1]["t_edge_ns"]) * 1e-9 + T - 1e-12:
         ngwave.fail(f"the transient stops at {t[-1]:.3e} s, before the last level")

@@ -45,10 +45,11 @@ Review of the plan
      - The power row could not see the decoder, which d_cosim does not load.
      - medium
      - The power bench synthesises the decoder with the kit's typical Liberty, runs its netlist
-       in kit transistors for 36 clocks of the test tone beside the tone of ``rolid_top``, and
-       adds its vddd power (1.81 mW at tt in a run outside CI) to ``p_mw``.
+       in kit transistors for 33 clocks of the test tone beside the tone of ``rolid_top``, and
+       adds its vddd power over the last 32 (1.81 mW at tt) to ``p_mw``. The tone itself runs
+       with the decoder in d_cosim.
      - Row ``power`` (``p_decoder_mw`` printed apart); the decoder run's selection is checked
-       against the vectors in 35 cycles.
+       against the vectors in 32 cycles.
    * - DR5
      - An LFSR reset to 1 leaves the random bits mostly 0 for hundreds of clocks.
      - medium
@@ -152,9 +153,10 @@ Review of the first cut
      - A kit sg13g2_buf_16 on ``clk`` and an sg13g2_buf_4 for each selection bit, on
        ``vddd``, the selection changing 0.25 ns after the clock root (0.15 ns in the driver
        bench, the fast library).
-     - Step, ramp and power benches; driver bench. In the step and ramp benches the decoder
-       itself, in d_cosim, drives the kit cells, its selection checked against the vectors in
-       every cycle.
+     - Step, ramp and power benches; driver bench. In the step, ramp and power benches the
+       decoder itself, in d_cosim, drives the kit cells, its selection checked against the
+       vectors in every cycle, and ``sel`` changes as late as the routed decoder's at the
+       library of the corner's ``vddd`` (finding F4).
    * - R7
      - The lock lacked the rows for the main function at tt and at every corner, and the
        decoder's bench, reset, slack and routing.
@@ -257,7 +259,19 @@ Findings while the model and the decoder were built
        the decoder in d_cosim doubles the step and ramp benches and would put the power tone
        past 70 CPU-minutes.
      - medium
-     - The ramp converts 16 codes with the decoder; the step bench keeps the decoder; the tone
-       stays on the vectors, its selection checked at the drivers' pins.
-     - Pending items ``decoder`` and ``ci_time``.
+     - The cause was ngspice lowering ``trtol`` from 7 to 1 once an XSPICE device is present;
+       the d_cosim decks set ``xtrtol=7``, the vector benches' default (step at tt 253 against
+       470 CPU-s, figures within 3 ps). The tone runs with the decoder in d_cosim, in four
+       parts side by side, each started at its first cycle's decoder state.
+     - Step, ramp and power benches (logs print "Override trtol to 7"); the design notes
+       compare the figures. CPU time of the whole CI: pending item ``ci_time``.
+   * - F4
+     - In the whole-DAC benches ``sel`` reached the drivers 0.26 ns after the falling ``clk``
+       at every corner, while the routed decoder gives it up to 0.66, 1.02 and 0.45 ns at the
+       typical, slow and fast libraries.
+     - medium
+     - d_cosim's output delay follows ``vddd`` (1.2, 1.08, 1.32 V), so ``sel`` reaches the
+       pins at the routed decoder's latest time for that library.
+     - Step bench prints ``sel_after_clk_ns`` (0.659 at tt, 1.053 at ss_hot, settling
+       2.046 ns there); ramp and power benches at every corner they run.
 
