@@ -13,9 +13,9 @@ vin nn outn 0
 cpn outn 0 0.5p
 
 * selection, P = code + 8
-* The sweep steps a third of a code and moves the changing gates linearly between two
-* codes. Whole-code steps swing 2.5 V gates at once and left Newton to gmin stepping at
-* most codes (over 5 minutes at ss, -40 C, vdd 2.75 V); only whole codes are measured.
+* The sweep steps a quarter of a code and moves the changing gates linearly between two
+* codes; only whole codes are measured. Newton takes about 8 iterations a quarter step but
+* over 100 a whole-code step, and thirds and halves fell back to gmin stepping more often.
 vcode code 0 0
 vmode mode 0 0
 bn n 0 v = floor(v(code) + 1e-6) + 8
@@ -152,13 +152,13 @@ save i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
 + @n.xcore.xbias.xcr.nsg13_hv_nmos[vsat] @n.xcore.xbias.xsr.nsg13_hv_nmos[vsat]
-dc vcode 0 255.01 0.33333333
+dc vcode 0 255.01 0.25
 wrdata static_a.txt i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
 + @n.xcore.xbias.xcr.nsg13_hv_nmos[vsat] @n.xcore.xbias.xsr.nsg13_hv_nmos[vsat]
 alter vmode dc=1
-dc vcode 0 255.01 0.33333333
+dc vcode 0 255.01 0.25
 wrdata static_b.txt i(vip) i(vin) i(vcore) v(gap20) v(xcore.xba.t4) v(xcore.xba.x4)
 + @n.xcore.xba.xs4.nsg13_hv_nmos[vsat] @n.xcore.xba.xc4.nsg13_hv_nmos[vsat]
 + @n.xcore.xba.xp4.nsg13_hv_nmos[vsat] @n.xcore.xba.xn4.nsg13_hv_nmos[vsat]
