@@ -664,3 +664,56 @@ measured as the power bench measures them:
 
 The differences (0.012 mW, 0.05 dB, 0.02 dB) are within the 0.1 mW and 0.2 dB asked, so the
 bench stays at 1e-3. The decoder's transistor run was not repeated at 1e-4.
+
+## Static bench: quarter-code steps
+
+- Seen: the sweep in thirds of a code still fell back to dynamic gmin stepping 787 times over
+  the 21 static runs at tt (nominal and 20 mismatch samples, 8 to 106 a run) and 358 times over
+  the 21 at sf_cold, and a run took 46 to 137 CPU-s at tt and 62 to 94 CPU-s at sf_cold.
+- Cause: Newton needs more iterations the farther the gates move between two .dc points, and
+  more again where a point falls back to gmin stepping. ngspice's iteration count over codes 0
+  to 40 of sub-DAC A at tt, the operating point included:
+
+| Step (code) | Points | Iterations | Iterations a code |
+|---|---|---|---|
+| 1 | 41 | 6092 | 152 |
+| 1/2 | 81 | 2957 | 74 |
+| 1/3 | 121 | 1766 | 44 |
+| 1/4 | 161 | 1409 | 35 |
+| 1/5 | 201 | 1609 | 40 |
+| 1/10 | 401 | 2214 | 55 |
+
+- Fix: the sweep steps a quarter of a code. A whole run (both sweeps) takes 15,290 iterations
+  instead of 23,143 at tt and 19,400 instead of 34,498 at sf_cold, and every run at tt and
+  sf_cold needs gmin stepping at exactly two points. Run side by side with the old deck in the
+  same run folders, the new one took 25 against 46 CPU-s at tt, 33 against 61 and 42 against
+  137 CPU-s in tt samples 11 and 18, 52 against 62 to 94 CPU-s at sf_cold and 35 against
+  92 CPU-s at ff_hot; ss_cold and ss_hot, which met no gmin stepping in thirds, cost the same
+  (47 against 45 and 29 against 27 CPU-s). The CPU time of one deck moved by up to a factor of
+  two with the machine's load, so the iteration counts are the firmer figure.
+- Every printed figure of the 21 runs at tt and of the nominal runs at ss_cold, ss_hot and
+  ff_hot is unchanged to its last digit (`signoff sim ... static`, before and after). At
+  sf_cold 5 of the 21 runs differ by one in the last digit of one or two figures (offset
+  0.0001 LSB, margins 0.1 mV, xsrc 0.1 mV). Single codes moved by up to 101 nA (0.0032 LSB) in
+  four tt samples; a sweep of sample 15 at reltol 1e-6 agrees with the quarter-code sweep
+  within 0.05 nA at its worst code (88), so the error was in the sweep in thirds.
+- Not kept: gates that cross high between codes (both switches on through the move, as in the
+  model's block run) took 5941 iterations over the same 41 codes in quarters and 3981 in
+  halves. Every step there turns one switch of a pair fully on or off against the other at
+  vdd. KLU in the .dc met no singular matrix with the shunts and quarters, but took the same
+  iterations and no less time.
+
+## Driver and mismatch benches: run time left as it was
+
+- Driver bench: a driver transient takes about 4300 time points at tt, 999 of its 3419
+  accepted points set only by the 20 ps maximum step between edges. With a 100 ps maximum
+  step the transient needed 11 % fewer time points, and at the five corners every delay and
+  crossing figure stayed within 0.5 ps and 0.6 mV, but `p_driver_uw` and `p_clkbuf_uw` moved
+  by up to 2.2 % (ff_hot), because the post integrates the supply currents over the time
+  points. The step stays at 20 ps. The transient also keeps its 34 ns: the pattern's last two
+  edges are back-to-back flips, judged like the others, and the power window spans them.
+  A transient iteration limit of 40 in place of 10 (itl4) changed no time point, so the
+  rejected steps are set by the truncation error.
+- Mismatch bench: a linear ramp between neighbouring cells in quarter steps took 927
+  iterations against 1343 at tt (sample 1) but 1385 against 679 at ss_cold, so the bench keeps
+  its whole-cell steps. A run is 2 to 7 CPU-s, about 1 s of it loading the models.
