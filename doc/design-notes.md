@@ -709,8 +709,9 @@ bench stays at 1e-3. The decoder's transistor run was not repeated at 1e-4.
   accepted points set only by the 20 ps maximum step between edges. With a 100 ps maximum
   step the transient needed 11 % fewer time points, and at the five corners every delay and
   crossing figure stayed within 0.5 ps and 0.6 mV, but `p_driver_uw` and `p_clkbuf_uw` moved
-  by up to 2.2 % (ff_hot), because the post integrates the supply currents over the time
-  points. The step stays at 20 ps. The transient also keeps its 34 ns: the pattern's last two
+  by up to 2.2 % (ff_hot). Against a 5 ps maximum step in the first supply run at ff_hot
+  (308.34 and 4400.1 uW), 20 ps gives 308.51 and 4401.6 uW and 100 ps 315.20 and 4498.6 uW,
+  so the coarse step, not the finer one, is off. The step stays at 20 ps. The transient also keeps its 34 ns: the pattern's last two
   edges are back-to-back flips, judged like the others, and the power window spans them.
   A transient iteration limit of 40 in place of 10 (itl4) changed no time point, so the
   rejected steps are set by the truncation error.
