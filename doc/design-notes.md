@@ -845,3 +845,12 @@ rounds, so only the pairs compare:
 - Mismatch bench: a linear ramp between neighbouring cells in quarter steps took 927
   iterations against 1343 at tt (sample 1) but 1385 against 679 at ss_cold, so the bench keeps
   its whole-cell steps. A run is 2 to 7 CPU-s, about 1 s of it loading the models.
+
+## Ramp: one preamble cycle
+
+The ramp bench ran four cycles of code 0 before its 16 codes. The drivers start from the first
+cycle's latch states and the first level is read at the end of the cycle after, so one cycle of
+code 0 is enough, and the transient is 71 ns instead of 83 ns. At tt with `sel` at the routed
+time the run took 14063 iterations against 15712 and gave ramp_err_lsb 0.0043 (0.0033 with four
+cycles and `sel` 0.26 ns after the falling clk) and ramp_ifs_ma 4.0013 as before (`signoff sim
+signoff/rolid.toml ramp --corner tt`).
