@@ -40,37 +40,37 @@ latched switch drivers, each with a level shift from 1.2 V to 2.5 V.
 
 ## Performance
 
-Every figure below comes from one run: signoff run signoff/rolid.toml at commit 9b6f9b1, 2026-12-20 17:43 UTC, verdict PASS. "Typical" is the value at tt on the nominal draw, or the mean of the tt samples where the row is judged on mismatch samples; "worst" names the corner and sample. Stretch and report rows gate nothing.
+Every figure below comes from one run: signoff run signoff/rolid.toml at commit 2470a72, 2026-12-20 22:24 UTC, verdict PASS. "Typical" is the value at tt on the nominal draw, or the mean of the tt samples where the row is judged on mismatch samples; "worst" names the corner and sample. Stretch and report rows gate nothing.
 
 ### Specification rows
 
 | Row | Limit | Typical | Worst | Where | Source | About |
 |---|---|---|---|---|---|---|
 | `full_scale_current` | 3.88 to 4.12 mA | 4.001 mA | 4.003 mA | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Full-scale differential output current, 4.0 mA within 3%, extracted transistors |
-| `settling` | <= 2.5 ns | 1.408 ns | 2.026 ns | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | Full-scale step settles to 0.5 LSB, from the clock edge, extracted transistors |
+| `settling` | <= 2.5 ns | 1.405 ns | 2.046 ns | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | Full-scale step settles to 0.5 LSB, from the clock edge, extracted transistors |
 | `unary_mismatch` | <= 0.5 % | 0.1761 % | 0.1761 % | tt, mean of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Unary cell current mismatch sigma (per sample: std/mean of the 32 unary cells), extracted transistors |
 | `output_noise` | <= 35 pA/rtHz | 22.88 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Differential output current noise at 10 MHz, midscale, termination excluded, .noise estimate |
-| `sfdr` | >= 55 dBc | 66.21 dBc | 61.52 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | SFDR, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
-| `sndr` | >= 45 dB | 48.74 dB | 46.28 dB | ss_hot sample 8 | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
-| `power` | <= 48 mW | 32.00 mW | 32.00 mW | tt | transistors (rolid_unary extracted, other blocks schematic) | Power from both supplies at 250 MS/s, termination excluded, transistors |
+| `sfdr` | >= 55 dBc | 66.18 dBc | 61.59 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | SFDR, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
+| `sndr` | >= 45 dB | 48.71 dB | 47.55 dB | ss_hot sample 2 | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
+| `power` | <= 48 mW | 32.01 mW | 32.01 mW | tt | transistors (rolid_unary extracted, other blocks schematic) | Power from both supplies at 250 MS/s, termination excluded, transistors |
 | `model_agreement` | <= 0.25 LSB | 0.000146 LSB | 0.00398 LSB | ss_hot sample 5 | transistors (rolid_unary extracted, other blocks schematic) | Model against extracted transistors, static output levels of a 64-code run, rms |
-| `conversion_tt` | >= 50 dBc | 55.77 dBc | 55.77 dBc | tt | transistors (rolid_unary extracted, other blocks schematic) | Main function at typical: the whole DAC, every analog block as transistors, converts the 128-sample test tone (99.6 MHz) with TRI-DEMRZ running; SFDR |
-| `conversion` | <= 0.5 LSB | 0.0033 LSB | 0.004 LSB | sf_cold | transistors (rolid_unary extracted, other blocks schematic) | Main function at every corner: the whole DAC, every analog block as transistors, converts a ramp with TRI-DEMRZ running; largest settled level's error against the end-point line |
+| `conversion_tt` | >= 50 dBc | 55.7 dBc | 55.7 dBc | tt | transistors (rolid_unary extracted, other blocks schematic) | Main function at typical: the whole DAC, every analog block as transistors, converts the 128-sample test tone (99.6 MHz) with TRI-DEMRZ running; SFDR |
+| `conversion` | <= 0.5 LSB | 0.0043 LSB | 0.005 LSB | sf_cold | transistors (rolid_unary extracted, other blocks schematic) | Main function at every corner: the whole DAC, every analog block as transistors, converts a ramp with TRI-DEMRZ running; largest settled level's error against the end-point line |
 | `decoder_bench` | <= 0 | 0  | 0  | tt | RTL in Icarus | Self-checking bench of the SystemVerilog decoder against the golden selection: sel_a and sel_b bits that differ |
 | `decoder_reset` | <= 0 | 0  | 0  | tt | RTL in Icarus | Reset test in Icarus: decoder output bits unknown (x or z) after reset |
 | `decoder_slack` | >= 0 ns | 0.0054 ns | 0.0054 ns | tt | routed decoder in OpenSTA | Routed decoder: worst setup and hold slack over the slow and fast libraries, 5% derate |
 | `decoder_route` | <= 0 | 0  | 0  | tt | routed decoder in OpenSTA | Routed decoder: routing and design-rule violations after detailed routing |
-| `sfdr_stretch` | >= 62 dBc | 66.21 dBc | 61.52 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR stretch goal, model |
+| `sfdr_stretch` | >= 62 dBc | 66.18 dBc | 61.59 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR stretch goal, model |
 | `static_inl` | <= 0.5 LSB | 0.1216 LSB | 0.1879 LSB | tt sample 2 | transistors (rolid_unary extracted, other blocks schematic) | (stretch or report) Static INL, untrimmed, fixed selection, extracted transistors |
 | `offset` | report | 0.003055 LSB | -0.1557 .. 0.1121 LSB | tt sample 6 .. tt sample 20 | transistors (rolid_unary extracted, other blocks schematic) | (stretch or report) Offset at midscale, untrimmed (report) |
-| `sfdr_randomization_off` | report | 61.33 dBc | 48.66 .. 67.12 dBc | ss_hot sample 8 .. ff_hot sample 16 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR with randomization off, model (report beside randomization on) |
+| `sfdr_randomization_off` | report | 59.73 dBc | 51.67 .. 66.1 dBc | ss_hot sample 9 .. sf_cold sample 11 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR with randomization off, model (report beside randomization on) |
 
 ### Rows of the design
 
 | Row | Limit | Typical | Worst | Where | Source | About |
 |---|---|---|---|---|---|---|
-| `sine_tt_sndr` | >= 44 dB | 48.21 dB | 48.21 dB | tt | transistors (rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz of the whole DAC converting the 128-sample test tone, transistors |
-| `sndr_nominal` | >= 45 dB | 48.84 dB | 48.84 dB | tt | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR of the model on the nominal draw (no mismatch), full-scale tones 5 to 100 MHz, worst tone |
+| `sine_tt_sndr` | >= 44 dB | 48.16 dB | 48.16 dB | tt | transistors (rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz of the whole DAC converting the 128-sample test tone, transistors |
+| `sndr_nominal` | >= 45 dB | 49.03 dB | 49.03 dB | tt | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR of the model on the nominal draw (no mismatch), full-scale tones 5 to 100 MHz, worst tone |
 | `ab_gain_sigma` | <= 0.09 % | 0.05386 % | 0.05386 % | tt, sigma of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Gain difference between sub-DACs A and B, sigma over 20 samples: the image at fs/2 - f_in is half of it (architecture, Budgets, A/B image) |
 | `unary_mismatch_ss_cold` | <= 0.25 % | 0.1924 % | 0.1924 % | ss_cold, mean of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Unary cell current mismatch sigma at ss_cold, mean of 20 samples (architecture, Budgets, Unary mismatch) |
 | `driver_crossing` | >= 0 V | 0.1598 V | 0.1259 V | ss_cold | transistors (rolid_unary extracted, other blocks schematic) | Switch gates cross above the switch's turn-on level, so one switch of a pair always conducts (design review DR9) |
@@ -88,11 +88,11 @@ Worst over the samples of each corner, 20 tones from 5 to 100 MHz, 4096 samples 
 
 | Corner | Samples | SFDR on, worst (dBc) | SFDR off, worst (dBc) | SNDR on, worst (dB) | Image, worst (dBc) |
 |---|---|---|---|---|---|
-| ff_hot | 20 | 63.24 | 53.60 | 47.73 | -63.24 |
-| sf_cold | 20 | 61.78 | 56.47 | 48.36 | -61.78 |
-| ss_cold | 20 | 61.75 | 48.74 | 46.47 | -61.75 |
-| ss_hot | 20 | 63.04 | 48.59 | 46.21 | -63.04 |
-| tt | 21 | 62.66 | 52.41 | 47.52 | -62.66 |
+| ff_hot | 20 | 63.35 | 57.93 | 48.60 | -63.35 |
+| sf_cold | 20 | 61.79 | 59.06 | 48.54 | -61.79 |
+| ss_cold | 20 | 61.80 | 53.63 | 47.91 | -61.80 |
+| ss_hot | 20 | 63.09 | 51.61 | 47.44 | -63.09 |
+| tt | 21 | 62.67 | 56.39 | 48.38 | -62.67 |
 
 ## Curves
 

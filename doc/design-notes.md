@@ -854,3 +854,31 @@ code 0 is enough, and the transient is 71 ns instead of 83 ns. At tt with `sel` 
 time the run took 14063 iterations against 15712 and gave ramp_err_lsb 0.0043 (0.0033 with four
 cycles and `sel` 0.26 ns after the falling clk) and ramp_ifs_ma 4.0013 as before (`signoff sim
 signoff/rolid.toml ramp --corner tt`).
+
+## CI time after the d_cosim, model and static changes
+
+The clean-clone `.ci/run` of 2470a72 took 2617 s of wall time and 194.5 CPU-minutes, against
+4264 s and 296 CPU-minutes for 9b6f9b1, with the tone now on the decoder in d_cosim and `sel`
+at the routed times. Its spec check took 1823 s and its faults check 723 s. Wall time of each
+bench's runs, summed, on the loaded machine (run folders' file times):
+
+| Bench | Runs | Sum of run times (s) | Longest run (s) |
+|---|---|---|---|
+| static | 25 | 1011 | 50 |
+| step | 5 | 1224 | 257 |
+| model | 101 | 1618 | 28 |
+| power (four tone parts and the decoder run) | 1 | 1439 wall; parts 815 to 833 each, decoder 1436 | 1439 |
+| ramp | 5 | 2149 | 449 |
+| driver | 5 | 782 | 182 |
+| flow | 1 | 432 | 432 |
+| agree, mismatch, noise | 70 | 337 | 11 |
+| faults: step at five corners, two at a time | 5 | 1205 | 262 |
+| faults: driver at five corners | 5 | 481 | 124 |
+
+The wall time is set by the decoder's transistor run, which starts when the queue reaches the
+power row (376 s) and runs alone for its last ten minutes, and by the faults check, which
+starts after the spec check and runs the step bench for the no-flip fault in three rounds.
+The decoder run on four threads took 210 s of wall time and 553 CPU-s on ten clocks against
+428 s and about 430 CPU-s on one (ngspice's OpenMP device load), but every run here keeps one
+thread. Setting the decoder's registers from the golden state at the start of a second half,
+so that the run splits in two, was not tried.
