@@ -98,4 +98,5 @@ def main():
     np.savez(os.path.join(d, "sine.npz"), y=y, N=N, M=M, K=K, T=T)
 
 
-main()
+if __name__ == "__main__":
+    main()

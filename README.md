@@ -98,7 +98,9 @@ In the whole-DAC benches d_cosim holds the decoder's outputs back so that `sel` 
 Made by the clean-clone `.ci/run` of commit 2470a72 on 2026-12-20 (empty HOME, this machine
 with 8 cores): 148 tests passed, `signoff run signoff/rolid_unary.toml` SIGNOFF PASS and
 `signoff run signoff/rolid.toml` SIGNOFF PASS (spec 26 of 26 items, faults 4 of 4 caught). Later
-commits change documents, plots and the datasheet only. `rolid_unary` is simulated from its
+commits change documents, plots and the datasheet, and add `tests/test_power_parts.py` (the
+power bench's parts end to end against one record), for which `benches/power.py` runs its main
+only as a script; rerun on that CI run's folder it prints the same figures. `rolid_unary` is simulated from its
 extraction (capacitance only, fingers joined) in both sub-DACs; the bias, binary cells, drivers
 and clock buffer from their SPICE netlists. The datasheet (`doc/datasheet.md`, `make
 datasheet`) lists every row with its typical and worst value, corner and sample.
