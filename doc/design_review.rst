@@ -274,4 +274,12 @@ Findings while the model and the decoder were built
        pins at the routed decoder's latest time for that library.
      - Step bench prints ``sel_after_clk_ns`` (0.659 at tt, 1.053 at ss_hot, settling
        2.046 ns there); ramp and power benches at every corner they run.
+   * - F5
+     - The model's glitch charge took the ideal step as a ramp across the time step that holds
+       its crossing, so the figure followed the time step (up to half a step times the 2 mA
+       of four cells, several fC, against 1 to 3 fC of glitch).
+     - medium
+     - The ideal step is integrated exactly; the block transient runs at ``trtol=15``, within
+       0.1 fC of the default.
+     - Test ``tests/test_model.py`` (glitch known answer on a coarse grid); bench ``model``.
 
