@@ -879,12 +879,13 @@ The wall time is set by the decoder's transistor run, which starts when the queu
 power row (376 s) and runs alone for its last ten minutes, and by the faults check, which
 starts after the spec check and runs the step bench for the no-flip fault in three rounds.
 The decoder run on four threads took 210 s of wall time and 553 CPU-s on ten clocks against
-428 s and about 430 CPU-s on one (ngspice's OpenMP device load), but every run here keeps one
-thread. Setting the decoder's registers from the golden state at the start of a second half,
+428 s and about 430 CPU-s on one (ngspice's OpenMP device load; the one-thread run shared the
+machine with more runs, so the ratio is rough), but every run here keeps one thread. Setting the decoder's registers from the golden state at the start of a second half,
 so that the run splits in two, was not tried.
 
-The step bench's 10 ps largest step sets about 2000 of its 2600 points at tt, because
-`settle_ns` is the time of the first point back inside the band. Taking instead the band
+The step bench's 10 ps largest step alone asks for 2000 points on its 20 ns, and the run at tt
+took 2601, because `settle_ns` is the time of the first point back inside the band, which a
+coarse step would move. Taking instead the band
 crossing interpolated between the last point outside and the next, the runs at hand give:
 
 | Largest step | Iterations (tt) | Rise, first point / crossing (ns) | Fall, first point / crossing (ns) |
@@ -893,7 +894,9 @@ crossing interpolated between the last point outside and the next, the runs at h
 | 20 ps | 8689 | 1.4066 / 1.3987 | 1.4048 / 1.3883 |
 | 50 ps | 7954 | 1.4313 / 1.4045 | 1.4313 / 1.3950 |
 
-With the crossing, 50 ps stays within 4 ps of 10 ps and takes 22 % fewer iterations, which
+The 50 ps run had an earlier wrapper that held the pins with an analog input; its pins carry
+the same selection at the same times. With the crossing, 50 ps stays within 4 ps of 10 ps and
+takes 22 % fewer iterations, which
 would save about 9 CPU-minutes of the step bench and its fault runs. At ss_hot with 10 ps the
 two readings are 2.0462 and 2.0450 ns. This change was not made; it needs the crossing in
 `benches/step.py` and a run at every corner.
