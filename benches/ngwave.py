@@ -28,6 +28,8 @@ def read(path):
             fail(f"{path}: unparsable data ({e})")
     if data.shape[0] < 2 or data.shape[1] != len(names):
         fail(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        fail(f"{path}: a non-finite value")
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
