@@ -41,6 +41,8 @@ def main():
         ngwave.fail("SIGNOFF_VDDD is not set")
     if int(cyc[1]["code"]) != 255 or int(cyc[3]["code"]) != 0:
         ngwave.fail("tests/cases/cosim_step.csv does not step 0 -> 255 -> 0 at cycles 1 and 3")
+    if w["time"][-1] < float(cyc[-1]["t_edge_ns"]) * 1e-9:
+        ngwave.fail(f"step.txt stops at {w['time'][-1]:.3e} s, before the last cycle's edge")
 
     ngwave.check_selection(os.path.join(d, "selection.txt"), cyc, vddd)
     sel = ngwave.read(os.path.join(d, "selection.txt"))
@@ -70,4 +72,5 @@ def main():
     print(f"settle_ns = {worst:.4f}")
 
 
-main()
+if __name__ == "__main__":
+    main()
