@@ -40,6 +40,8 @@ def main():
 
     # error against the end-point line, in code steps
     slope = (levels[-1] - levels[0]) / (codes[-1] - codes[0])
+    if slope <= 0:
+        ngwave.fail("the output falls as the code rises: the outputs or the gates are swapped")
     err = (levels - (levels[0] + slope * (codes - codes[0]))) / slope
     steps = np.diff(levels) / slope / np.diff(codes)
     print(f"ramp_err_lsb = {np.max(np.abs(err)):.4f}")
@@ -48,4 +50,5 @@ def main():
     np.savez(os.path.join(d, "ramp.npz"), codes=codes, levels=levels, err=err)
 
 
-main()
+if __name__ == "__main__":
+    main()
