@@ -33,7 +33,11 @@ def decoder_power(d, cyc, vddd):
     t1 = t0 + DECODER_CLOCKS * T
     if t[-1] < t1 - 1e-12:
         ngwave.fail(f"the decoder's transient stops at {t[-1]:.3e} s, before {t1:.3e} s")
-    return -vddd * mean_over(t, w["i(vdecoder)"], t0, t1)
+    p = -vddd * mean_over(t, w["i(vdecoder)"], t0, t1)
+    if p <= 0:
+        ngwave.fail(f"the decoder's vddd power is {p * 1e3:.4f} mW: its supply current has "
+                    "the wrong sign")
+    return p
 
 
 def part_rows(cyc, part):
@@ -81,6 +85,9 @@ def main():
             means[name].append(mean_over(t, w[name], t0, t1))
         held.append(spectrum.resample(t, i_p - i_n, t0, N // SINE_PARTS, M, T))
     p = {name: float(np.mean(v)) for name, v in means.items()}
+    if p["p_supply"] <= p["p_load"]:
+        ngwave.fail(f"the supplies give {p['p_supply'] * 1e3:.4f} mW, no more than the loads "
+                    f"take ({p['p_load'] * 1e3:.4f} mW): a supply power has the wrong sign")
     print(f"p_supply_mw = {p['p_supply'] * 1e3:.4f}")
     print(f"p_load_mw = {p['p_load'] * 1e3:.4f}")
     print(f"p_vddd_mw = {p['p_vddd'] * 1e3:.4f}")
