@@ -235,6 +235,9 @@ def static_run(env, agree_path=None):
     units = 2 * tridemrz.UNITS_PER_SUBDAC
     g_unit = (y[0][0] - y[1][0]).real / units
     c_unit = (y[0][1] - y[1][1]).imag / (2 * math.pi * F_AC) / units
+    if g_unit <= 0:
+        raise BlockRunError(f"outp's conductance per I_u on it is {g_unit:.3g} S, not positive: "
+                            "the states with every cell on outp and on outn are swapped")
 
     # differential output current noise at 10 MHz, loads noiseless
     noise = read_table(os.path.join(d, "static_noise.txt"), 2, 1)[0]
