@@ -37,11 +37,13 @@ def run(tmp_path, monkeypatch, capsys):
     return go
 
 
-def fails(capsys):
+def fails(capsys, why):
     with pytest.raises(SystemExit) as stop:
         mismatch.main()
     assert stop.value.code != 0
-    assert written.figures(capsys.readouterr().out) == []
+    out, err = capsys.readouterr()
+    assert written.figures(out) == []
+    assert why in err
 
 
 @pytest.mark.parametrize("high, low", [(0.7, -0.5), (0.5, -0.7)])
@@ -67,11 +69,14 @@ def test_sigma_known_value(tmp_path, run):
 
 
 def test_missing_table_fails(tmp_path, run, capsys):
-    fails(capsys)
+    fails(capsys, "cannot read")
 
 
-@pytest.mark.parametrize("how", ["short", "nan", "text", "sweep", "columns"])
-def test_garbled_table_fails(tmp_path, run, capsys, how):
+@pytest.mark.parametrize("how, why", [("short", "expected 32 finite rows"),
+                                     ("nan", "expected 32 finite rows"), ("text", "cannot read"),
+                                     ("sweep", "not k = 0..31"),
+                                     ("columns", "expected 32 finite rows")])
+def test_garbled_table_fails(tmp_path, run, capsys, how, why):
     path = tmp_path / "mismatch.txt"
     write(path, np.zeros(32), rows=31 if how == "short" else 32)
     data = np.loadtxt(path)
@@ -84,14 +89,14 @@ def test_garbled_table_fails(tmp_path, run, capsys, how):
     np.savetxt(path, data)
     if how == "text":
         path.write_text(path.read_text().replace(" ", " I_p ", 1))
-    fails(capsys)
+    fails(capsys, why)
 
 
 def test_a_cell_that_does_not_steer_fails(tmp_path, run, capsys):
     e = np.zeros(32)
     e[9] = -100.0
     write(tmp_path / "mismatch.txt", e)
-    fails(capsys)
+    fails(capsys, "does not steer")
 
 
 def test_a_lost_cell_fails(tmp_path, run, capsys):
@@ -100,4 +105,4 @@ def test_a_lost_cell_fails(tmp_path, run, capsys):
     data = np.loadtxt(path)
     data[12, 3] -= I_CELL
     np.savetxt(path, data)
-    fails(capsys)
+    fails(capsys, "lost or doubled")

@@ -19,6 +19,7 @@ def test_read_gives_columns_by_lower_case_name(tmp_path):
     assert np.allclose(w["i(vmp)"], -t)
 
 
+@pytest.mark.filterwarnings("ignore:loadtxt")
 @pytest.mark.parametrize("how", ["missing", "text", "nan", "inf", "one_row", "short_row",
                                  "names", "empty"])
 def test_read_refuses_a_missing_or_garbled_table(tmp_path, how):

@@ -46,11 +46,13 @@ def run(tmp_path, monkeypatch, capsys):
     return go
 
 
-def fails(capsys):
+def fails(capsys, why):
     with pytest.raises(SystemExit) as stop:
         noise.main()
     assert stop.value.code != 0
-    assert written.figures(capsys.readouterr().out) == []
+    out, err = capsys.readouterr()
+    assert written.figures(out) == []
+    assert why in err
 
 
 def test_core_noise_and_its_parts(tmp_path, run):
@@ -82,12 +84,12 @@ def test_load_check_follows_the_temperature(tmp_path, run, monkeypatch):
 def test_loads_at_another_temperature_fail(tmp_path, run, capsys):
     # the loads' noise of 125 C judged at 27 C is 15 % high
     write(tmp_path, temp_c=125.0)
-    fails(capsys)
+    fails(capsys, "noisy=0 did not act")
 
 
 def test_loads_that_stay_quiet_fail(tmp_path, run, capsys):
     write(tmp_path, load_pa=0.0)
-    fails(capsys)
+    fails(capsys, "implausible values")
 
 
 @pytest.mark.parametrize("name", ["noise_quiet.txt", "noise_loud.txt", "noise_zt.txt",
@@ -95,37 +97,39 @@ def test_loads_that_stay_quiet_fail(tmp_path, run, capsys):
 def test_missing_table_fails(tmp_path, run, capsys, name):
     write(tmp_path)
     (tmp_path / name).unlink()
-    fails(capsys)
+    fails(capsys, "cannot read")
 
 
-@pytest.mark.parametrize("how", ["two_rows", "nan", "text", "columns"])
-def test_garbled_table_fails(tmp_path, run, capsys, how):
+@pytest.mark.parametrize("how, why", [("two_rows", "expected one finite row"),
+                                     ("nan", "expected one finite row"), ("text", "cannot read"),
+                                     ("columns", "expected one finite row")])
+def test_garbled_table_fails(tmp_path, run, capsys, how, why):
     write(tmp_path)
     path = tmp_path / "noise_quiet.txt"
     line = path.read_text().strip()
     text = {"two_rows": f"{line}\n{line}\n", "nan": line.split()[0] + " nan\n",
             "text": line.split()[0] + " 5e-10V\n", "columns": line + " 1\n"}[how]
     path.write_text(text)
-    fails(capsys)
+    fails(capsys, why)
 
 
 def test_wrong_frequency_fails(tmp_path, run, capsys):
     write(tmp_path, f=1e6)
-    fails(capsys)
+    fails(capsys, "not 10000000.0 Hz")
 
 
 @pytest.mark.parametrize("zt", [24.7, 12.5, 50.0])
 def test_wrong_transimpedance_fails(tmp_path, run, capsys, zt):
     write(tmp_path, zt=zt)
-    fails(capsys)
+    fails(capsys, "is not 25 ohm")
 
 
 def test_missing_temperature_fails(tmp_path, run, capsys, monkeypatch):
     write(tmp_path)
     monkeypatch.delenv("SIGNOFF_TEMP")
-    fails(capsys)
+    fails(capsys, "SIGNOFF_TEMP")
 
 
 def test_source_noise_missing_fails(tmp_path, run, capsys):
     write(tmp_path, src_pa=0.0)
-    fails(capsys)
+    fails(capsys, "implausible values")

@@ -84,11 +84,13 @@ def run(tmp_path, monkeypatch, capsys):
     return go
 
 
-def fails(capsys):
+def fails(capsys, why):
     with pytest.raises(SystemExit) as stop:
         power.main()
     assert stop.value.code != 0
-    assert "p_mw" not in capsys.readouterr().out
+    out, err = capsys.readouterr()
+    assert "p_mw" not in out
+    assert why in err
 
 
 def test_power_figures(tmp_path, run):
@@ -126,42 +128,43 @@ def test_tone_figures(tmp_path, run):
 
 def test_decoder_current_of_the_wrong_sign_fails(tmp_path, run, capsys):
     write(tmp_path, i_decoder=1e-3)
-    fails(capsys)
+    fails(capsys, "the decoder's vddd power is -1.2000 mW")
 
 
 def test_supply_power_of_the_wrong_sign_fails(tmp_path, run, capsys):
     write(tmp_path, p_supply=-30e-3)
-    fails(capsys)
+    fails(capsys, "a supply power has the wrong sign")
 
 
 def test_part_ending_before_its_record_fails(tmp_path, run, capsys):
     # the record's end is 146 ns; the selection goes on to the last edge
     write(tmp_path, part_stop=145e-9)
-    fails(capsys)
+    fails(capsys, "part 0: the transient stops")
 
 
 def test_decoder_run_ending_early_fails(tmp_path, run, capsys):
     write(tmp_path, decoder_stop=131e-9)
-    fails(capsys)
+    fails(capsys, "the decoder's transient stops")
 
 
 def test_missing_part_fails(tmp_path, run, capsys):
     write(tmp_path, missing=2)
-    fails(capsys)
+    fails(capsys, "part2/power.txt was not written")
 
 
 def test_missing_logic_supply_fails(tmp_path, run, capsys, monkeypatch):
     write(tmp_path)
     monkeypatch.delenv("SIGNOFF_VDDD")
-    fails(capsys)
+    fails(capsys, "SIGNOFF_VDDD")
 
 
-@pytest.mark.parametrize("name", ["decoder_selection.txt", "part1/selection.txt"])
-def test_wrong_selection_fails(tmp_path, run, capsys, name):
+@pytest.mark.parametrize("name, why", [("decoder_selection.txt", "sel_a5"),
+                                      ("part1/selection.txt", "sa5")])
+def test_wrong_selection_fails(tmp_path, run, capsys, name, why):
     write(tmp_path)
     path = tmp_path / name
     w = ngwave.read(str(path))
     column = next(n for n in w if n.endswith("a5)"))
     w[column] = VDDD - w[column]
     written.write_named(path, w)
-    fails(capsys)
+    fails(capsys, why)

@@ -52,11 +52,13 @@ def run(tmp_path, monkeypatch, capsys):
     return go
 
 
-def fails(capsys):
+def fails(capsys, why):
     with pytest.raises(SystemExit) as stop:
         ramp.main()
     assert stop.value.code != 0
-    assert "ramp_err_lsb" not in capsys.readouterr().out
+    out, err = capsys.readouterr()
+    assert "ramp_err_lsb" not in out
+    assert why in err
 
 
 def test_exact_ramp(tmp_path, run):
@@ -91,30 +93,31 @@ def test_error_is_against_the_line_through_the_end_points(tmp_path, run):
 
 def test_swapped_outputs_fail(tmp_path, run, capsys):
     write(tmp_path, swap=True)
-    fails(capsys)
+    fails(capsys, "the outputs or the gates are swapped")
 
 
 def test_transient_ending_before_the_last_level_fails(tmp_path, run, capsys):
     write(tmp_path, stop=69e-9)
-    fails(capsys)
+    fails(capsys, "before the last level")
 
 
 def test_no_points_in_a_level_window_fails(tmp_path, run, capsys):
     write(tmp_path, gap=(29.45e-9, 30.05e-9))
-    fails(capsys)
+    fails(capsys, "no simulated points before 3.000e-08 s")
 
 
 @pytest.mark.parametrize("name", ["ramp.txt", "selection.txt"])
 def test_missing_table_fails(tmp_path, run, capsys, name):
+    why = f"{name} was not written"
     write(tmp_path)
     (tmp_path / name).unlink()
-    fails(capsys)
+    fails(capsys, why)
 
 
 def test_missing_logic_supply_fails(tmp_path, run, capsys, monkeypatch):
     write(tmp_path)
     monkeypatch.delenv("SIGNOFF_VDDD")
-    fails(capsys)
+    fails(capsys, "SIGNOFF_VDDD")
 
 
 def test_wrong_selection_fails(tmp_path, run, capsys):
@@ -123,4 +126,4 @@ def test_wrong_selection_fails(tmp_path, run, capsys):
     w = ngwave.read(str(path))
     w["v(sa12)"] = VDDD - w["v(sa12)"]
     written.write_named(path, w)
-    fails(capsys)
+    fails(capsys, "sa12")

@@ -56,11 +56,13 @@ def run(tmp_path, monkeypatch, capsys):
     return go
 
 
-def fails(capsys):
+def fails(capsys, why):
     with pytest.raises(SystemExit) as stop:
         static.main()
     assert stop.value.code != 0
-    assert written.figures(capsys.readouterr().out) == []
+    out, err = capsys.readouterr()
+    assert written.figures(out) == []
+    assert why in err
 
 
 def test_ideal_sweeps_give_their_full_scale_offset_and_gain(tmp_path, run):
@@ -137,24 +139,27 @@ def garble(path, how):
         path.write_text("")
 
 
-@pytest.mark.parametrize("how", ["column", "code", "nan", "text", "empty"])
-def test_garbled_table_fails(tmp_path, run, capsys, how):
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("how, why", [("column", "expected 24 columns"),
+                                     ("code", "not 0..255"), ("nan", "non-finite"),
+                                     ("text", "cannot read"), ("empty", "expected 24 columns")])
+def test_garbled_table_fails(tmp_path, run, capsys, how, why):
     table(tmp_path / "static_a.txt", "A")
     table(tmp_path / "static_b.txt", "B")
     garble(tmp_path / "static_b.txt", how)
-    fails(capsys)
+    fails(capsys, why)
 
 
 def test_missing_table_fails(tmp_path, run, capsys, monkeypatch):
     table(tmp_path / "static_a.txt", "A")
-    fails(capsys)
+    fails(capsys, "cannot read")
 
 
 def test_missing_supply_fails(tmp_path, run, capsys, monkeypatch):
     table(tmp_path / "static_a.txt", "A")
     table(tmp_path / "static_b.txt", "B")
     monkeypatch.delenv("SIGNOFF_VDD")
-    fails(capsys)
+    fails(capsys, "SIGNOFF_VDD")
 
 
 def test_lost_cell_fails(tmp_path, run, capsys, monkeypatch):
@@ -165,7 +170,7 @@ def test_lost_cell_fails(tmp_path, run, capsys, monkeypatch):
     data = np.loadtxt(path)
     data[data[:, 0] >= 100, 1] -= 16 * IU
     np.savetxt(path, data)
-    fails(capsys)
+    fails(capsys, "lost or doubled")
 
 
 def test_swapped_outputs_fail(tmp_path, run, capsys, monkeypatch):
@@ -175,4 +180,4 @@ def test_swapped_outputs_fail(tmp_path, run, capsys, monkeypatch):
     data = np.loadtxt(path)
     data[:, [1, 3]] = data[:, [3, 1]]
     np.savetxt(path, data)
-    fails(capsys)
+    fails(capsys, "-256 and +254")

@@ -51,7 +51,8 @@ def write(folder, rise=(0.2e-9, 0.15e-9), fall=(0.25e-9, 0.1e-9), rise_at=6e-9, 
     written.write_named(folder / "step.txt", {
         "time": t, "v(clk)": clock(t), "v(clock_root)": clock(t, -35e-12),
         "i(vmp)": i_p, "i(vmn)": i_n,
-        "i(vr1p)": (I_MID + HIGH / 2) * ones + ripple * np.sin(1e9 * t), "i(vr1n)": (I_MID - HIGH / 2) * ones,
+        "i(vr1p)": (I_MID + HIGH / 2) * ones + ripple * np.sin(1e9 * t),
+        "i(vr1n)": (I_MID - HIGH / 2) * ones,
         "i(vr3p)": (I_MID + LOW / 2) * ones, "i(vr3n)": (I_MID - LOW / 2) * ones})
     ts = np.arange(0, 20e-9 + 1e-13, 100e-12)
     written.write_named(folder / "selection.txt",
@@ -75,11 +76,13 @@ def run(tmp_path, monkeypatch, capsys):
     return go
 
 
-def fails(capsys):
+def fails(capsys, why):
     with pytest.raises(SystemExit) as stop:
         step.main()
     assert stop.value.code != 0
-    assert "settle_ns" not in capsys.readouterr().out
+    out, err = capsys.readouterr()
+    assert "settle_ns" not in out
+    assert why in err
 
 
 @pytest.mark.parametrize("rise, fall", [((0.2e-9, 0.15e-9), (0.25e-9, 0.1e-9)),
@@ -113,25 +116,26 @@ def test_swapped_outputs_never_settle(tmp_path, run):
 
 def test_a_step_taken_a_cycle_early_fails(tmp_path, run, capsys):
     write(tmp_path, rise_at=2e-9)
-    fails(capsys)
+    fails(capsys, "step rise: I_d never left the final band")
 
 
 def test_moving_reference_fails(tmp_path, run, capsys):
     write(tmp_path, ripple=2e-9)
-    fails(capsys)
+    fails(capsys, "reference core 1 is not static")
 
 
 @pytest.mark.parametrize("name", ["step.txt", "selection.txt"])
 def test_missing_table_fails(tmp_path, run, capsys, name):
+    why = f"{name} was not written"
     write(tmp_path)
     (tmp_path / name).unlink()
-    fails(capsys)
+    fails(capsys, why)
 
 
 def test_missing_logic_supply_fails(tmp_path, run, capsys, monkeypatch):
     write(tmp_path)
     monkeypatch.delenv("SIGNOFF_VDDD")
-    fails(capsys)
+    fails(capsys, "SIGNOFF_VDDD")
 
 
 def test_wrong_selection_fails(tmp_path, run, capsys):
@@ -140,13 +144,13 @@ def test_wrong_selection_fails(tmp_path, run, capsys):
     w = ngwave.read(str(path))
     w["v(sb3)"] = VDDD - w["v(sb3)"]
     written.write_named(path, w)
-    fails(capsys)
+    fails(capsys, "differs from the vectors in 5 bits")
 
 
 def test_waveform_ending_before_the_last_edge_fails(tmp_path, run, capsys):
     # the fall settles by 14.9 ns; a table that stops at 15 ns shows nothing after it
     write(tmp_path, stop=15e-9)
-    fails(capsys)
+    fails(capsys, "before the last cycle's edge")
 
 
 def test_garbled_waveform_fails(tmp_path, run, capsys):
@@ -155,4 +159,4 @@ def test_garbled_waveform_fails(tmp_path, run, capsys):
     lines = path.read_text().splitlines()
     lines[300] = lines[300].rsplit(" ", 1)[0]
     path.write_text("\n".join(lines) + "\n")
-    fails(capsys)
+    fails(capsys, "unparsable data")
