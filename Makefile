@@ -24,8 +24,14 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYPKGS)
 
 # The whole DAC converts the test tone (N = 128, k = 51, 99.6 MHz) at tt: SFDR, SNDR, power.
+# signoff prints a bench's figures when it ends, so the bench's own log is followed meanwhile.
+TONE_LOG := $(SIMDIR).power/spec/power/tt/command.log
 tone: deps tools layout
-	$(SIGNOFF) sim $(CONFIG) power --corner tt
+	@echo "power bench at tt: four parts of the tone and the decoder's transistor run side by side"
+	@mkdir -p build; rm -f $(TONE_LOG); \
+	  $(SIGNOFF) sim $(CONFIG) power --corner tt > build/tone.log 2>&1 & run=$$!; \
+	  tail -n +1 -F --pid=$$run $(TONE_LOG) 2>/dev/null; \
+	  wait $$run; status=$$?; cat build/tone.log; exit $$status
 	$(PYTHON) benches/plot_spectrum.py $(SIMDIR).power/spec/power/tt build/spectrum.png
 
 # One bench at one corner while designing: make sim-step CORNER=ss_cold

@@ -151,6 +151,18 @@ def data_changes(t, tr, vddd):
                                    crossings(t, da, vddd / 2, up=False)]))
 
 
+def data_after_fall(t, tr, vddd, changes):
+    """Time from the last falling clk to each data change."""
+    falls = crossings(t, tr["v(clk)"], vddd / 2, up=False)
+    after = []
+    for tdc in changes:
+        before = falls[falls < tdc]
+        if before.size == 0:
+            fail(f"data change at {tdc:.3e} s before any falling clk")
+        after.append(tdc - before[-1])
+    return after
+
+
 def pulse_hold(t, tr, vdd, changes):
     ck_rise = crossings(t, tr["v(ck)"], vdd / 2)
     lows = crossings(t, tr["v(ck)"], 0.1 * vdd, up=False)
@@ -244,6 +256,7 @@ def transient(path, ton_v):
     ck_rise = edges + clk_ck
     changes = data_changes(t, tr, vddd)
     delay, ck_cross, cross_v, skew, ok = flips(t, tr, vdd, edges, ck_rise)
+    after = data_after_fall(t, tr, vddd, changes)
     p_dut, p_cb = powers(t, tr, edges)
     r = {
         "vdd": vdd, "vddd": vddd, "ton_v": ton_v,
@@ -253,12 +266,14 @@ def transient(path, ton_v):
         "pending": max(pending_moves(t, tr, vdd, edges, changes)),
         "width": float(np.min(widths)), "ck_hold": min(pulse_hold(t, tr, vdd, changes)),
         "clean": start_clean(t, tr, vdd, name), "p_dut": p_dut, "p_cb": p_cb,
+        "data_early": min(after), "data_late": max(after),
     }
     print(f"{name}: vdd {vdd:.2f} vddd {vddd:.2f}  clk_ck {r['clk_ck'] * 1e12:6.1f}  "
           f"ck_cross {r['ck_cross'] * 1e12:6.1f}  delay {r['delay'] * 1e12:6.1f} ps  "
           f"cross {r['cross_v']:.3f} ({r['cross_v'] - ton_v:+.3f}) V  hold {r['hold'] * 1e3:.2f}  "
           f"pending {r['pending'] * 1e3:.2f} mV  width {r['width'] * 1e12:.0f}  "
-          f"ck_hold {r['ck_hold'] * 1e12:.0f} ps  flip {int(ok)}  "
+          f"ck_hold {r['ck_hold'] * 1e12:.0f} ps  data {r['data_early'] * 1e9:.3f} to "
+          f"{r['data_late'] * 1e9:.3f} ns  flip {int(ok)}  "
           f"driver {p_dut * 1e6:.1f}  clkbuf {p_cb * 1e6:.1f} uW")
     return r
 
@@ -280,18 +295,20 @@ def main():
         "cross_v": worst["cross_v"],
         "ton_v": worst["ton_v"],
         "cross_margin_v": worst["cross_v"] - worst["ton_v"],
-        "ab_skew_ps": max(r["skew"] for r in runs) * 1e12,
+        "rise_fall_skew_ps": max(r["skew"] for r in runs) * 1e12,
         "flip_ok": int(all(r["flip"] for r in runs)),
         "hold_glitch_v": max(r["hold"] for r in runs),
         "pending_glitch_v": max(r["pending"] for r in runs),
         "ck_width_ps": min(r["width"] for r in runs) * 1e12,
         "ck_hold_ps": min(r["ck_hold"] for r in runs) * 1e12,
+        "data_early_ns": min(r["data_early"] for r in runs) * 1e9,
+        "data_late_ns": max(r["data_late"] for r in runs) * 1e9,
         "op_clean": int(op_clean and all(r["clean"] for r in runs)),
         "p_driver_uw": runs[0]["p_dut"] * 1e6,
         "p_clkbuf_uw": runs[0]["p_cb"] * 1e6,
     }
     for name, value in figures.items():
-        if name.endswith("_v"):
+        if name.endswith("_v") or name.endswith("_ns"):
             print(f"{name} = {value:.4f}")
         elif name in ("flip_ok", "op_clean"):
             print(f"{name} = {value}")

@@ -4,11 +4,14 @@ rolid driver bench: clock buffer and two switch drivers on their unary cells, ck
 
 .param tper=4n
 .param tedge=50p
-* the fast library's clock-to-output of the decoder's retiming flop, the short side for the
-* ck pulse's end; setup has about 1.8 ns to spare
+* The first data change comes early, the fast library's clock-to-output of the decoder's
+* retiming register, so that the ck pulse's end is judged against it. Every later change
+* comes as late as the routed decoder's sel at the library of this vddd (flow bench), the
+* same delay that d_cosim gives in the whole-DAC benches, plus the clock cell's delay.
 .param tcq=150p
+.param tsel={(vddd < 1.14 ? 915p : vddd > 1.26 ? 345p : 555p) + 60p}
 .param icell=251u
-* other 40 drivers: one switch gate and its wire each
+* other 40 drivers: one switch gate and its gp/gn line each
 .param cgate=60f
 
 * supplies, split for measurement
@@ -25,20 +28,23 @@ vclk clk0 0 pulse(0 {vddd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 xbclk clk clk0 vddd_src 0 sg13g2_buf_16
 * data 0,1,1,0,0,1,0,1 for xda and its complement for xdb: holds after both flips
 vda da0 0 pwl(0 0 {1*tper+tcq} 0 {1*tper+tcq+tedge} {vddd}
-+ {3*tper+tcq} {vddd} {3*tper+tcq+tedge} 0
-+ {5*tper+tcq} 0 {5*tper+tcq+tedge} {vddd}
-+ {6*tper+tcq} {vddd} {6*tper+tcq+tedge} 0
-+ {7*tper+tcq} 0 {7*tper+tcq+tedge} {vddd})
++ {3*tper+tsel} {vddd} {3*tper+tsel+tedge} 0
++ {5*tper+tsel} 0 {5*tper+tsel+tedge} {vddd}
++ {6*tper+tsel} {vddd} {6*tper+tsel+tedge} 0
++ {7*tper+tsel} 0 {7*tper+tsel+tedge} {vddd})
 vdb db0 0 pwl(0 {vddd} {1*tper+tcq} {vddd} {1*tper+tcq+tedge} 0
-+ {3*tper+tcq} 0 {3*tper+tcq+tedge} {vddd}
-+ {5*tper+tcq} {vddd} {5*tper+tcq+tedge} 0
-+ {6*tper+tcq} 0 {6*tper+tcq+tedge} {vddd}
-+ {7*tper+tcq} {vddd} {7*tper+tcq+tedge} 0)
++ {3*tper+tsel} 0 {3*tper+tsel+tedge} {vddd}
++ {5*tper+tsel} {vddd} {5*tper+tsel+tedge} 0
++ {6*tper+tsel} 0 {6*tper+tsel+tedge} {vddd}
++ {7*tper+tsel} {vddd} {7*tper+tsel+tedge} 0)
 xbda da da0 vddd_src 0 sg13g2_buf_4
 xbdb db db0 vddd_src 0 sg13g2_buf_4
 xbdl dl 0 vddd_src 0 sg13g2_buf_4
+* sel lines, as in rolid_top
+csa da 0 50f
+csb db 0 50f
 
-* clock buffer; ck tree wire, about 1 mm at 0.2 fF/um
+* clock buffer; ck tree wire as in rolid_top
 xcb clk ck vdd_cb vddd_cb 0 rolid_clkbuf
 cck ck 0 210f
 
@@ -48,6 +54,11 @@ xdb db ck gpb gnb vdd_dut vddd_dut 0 rolid_driver
 xdl dl ck gpl gnl vdd_aux vddd_aux 0 rolid_driver m=40
 cgpl gpl 0 {40*cgate}
 cgnl gnl 0 {40*cgate}
+* gp/gn lines to the switch pairs, as in rolid_top
+cgpa gpa 0 8f
+cgna gna 0 8f
+cgpb gpb 0 8f
+cgnb gnb 0 8f
 
 * unary array: xda on cell 0, xdb on cell 1, seven cells to each output
 iref vdd_aux iref 125.5u

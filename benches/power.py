@@ -24,7 +24,7 @@ def mean_over(t, y, t0, t1):
 
 
 def decoder_power(d, cyc, vddd):
-    """The synthesised decoder's vddd power over its 32 measured clocks."""
+    """The synthesised decoder's vddd power over its measured clocks."""
     ngwave.check_selection(os.path.join(d, "decoder_selection.txt"), cyc[:DECODER_CHECKED],
                            vddd, prefix="sel_", delay=T)
     w = ngwave.read(os.path.join(d, "decoder.txt"))
@@ -63,6 +63,15 @@ def read_part(d, cyc, part, vddd):
     return w, t0, t1
 
 
+def window(w, t0, t1, cycles):
+    """Mean powers and the held output of one record window."""
+    t, i_p, i_n = w["time"], w["i(vmp)"], w["i(vmn)"]
+    means = {"p_load": mean_over(t, R_LOAD * (i_p ** 2 + i_n ** 2), t0, t1)}
+    for name in ("p_supply", "p_vddd", "p_cells"):
+        means[name] = mean_over(t, w[name], t0, t1)
+    return means, spectrum.resample(t, i_p - i_n, t0, cycles, M, T)
+
+
 def main():
     d = ngwave.run_dir()
     vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
@@ -75,16 +84,10 @@ def main():
     p_decoder = decoder_power(d, cyc, vddd)
 
     # power over the 128 whole periods, loads excluded; the stimulus cells count in vddd
-    means = {"p_supply": [], "p_load": [], "p_vddd": [], "p_cells": []}
-    held = []
-    for part in range(SINE_PARTS):
-        w, t0, t1 = read_part(d, cyc, part, vddd)
-        t, i_p, i_n = w["time"], w["i(vmp)"], w["i(vmn)"]
-        means["p_load"].append(mean_over(t, R_LOAD * (i_p ** 2 + i_n ** 2), t0, t1))
-        for name in ("p_supply", "p_vddd", "p_cells"):
-            means[name].append(mean_over(t, w[name], t0, t1))
-        held.append(spectrum.resample(t, i_p - i_n, t0, N // SINE_PARTS, M, T))
-    p = {name: float(np.mean(v)) for name, v in means.items()}
+    windows = [window(*read_part(d, cyc, part, vddd), N // SINE_PARTS)
+               for part in range(SINE_PARTS)]
+    p = {name: float(np.mean([w[0][name] for w in windows])) for name in windows[0][0]}
+    held = [w[1] for w in windows]
     if p["p_supply"] <= p["p_load"]:
         ngwave.fail(f"the supplies give {p['p_supply'] * 1e3:.4f} mW, no more than the loads "
                     f"take ({p['p_load'] * 1e3:.4f} mW): a supply power has the wrong sign")

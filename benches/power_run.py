@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 import ngwave  # noqa: E402
@@ -12,8 +13,8 @@ LIBERTY = os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 CELLS = os.path.join(KIT, "spice", "sg13g2_stdcell.spice")
 NBITS = 21
 T_NS = 4
-# decoder run: reset, one clock, then the 32 measured clocks
-DECODER_CYCLES = 33
+# decoder run: reset, one clock, then the 16 measured clocks
+DECODER_CYCLES = 17
 TONE_N = 128
 
 
@@ -168,14 +169,27 @@ def main():
     folders = top_decks(root, d, header, netlist)
 
     # every transistor run side by side, one thread each
-    decoder = run(["ngspice", "-b", "decoder.sp"], "decoder.log", d)
-    parts = [run(["ngspice", "-b", "power.sp"], "power.log", folder) for folder in folders]
-    check(decoder, "ngspice on decoder.sp")
-    for folder, proc in zip(folders, parts):
-        check(proc, f"ngspice on {os.path.basename(folder)}/power.sp")
-    check_log(d, "decoder.log")
-    for folder in folders:
-        check_log(folder, "power.log")
+    start = time.monotonic()
+    runs = {"decoder's transistor run": (run(["ngspice", "-b", "decoder.sp"], "decoder.log", d),
+                                         d, "decoder.log")}
+    for part, folder in enumerate(folders):
+        runs[f"tone part {part + 1} of {len(folders)}"] = (
+            run(["ngspice", "-b", "power.sp"], "power.log", folder), folder, "power.log")
+    print(f"power: {len(runs)} ngspice runs started", flush=True)
+    while runs:
+        for what, (proc, folder, log) in list(runs.items()):
+            if proc.poll() is None:
+                continue
+            try:
+                check(proc, f"ngspice ({what})")
+                check_log(folder, log)
+            except SystemExit:
+                for other, _, _ in runs.values():
+                    other.kill()
+                raise
+            print(f"power: {what} done after {time.monotonic() - start:.0f} s", flush=True)
+            del runs[what]
+        time.sleep(1)
 
     measure = subprocess.run([sys.executable, f"{root}/benches/power.py"], cwd=root)
     sys.exit(measure.returncode)

@@ -19,7 +19,7 @@ adecoder_out [decoded_a20 decoded_a19 decoded_a18 decoded_a17 decoded_a16 decode
 + decoded_b20 decoded_b19 decoded_b18 decoded_b17 decoded_b16 decoded_b15 decoded_b14 decoded_b13 decoded_b12 decoded_b11 decoded_b10 decoded_b9 decoded_b8 decoded_b7 decoded_b6 decoded_b5 decoded_b4 decoded_b3 decoded_b2 decoded_b1 decoded_b0]
 + [qa20 qa19 qa18 qa17 qa16 qa15 qa14 qa13 qa12 qa11 qa10 qa9 qa8 qa7 qa6 qa5 qa4 qa3 qa2 qa1 qa0
 + qb20 qb19 qb18 qb17 qb16 qb15 qb14 qb13 qb12 qb11 qb10 qb9 qb8 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0] cosim_out
-.model cosim_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+.model cosim_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 * The decoder's outputs change as late as the routed decoder's do at the library of this vddd
 * (flow bench: 1.02, 0.66 and 0.45 ns after the falling clk at 1.08, 1.2 and 1.32 V), less
 * about 0.1 ns that the bridges and the output cells add.

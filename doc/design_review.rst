@@ -24,8 +24,9 @@ Review of the plan
        at fs/2 - f_in of (g_A - g_B)/2 that randomization does not remove. At a unary sigma of
        0.4 to 0.5 % it reaches about -53 dBc at the worst of 20 seeds.
      - high
-     - Unary cell of 320 um2 of source, drawn common-centroid. The static bench measures
-       sigma(g_A - g_B) = 0.071 % over 20 samples at tt against the 0.09 % budget.
+     - Unary cell of 320 um2 of source, drawn common-centroid. The static bench of the
+       clean-clone CI run of 2470a72 measures sigma(g_A - g_B) = 0.054 % over 20 samples at tt
+       against the 0.09 % budget.
      - Bench ``static`` (``ifs_ma`` with A and with B holding, ``ab_gain_pct``); own row
        ``ab_gain_sigma``; bench ``model`` prints ``image_dbc`` beside ``sfdr_db`` at every
        corner and sample; test ``tests/test_model.py`` (a 0.2 % A/B gain difference gives its
@@ -192,9 +193,10 @@ Review of the first cut
        vdd 2.75 V, with singular-matrix warnings at the bias reference's cascode, and did not
        finish within its 5 minutes.
      - medium
-     - The sweep steps a third of a code and moves the changing gates linearly between two
-       codes. Whole codes give the same figures to the last printed digit at tt over 20
-       samples.
+     - The sweep steps a quarter of a code and moves the changing gates linearly between two
+       codes. Quarters give the same figures as thirds to the last printed digit at tt over
+       21 runs (``signoff sim signoff/rolid.toml static``, before and after, design notes,
+       Static bench: quarter-code steps).
      - Bench ``static`` at every corner; crossing runs.
    * - R12
      - Magic's extraction writes every gate finger as a device: 680 MOS an array, and the

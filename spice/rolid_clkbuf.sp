@@ -34,9 +34,9 @@ XKN  k  b    vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 * 40 um: raises a (about 0.4 pF) to end the pulse
 XPK  a  k    vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8
 
-* output stage, into 42 ck inputs and the tree (about 1 pF)
-* 120 um: 160 um move the delay to a and gain 9 ps at ss_hot
-XB3P ck a  vdd vdd sg13_hv_pmos w=120u l=0.4u ng=24
+* output stage, into 42 ck inputs and the tree (about 1.5 pF)
+* 240 um: the 16 um tails of the drivers double their share of the load
+XB3P ck a  vdd vdd sg13_hv_pmos w=240u l=0.4u ng=48
 * 30 um: ends the pulse; wider loads a and slows the timed edge
 XB3N ck a  vss vss sg13_hv_nmos w=30u l=0.45u ng=6
 .ends rolid_clkbuf

@@ -28,8 +28,9 @@ XANP an  gnr vdd vdd sg13_hv_pmos w=1u l=0.4u
 XANN an  gnr vss vss sg13_hv_nmos w=1u l=0.45u
 
 * set stage: sb falls only if d = 1 and a 0 is stored, rb only if d = 0 and a 1 is stored
-* 8 um tail, the only NMOS on ck (about 17 fF of ck load with XTP)
-XST  t   ck  vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+* 16 um tail, the only NMOS on ck: sb at 50 % 0.22 ns after ck at ss_hot against 0.25 ns with
+* 8 um, which the gp/gn wire needed; about 30 fF of ck load with XTP
+XST  t   ck  vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 * The tail is precharged while ck is low. Left floating, it was kicked below ground by the
 * data device and pulled the set input down when d changed (14 mV on the on-gate at tt).
 * 0.5 um: t at 90 % of vdd 1.1 to 1.5 ns after ck falls
@@ -50,10 +51,10 @@ XSH2 rb  gn  vdd vdd sg13_hv_pmos w=0.35u l=0.4u
 * 16 um: the switch gate 10-90 % in 0.11 ns at tt, high before the other one falls
 XOPS gp  sb  vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
 XOPR gn  rb  vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
-* 3 um feedback: the falling gate waits for the rising one; 1.5 um gained 15 ps of ck_cross
-* but a larger kick at the restore, and the step settled 0.12 ns later (ss_hot)
-XOPF gp  gn  vdd vdd sg13_hv_pmos w=3u l=0.4u
-XOPG gn  gp  vdd vdd sg13_hv_pmos w=3u l=0.4u
+* 2 um feedback: the falling gate waits for the rising one; 3 um cost 10 ps of ck_cross at
+* ss_hot, and 1.5 um gave a larger kick at the restore and 0.12 ns more settling
+XOPF gp  gn  vdd vdd sg13_hv_pmos w=2u l=0.4u
+XOPG gn  gp  vdd vdd sg13_hv_pmos w=2u l=0.4u
 * 1.5 um stacks: the falling gate falls late and slowly, so the gates cross high
 XONS gp  sb  ns  vss sg13_hv_nmos w=1.5u l=0.45u
 XONF ns  gn  vss vss sg13_hv_nmos w=1.5u l=0.45u

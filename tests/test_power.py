@@ -43,7 +43,11 @@ def held(first_cycle, cycles, stop):
     return np.array(t), np.array(s)
 
 
-def write(folder, p_supply=30e-3, i_decoder=-1e-3, part_stop=None, decoder_stop=134e-9,
+# the decoder's measured clocks start at the vectors' cycle 1 edge (6 ns)
+DECODER_END = 6e-9 + power.DECODER_CLOCKS * T
+
+
+def write(folder, p_supply=30e-3, i_decoder=-1e-3, part_stop=None, decoder_stop=DECODER_END + 4e-9,
           missing=None):
     for part in range(power.SINE_PARTS):
         d = folder / f"part{part}"
@@ -104,7 +108,7 @@ def test_power_figures(tmp_path, run):
     assert written.figure(out, "p_cells_mw") == pytest.approx(2.0, abs=1e-4)
     assert written.figure(out, "p_load_mw") == pytest.approx(p_load * 1e3, abs=2e-4)
     assert written.figure(out, "p_top_mw") == pytest.approx((p_supply - p_load) * 1e3, abs=2e-4)
-    # 1 mA from vddd = 1.2 V over the 32 measured clocks, the reset's 20 mA before them
+    # 1 mA from vddd = 1.2 V over the measured clocks, the reset's 20 mA before them
     assert written.figure(out, "p_decoder_mw") == pytest.approx(1.2, abs=1e-4)
     assert written.figure(out, "p_mw") == pytest.approx((p_supply - p_load + 1.2e-3) * 1e3,
                                                         abs=2e-4)
@@ -143,7 +147,7 @@ def test_part_ending_before_its_record_fails(tmp_path, run, capsys):
 
 
 def test_decoder_run_ending_early_fails(tmp_path, run, capsys):
-    write(tmp_path, decoder_stop=131e-9)
+    write(tmp_path, decoder_stop=DECODER_END - 3e-9)
     fails(capsys, "the decoder's transient stops")
 
 
