@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tone test pytest signoff signoff-unary vectors cosim plots model-sweep datasheet deps tools gds layout layout-png sim-% crossings rtl flow clean
+.PHONY: all tone tone-continuous test pytest signoff signoff-unary vectors cosim plots model-sweep datasheet deps tools gds layout layout-png sim-% crossings rtl flow clean
 
 all: tone
 
@@ -33,6 +33,10 @@ tone: deps tools layout
 	  tail -n +1 -F --pid=$$run $(TONE_LOG) 2>/dev/null; \
 	  wait $$run; status=$$?; cat build/tone.log; exit $$status
 	$(PYTHON) benches/plot_spectrum.py $(SIMDIR).power/spec/power/tt build/spectrum.png
+
+# The tone as one continuous transient against its four parts, outside CI, after `make tone`
+tone-continuous: deps
+	$(PYTHON) benches/power_continuous.py $(SIMDIR).power/spec/power/tt
 
 # One bench at one corner while designing: make sim-step CORNER=ss_cold
 CORNER ?= tt

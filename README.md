@@ -49,6 +49,23 @@ netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. 
 The drawn `rolid_unary` (`make layout-png`): the source array with its dummy ring above, one
 column a cell with the cascode and switch pair below, and the outp and outn buses.
 
+## Floorplan and wire loads
+
+The core is not drawn yet. Its floorplan places the two sub-DACs mirror-symmetric about one
+vertical axis. Each side holds its unary array (181 um by 94 um as drawn) and its binary
+cells, and the bias mirror sits on the axis, where the vss returns of A and B meet. Under each
+sub-DAC stands a row of its 21 drivers at the arrays' column pitch, each driver below its
+switch pair. The clock buffer sits on the axis below the two rows and drives the ck tree from
+the centre, and the decoder sits below it. Until the core is drawn, `rolid_top` carries the
+wires of this floorplan as estimated capacitors at 0.2 fF/um (Metal2 and Metal3), and the
+driver bench loads its drivers with the same ones:
+
+| Net | Estimated length | Capacitor in `rolid_top` |
+|---|---|---|
+| ck tree, from the axis along both driver rows | about 1 mm | 210 fF on `ck` |
+| `sel` line, from the decoder's edge to a driver | at most 250 um | 50 fF on each of `sa0..sa20`, `sb0..sb20` |
+| gp/gn line, from a driver to its switch pair | about 40 um | 8 fF on each of the 84 switch-gate lines |
+
 ## Model
 
 The Python model (`model/dac.py`) writes the output current as held levels and one charge at

@@ -900,3 +900,55 @@ takes 22 % fewer iterations, which
 would save about 9 CPU-minutes of the step bench and its fault runs. At ss_hot with 10 ps the
 two readings are 2.0462 and 2.0450 ns. This change was not made; it needs the crossing in
 `benches/step.py` and a run at every corner.
+
+## Drivers at the decoder's latest sel time, with the floorplan's wires
+
+- Seen: the driver bench changed its data 150 ps after the falling clk, the fast library's
+  clock-to-output, while the routed decoder's `sel` comes up to 1.02 ns after it at the slow
+  library. With the data that late and the wires of the floorplan (README, Floorplan and wire
+  loads) on ck, sel and gp/gn, the driver of the earlier cut took 505.8 ps from ck to the
+  crossing at ss_hot, against the 500 ps row and the 475 ps that leave room for the drawn
+  driver's own wiring.
+- Cause: the 8 fF of gp/gn wire slows the falling gate, whose 1.5 um stacks set the crossing,
+  by about 20 ps; the late data adds about 6 ps (the edge with early data gave 499.5 ps). At
+  ss_hot the set input fell 0.25 ns after ck, behind a tail that ck, rising in 311 ps from 10
+  to 90 %, turns on slowly.
+- Fix: the tail is 16 um, the output latch's feedback PMOS 2 um, and the clock buffer's output
+  PMOS 240 um, which carries the doubled tail load. The bench now takes the first data change
+  at 150 ps, against which `clock_pulse_hold` is judged, and every later one at the routed
+  decoder's latest time for the run's `vddd` plus the clock cell's delay (1.05, 0.66 and
+  0.46 ns after the falling clk at the driver's input for 1.08, 1.2 and 1.32 V). It prints
+  the earliest and latest change as `data_early_ns` and `data_late_ns`.
+
+Attempts at ss_hot, the first supply run (vdd 2.25 V, vddd 1.08 V), each a scratch copy of the
+driver bench's deck with one block changed (`signoff sim signoff/rolid.toml driver --corner
+ss_hot`, then the same deck by hand):
+
+| Attempt | clk to ck (ps) | ck to crossing (ps) | clk to crossing (ps) | Crossing margin (V) |
+|---|---|---|---|---|
+| earlier cut | 417.9 | 505.8 | 891.7 | 0.250 |
+| set PMOS 20 um | 417.9 | 508.9 | 894.8 | 0.265 |
+| feedback PMOS 2 um | 417.9 | 496.3 | 882.3 | 0.239 |
+| tail 12 um | 450.2 | 483.7 | 901.6 | 0.252 |
+| clock buffer output 180 um | 405.0 | 500.9 | 874.0 | 0.250 |
+| feedback 2 um, tail 12 um, output 180 um | 426.7 | 473.0 | 867.7 | 0.241 |
+| feedback 2 um, tail 12 um, output 240 um | 423.5 | 470.1 | 861.9 | 0.241 |
+| feedback 2 um, tail 10 um, output 180 um | 416.3 | 482.0 | 866.3 | 0.241 |
+| feedback 2 um, tail 16 um, output 240 um (kept) | 441.7 | 457.1 | 866.7 | 0.243 |
+| as the one before, set stacks 9 um | 423.1 | 499.2 | 890.5 | 0.242 |
+
+The kept sizes leave 43 ps under the `driver_delay` row and 52 ps under `clock_delay`. Wider
+set stacks load their own node and were slower, as 8 um were in the second cut. The driver
+bench at every corner (`signoff sim signoff/rolid.toml driver -j 2`):
+
+| Corner | ck to crossing (ps) | clk to ck (ps) | Crossing margin (V) | Hold (mV) | Pending (mV) | ck pulse hold (ps) |
+|---|---|---|---|---|---|---|
+| tt | 290.9 | 338.8 | 0.149 | 2.2 | 0.7 | 925 |
+| ss_cold | 334.9 | 399.5 | 0.111 | 1.8 | 0.7 | 791 |
+| ss_hot | 457.1 | 448.2 | 0.190 | 2.3 | 2.5 | 447 |
+| sf_cold | 293.8 | 331.7 | 0.141 | 2.0 | 0.5 | 939 |
+| ff_hot | 350.7 | 304.2 | 0.185 | 2.8 | 1.4 | 827 |
+
+Each figure is the worst of the corner's three supply runs; every driver flipped on every
+edge. The clock buffer takes 3.74 mW in the first supply run at ss_hot against 2.54 mW with
+the earlier sizes, because the tails double the ck load (4.95 mW at tt).
