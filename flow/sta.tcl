@@ -39,3 +39,25 @@ foreach scene {typ slow fast} {
             -format full_clock_expanded -digits 3
     }
 }
+
+# latest sel at the slow library after the falling clk at the clk port, a line a port
+set clk [get_clocks clk]
+set fall_time [sta::time_sta_ui [lindex [$clk waveform] 1]]
+foreach port [get_ports {sel_a[*] sel_b[*]}] {
+    set name [get_full_name $port]
+    if {[llength [find_timing_paths -path_delay max -scenes slow -rise_from $clk -to $port]]} {
+        puts "error: $name is launched by the rising clk"
+        exit 1
+    }
+    set latest {}
+    foreach side {max_rise max_fall} {
+        set ends [find_timing_paths -path_delay $side -scenes slow -fall_from $clk -to $port]
+        if {[llength $ends] != 1} {
+            puts "error: no $side path to $name from the falling clk"
+            exit 1
+        }
+        lappend latest [sta::time_sta_ui [[lindex $ends 0] data_arrival_time]]
+    }
+    set arrival [expr {max([lindex $latest 0], [lindex $latest 1]) - $fall_time}]
+    puts "rolid_sel_arrival slow $name [format %.4f $arrival]"
+}

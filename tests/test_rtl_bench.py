@@ -131,6 +131,19 @@ rolid_slack hold fast 0.0712
 """
 
 
+def sel_log(a, b):
+    """Timing log lines of the sel arrivals, sel_a[bit] at a[bit] and sel_b[bit] at b[bit] (ns)."""
+    lines = [f"rolid_sel_arrival slow sel_a[{bit}] {value:.4f}" for bit, value in enumerate(a)]
+    lines += [f"rolid_sel_arrival slow sel_b[{bit}] {value:.4f}" for bit, value in enumerate(b)]
+    return "\n".join(lines) + "\n"
+
+
+# sel_a 12.5 ps later than sel_b on the mean, each port at its own time
+LATE = [0.9 + 0.001 * bit for bit in range(21)]
+EARLY = [0.9 + 0.002 * bit - 0.0225 for bit in range(21)]
+SEL_LOG = sel_log(LATE, EARLY)
+
+
 def test_route_log_counts():
     assert figures.route_violations(ROUTE_LOG) == (0, 0)
     assert figures.route_violations(ROUTE_LOG.replace("= 0.", "= 3.")) == (3, 0)
@@ -165,10 +178,67 @@ def test_slacks_garbled_fail(log):
 
 def test_flow_main_fails_on_missing_logs(tmp_path, capsys):
     sta = tmp_path / "sta.log"
-    sta.write_text(STA_LOG)
+    sta.write_text(STA_LOG + SEL_LOG)
     assert figures.main(["--route", str(tmp_path / "none.log"), "--sta", str(sta)]) == 1
     route = tmp_path / "route.log"
     route.write_text(ROUTE_LOG)
     assert figures.main(["--route", str(route), "--sta", str(sta)]) == 0
     out = capsys.readouterr().out
     assert "slack_ns = 0.0712" in out and "violations = 0" in out
+    assert "sel_a_mean_ns = 0.9100" in out and "sel_b_mean_ns = 0.8975" in out
+    assert "sel_ab_mean_ps = 12.50" in out
+
+
+def test_flow_main_fails_without_sel(tmp_path):
+    sta = tmp_path / "sta.log"
+    sta.write_text(STA_LOG)
+    route = tmp_path / "route.log"
+    route.write_text(ROUTE_LOG)
+    assert figures.main(["--route", str(route), "--sta", str(sta)]) == 1
+
+
+def test_sel_arrivals_known_means():
+    found = figures.sel_arrivals(STA_LOG + SEL_LOG)
+    assert len(found) == 42
+    assert found["sel_a[20]"] == pytest.approx(0.92)
+    assert found["sel_b[20]"] == pytest.approx(0.9175)
+    mean_a, mean_b = figures.sel_means(found)
+    assert mean_a == pytest.approx(0.91)
+    assert mean_b == pytest.approx(0.8975)
+
+
+def test_sel_mean_difference_sign():
+    late_a = figures.sel_means(figures.sel_arrivals(sel_log(LATE, EARLY)))
+    late_b = figures.sel_means(figures.sel_arrivals(sel_log(EARLY, LATE)))
+    assert (late_a[0] - late_a[1]) * 1e3 == pytest.approx(12.5)
+    assert (late_b[0] - late_b[1]) * 1e3 == pytest.approx(-12.5)
+
+
+def test_sel_arrivals_in_any_order():
+    lines = SEL_LOG.splitlines()
+    found = figures.sel_arrivals("\n".join(reversed(lines)))
+    assert found == figures.sel_arrivals(SEL_LOG)
+
+
+def drop_line(log, start):
+    return "".join(line for line in log.splitlines(keepends=True) if not line.startswith(start))
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    STA_LOG,
+    drop_line(SEL_LOG, "rolid_sel_arrival slow sel_a[7] "),
+    drop_line(SEL_LOG, "rolid_sel_arrival slow sel_b[0] "),
+    SEL_LOG + "rolid_sel_arrival slow sel_b[3] 0.9000\n",
+    SEL_LOG + "rolid_sel_arrival slow sel_a[21] 0.9000\n",
+    SEL_LOG + "rolid_sel_arrival fast sel_a[3] 0.5000\n",
+    SEL_LOG + "rolid_sel_arrival slow sel_a[3]\n",
+    SEL_LOG + "rolid_sel_arival slow sel_a[3] 0.9000\n",
+    SEL_LOG.replace("sel_a[7] 0.9070", "sel_a[7] --"),
+    SEL_LOG.replace("sel_a[7] 0.9070", "sel_a[7] nan"),
+    SEL_LOG.replace("sel_b[7] 0.8915", "sel_b[7] INF"),
+    SEL_LOG.replace("sel_b[7] 0.8915", "sel_b[7] 0.88 ns"),
+])
+def test_sel_arrivals_garbled_fail(log):
+    with pytest.raises(figures.LogError):
+        figures.sel_arrivals(log)
