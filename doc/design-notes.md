@@ -952,3 +952,15 @@ bench at every corner (`signoff sim signoff/rolid.toml driver -j 2`):
 Each figure is the worst of the corner's three supply runs; every driver flipped on every
 edge. The clock buffer takes 3.74 mW in the first supply run at ss_hot against 2.54 mW with
 the earlier sizes, because the tails double the ck load (4.95 mW at tt).
+
+## Decoder: mean arrival of sel_a against sel_b
+
+The bench `flow` also prints the mean arrival of the 21 `sel_a` ports and of the 21 `sel_b`
+ports after the falling clk at the clk port, at the slow library (1.08 V, 125 C) with the late
+derate and 50 fF a port, each port at the later of its rising and falling change, and their
+difference `sel_ab_mean_ps` (A less B) against the 10 ps of the architecture's Budgets, A/B
+systematic. The run `signoff sim signoff/rolid.toml flow --corner tt` gave 0.9604 ns for
+`sel_a`, 0.9597 ns for `sel_b` and 0.74 ps between them; the ports span 0.9465 to 1.0034 ns on
+A and 0.9442 to 1.0146 ns on B, and the routed block is the one of attempt 3 above
+(slack_ns 0.0054, violations 0, 342 s of wall time on 2 cores). The figure is a report; no row
+judges it.
