@@ -46,11 +46,11 @@ Review of the plan
      - The power row could not see the decoder, which d_cosim does not load.
      - medium
      - The power bench synthesises the decoder with the kit's typical Liberty, runs its netlist
-       in kit transistors for 33 clocks of the test tone beside the tone of ``rolid_top``, and
-       adds its vddd power over the last 32 (1.81 mW at tt) to ``p_mw``. The tone itself runs
-       with the decoder in d_cosim.
+       in kit transistors for 17 clocks of the test tone beside the tone of ``rolid_top``, and
+       adds its vddd power over the last 16 (@P_DEC16@ mW at tt, against 1.807 mW over 32) to
+       ``p_mw``. The tone itself runs with the decoder in d_cosim.
      - Row ``power`` (``p_decoder_mw`` printed apart); the decoder run's selection is checked
-       against the vectors in 32 cycles.
+       against the vectors in 16 cycles.
    * - DR5
      - An LFSR reset to 1 leaves the random bits mostly 0 for hundreds of clocks.
      - medium
@@ -65,7 +65,7 @@ Review of the plan
      - Corner sf_cold; settling to the DC level of the same selection in ``rolid_core``; the
        driver bench runs each corner with each supply at its other extreme.
      - Row ``settling`` at every corner; planted fault ``driver_no_flip_sf_cold`` caught by
-       ``settling``.
+       ``driver_flip`` in CI, and by ``settling`` in a recorded step run at sf_cold (L7).
    * - DR7
      - The decoder's half-period path was never timed at the slow library.
      - medium
@@ -285,3 +285,143 @@ Findings while the model and the decoder were built
        0.1 fC of the default.
      - Test ``tests/test_model.py`` (glitch known answer on a coarse grid); bench ``model``.
 
+
+Review of the landed design
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - @L1_CASE@
+     - high
+     - @L1_FIX@
+     - @L1_COVER@
+   * - L2
+     - The systematic A/B difference that sets the worst SFDR had no figure: one extraction
+       stands for both arrays, one ideal ck node feeds all 42 drivers, and ``ab_gain_sigma``
+       removes any mean A/B offset. On the worst sample a systematic 0.10 % A/B gain or 6 ps of
+       A/B skew takes SFDR to about 56 dBc.
+     - high
+     - @L2_FIX@
+     - @L2_COVER@
+   * - L3
+     - ``model_agreement`` compares levels built from the same .dc sweep, so it tests
+       superposition only; the model's delay, glitch, skew and tail-charge terms never meet
+       the whole DAC.
+     - medium
+     - Open. The comparison of the model with the power bench's transistor tone, cycle by cycle,
+       comes with the floorplan of the core, whose drawn ck tree and A/B placement give the
+       model its channel terms.
+     - None yet; the architecture's order of work places it with the floorplan.
+   * - L4
+     - The measurements that make binding rows and the readers of the model's block runs had no
+       tests.
+     - medium
+     - One test file a script, on small written tables: known answers, the worst picked in both
+       orders, garbled and missing input failing. Five scripts took a garbled input as a figure
+       and now fail it (a non-finite table, a step record cut short, a falling ramp, a supply
+       or decoder power of the wrong sign, swapped admittance extremes).
+     - Tests ``tests/test_static.py``, ``test_mismatch.py``, ``test_noise.py``,
+       ``test_step.py``, ``test_ramp.py``, ``test_power.py``, ``test_blocks.py``,
+       ``test_ngwave.py``.
+   * - L5
+     - The driver bench changed its data 150 ps after the falling clk while the routed
+       decoder's ``sel`` comes up to 1.02 ns after it, so ``driver_delay`` never saw its
+       tightest case (497.0 ps at ss_hot against 500).
+     - high
+     - Every data change but the first comes at the routed decoder's latest time for the run's
+       ``vddd``; the first stays at 150 ps for ``clock_pulse_hold``. ``ab_skew_ps`` is now
+       ``rise_fall_skew_ps``, which it measures.
+     - Driver rows at every corner, three supply runs each (``data_late_ns`` printed, 1.049 ns
+       at ss_hot).
+   * - L6
+     - Claims that were not true: one ngspice session a sample in the model's block runs, the
+       DR1 and R11 figures without their runs, the lock's reason for ``conversion_tt``.
+     - low
+     - @L6_FIX@
+     - Reading.
+   * - L7
+     - The no-flip fault's text said the driver bench prints ``flip_ok`` = 0 at sf_cold, which
+       no fault entry checked.
+     - low
+     - The fault entry now names ``driver_flip``, the shortest bench that sees it; its text
+       says what each bench shows.
+     - Planted fault ``driver_no_flip_sf_cold`` caught by ``driver_flip``; @L7_RUN@
+   * - L8
+     - The power bench's tone is four parts stitched end to end, each from an operating point
+       and four preamble cycles, and the stitching was tested on written data only.
+     - medium
+     - @L8_FIX@
+     - @L8_RUN@
+   * - L9
+     - The decoder's input bridge in d_cosim switched at a fixed 0.6 V, about 3 ps late at
+       1.08 V.
+     - low
+     - It switches at ``vddd``/2.
+     - Step, ramp and power benches.
+   * - L10
+     - ``rolid_top`` carried no wire loads: the ck net reached 42 drivers with no wire, and
+       the gp/gn and ``sel`` lines had none.
+     - medium
+     - Estimated capacitors from the floorplan's lengths in ``rolid_top`` (README, Floorplan
+       and wire loads): 210 fF on ck, 50 fF on each ``sel`` line, 8 fF on each gp/gn line; the
+       driver bench takes the same.
+     - Rows ``settling``, ``conversion``, ``conversion_tt`` and the driver rows at their
+       corners.
+
+Review of the repair plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A block's own rail bench cannot show an A/B difference, and a "Kelvin" line to the bias
+       reference carries iref, so 11 ohm of it moves every cell by 0.55 %.
+     - high
+     - The reference ground sits where equal returns of A and B meet, tied there by at most
+       0.8 ohm (README, Connecting vss). The core's rail solve, A against B, comes with the
+       floorplan.
+     - @P1_COVER@
+   * - P2
+     - Cuts dominate the rise, and a fault of strap vias left out on one side moves the worst
+       rise by only 63 uV.
+     - medium
+     - The rail bench takes the kit's cut and contact resistances; the planted fault is one cut
+       a level where the straps change metal.
+     - @P2_COVER@
+   * - P3
+     - ``driver_delay`` had no room for the gp/gn wire and the drawn driver's wiring with the
+       data at the decoder's latest time.
+     - high
+     - The driver's tail is 16 um and its output feedback 2 um, and the clock buffer's output
+       240 um: 457.1 ps at ss_hot with the wires, 43 ps under the row. The flow prints the
+       mean arrival of ``sel_a`` against ``sel_b``: 0.74 ps against the 10 ps budget.
+     - Row ``driver_delay`` at every corner; bench ``flow`` (``sel_ab_mean_ps``); the attempts
+       in the design notes.
+   * - P4
+     - The spec check could not end before about 1812 s while the decoder's transistor run was
+       one 33-clock run.
+     - high
+     - The decoder's transistor run measures 16 clocks and runs beside the tone's four parts;
+       the no-flip fault is judged on the driver bench. @P4_FIX@
+     - ``.ci/run`` wall and CPU time in the README.
+   * - P5
+     - The image of a B delay dt was expected at about pi f_in dt; delaying B's pulses gives
+       pi (fs/2 - f_in) dt sinc((fs/2 - f_in)/fs) / sinc(f_in/fs).
+     - medium
+     - @P5_FIX@
+     - @P5_COVER@
