@@ -1,9 +1,12 @@
 """Block runs that give the model its parameters, and the agreement levels.
 
 Every run simulates the netlist that signoff hands the command bench ($SIGNOFF_HEADER and
-$SIGNOFF_NETLIST: models, corner, mismatch seed, extracted rolid_unary), in one ngspice
-session a sample, so the parameters and the levels they are compared with come from one
-mismatch draw.
+$SIGNOFF_NETLIST: models, corner, mismatch seed, extracted rolid_unary). The model bench runs
+two ngspice sessions a sample, the static block run and the transient block run. Their
+netlists differ, so the same seed gives them two different mismatch draws: the cell currents
+come from one, the delays, glitch charges and skew from the other. The agreement bench runs
+the static block run alone, with its levels in the same session, so the parameters and the
+levels they are compared with come from one draw.
 """
 
 import json

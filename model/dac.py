@@ -9,11 +9,15 @@ output conductance into the 25 ohm loads) plus output noise; e_n collects what t
 to an ideal step: the timing of each switching cell against the common delay (rise or fall,
 and its own random skew), its glitch charge, and the charge of its tail capacitance moving
 between the two output levels.
+
+Sub-DAC B differs from A by two channel terms beyond its cells' own values: every B cell
+carries (1 + ab_gain) times its current, and every edge of a B cell comes ab_delay later than
+the same edge of an A cell.
 """
 
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -28,6 +32,7 @@ STATIC_KEYS = {"vdd": float, "r_load": float, "i_cell": list, "v_cell": list,
                "g_unit": float, "c_unit": float, "noise_density": float}
 EDGE_KEYS = {"delay_rise": float, "delay_fall": float, "glitch_rise": float,
              "glitch_fall": float, "skew_sigma": float}
+CHANNEL_KEYS = {"ab_gain": float, "ab_delay": float}
 
 
 class ParameterError(ValueError):
@@ -48,6 +53,8 @@ class Parameters:
     glitch_rise: float           # a unary cell's charge beyond an ideal step, C
     glitch_fall: float
     skew_sigma: float            # random driver-to-driver delay, s
+    ab_gain: float               # B's cell currents over A's, less 1
+    ab_delay: float              # B's edges after A's, s
 
     @property
     def g_cell(self):
@@ -60,10 +67,11 @@ class Parameters:
 
 def parameters_from(data, static_only=False):
     """Parameters from a dict as the block runs write it; a missing or garbled entry fails.
-    With static_only the edge terms are zero (static levels do not use them)."""
+    With static_only the edge terms are zero (static levels do not use them); the channel
+    terms are always read."""
     if not isinstance(data, dict):
         raise ParameterError("parameters must be a mapping")
-    keys = dict(STATIC_KEYS)
+    keys = {**STATIC_KEYS, **CHANNEL_KEYS}
     if static_only:
         values = {key: 0.0 for key in EDGE_KEYS}
     else:
@@ -90,6 +98,8 @@ def parameters_from(data, static_only=False):
         raise ParameterError("load, supply and cell currents must be positive")
     if values["noise_density"] < 0 or values["skew_sigma"] < 0:
         raise ParameterError("noise density and skew sigma must not be negative")
+    if values["ab_gain"] <= -1:
+        raise ParameterError("B's channel gain must leave its cells a positive current")
     return Parameters(**values)
 
 
@@ -105,12 +115,19 @@ def load_parameters(path, static_only=False):
 
 
 def ideal(i_unit=4.0e-3 / 255, vdd=2.5, r_load=25.0):
-    """Parameters of an ideal DAC: exact weights, no conductance, timing, glitch or noise."""
+    """Parameters of an ideal DAC: exact weights, no conductance, timing, glitch, noise or
+    channel terms."""
     return Parameters(vdd=vdd, r_load=r_load,
                       i_cell=np.tile(WEIGHTS * i_unit, (2, 1)),
                       v_cell=np.full((2, NBITS), vdd), g_unit=0.0, c_unit=0.0,
                       noise_density=0.0, delay_rise=0.0, delay_fall=0.0,
-                      glitch_rise=0.0, glitch_fall=0.0, skew_sigma=0.0)
+                      glitch_rise=0.0, glitch_fall=0.0, skew_sigma=0.0,
+                      ab_gain=0.0, ab_delay=0.0)
+
+
+def with_channel(params, ab_gain, ab_delay):
+    """The same parameters with other channel terms."""
+    return replace(params, ab_gain=float(ab_gain), ab_delay=float(ab_delay))
 
 
 def bits(sel_a, sel_b):
@@ -120,13 +137,24 @@ def bits(sel_a, sel_b):
     return ((words[..., np.newaxis] >> np.arange(NBITS)) & 1).astype(float)
 
 
+def channel_currents(params):
+    """Cell currents with B's channel gain: i_A, (1 + ab_gain) i_B."""
+    return params.i_cell * np.array([[1.0], [1.0 + params.ab_gain]])
+
+
+def channel_delays(params):
+    """Delay of each sub-DAC's edges beyond its cells' own: 0 in A, ab_delay in B."""
+    return np.array([[0.0], [params.ab_delay]])
+
+
 def static_levels(params, on):
     """Output currents I_p, I_n of selections `on` (cycles, 2, 21), each side solved with its
     load: I = (sum i_j + sum g_j (vdd - v_j)) / (1 + R sum g_j)."""
     g = params.g_cell
+    i_cell = channel_currents(params)
     levels = []
     for side in (on, 1.0 - on):
-        i_sum = np.sum(side * (params.i_cell + g * (params.vdd - params.v_cell)), axis=(-2, -1))
+        i_sum = np.sum(side * (i_cell + g * (params.vdd - params.v_cell)), axis=(-2, -1))
         g_sum = np.sum(side * g, axis=(-2, -1))
         levels.append(i_sum / (1.0 + params.r_load * g_sum))
     return levels[0], levels[1]
@@ -146,10 +174,13 @@ def edge_charges(params, on, i_p, i_n, skews):
     fall = np.clip(before - on, 0, None)
     common = 0.5 * (params.delay_rise + params.delay_fall)
 
-    # timing: a cell moving 2 i_j of I_d late by its delay less the common one
-    late_rise = params.delay_rise - common + skews
-    late_fall = params.delay_fall - common + skews
-    timing = -np.sum(2 * params.i_cell * (rise * late_rise - fall * late_fall), axis=(-2, -1))
+    # timing: a cell moving 2 i_j of I_d late by its delay less the common one, its own skew
+    # and its sub-DAC's delay
+    late = skews + channel_delays(params)
+    late_rise = params.delay_rise - common + late
+    late_fall = params.delay_fall - common + late
+    timing = -np.sum(2 * channel_currents(params) * (rise * late_rise - fall * late_fall),
+                     axis=(-2, -1))
 
     # glitch charge, scaled from the unary cell by weight
     scale = WEIGHTS / 16.0
@@ -174,7 +205,12 @@ def record(params, codes, dem_en=True, seed=1, noise=True):
         held = held + sigma * rng.standard_normal(len(held))
     charges = edge_charges(params, on, i_p, i_n, cell_skews(params, seed))
     y = np.repeat(held, M_POINTS)
-    y[::M_POINTS] += charges / (T_CLOCK / M_POINTS)
+    # Half of each edge's charge goes into the point after the edge and half into the point
+    # before, so that it sits on the edge as the delta does. All in the point after put it
+    # T / 2 M late, which turned the B delay's image 11 degrees at 120 MHz.
+    point = T_CLOCK / M_POINTS
+    y[::M_POINTS] += 0.5 * charges / point
+    y[M_POINTS - 1::M_POINTS] += 0.5 * np.roll(charges, -1) / point
     return y
 
 
@@ -192,7 +228,11 @@ def tone_bin(n_samples, f_hz):
 def tone(params, n_samples, k, dem_en=True, seed=1, noise=True):
     """SFDR, SNDR and the image of one full-scale test tone."""
     codes = spectrum.tone_codes(n_samples, k)
-    y = record(params, codes, dem_en=dem_en, seed=seed, noise=noise)
+    return measure(record(params, codes, dem_en=dem_en, seed=seed, noise=noise), n_samples, k)
+
+
+def measure(y, n_samples, k):
+    """SFDR, SNDR and the image at fs/2 - f_in of a tone's record."""
     result = spectrum.analyse(y, n_samples, M_POINTS, k)
     power = 2.0 * np.abs(np.fft.rfft(y) / (n_samples * M_POINTS)) ** 2
     image = n_samples // 2 - k

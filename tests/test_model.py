@@ -106,6 +106,87 @@ def test_image_follows_the_sign_free_size_of_the_difference():
     assert abs(levels[0] - levels[2] - 20 * math.log10(2)) < 0.6
 
 
+# channel terms of sub-DAC B
+
+def image_of_gain(gain, k):
+    """(g_A - g_B) / 2 against the carrier, with the hold's response."""
+    image = N // 2 - k
+    return 20 * math.log10(abs(gain) / 2) + 20 * math.log10(sinc(image / N) / sinc(k / N))
+
+
+def image_of_delay(delay, k):
+    """pi (fs/2 - f_in) dt sinc((fs/2 - f_in)/fs) / sinc(f_in/fs) against the carrier."""
+    f_image = (N // 2 - k) / (N * dac.T_CLOCK)
+    return 20 * math.log10(math.pi * f_image * abs(delay) * sinc((N // 2 - k) / N)
+                           / sinc(k / N))
+
+
+@pytest.mark.parametrize("f_hz", [20e6, 80e6])
+@pytest.mark.parametrize("gain", [0.002, -0.002])
+def test_b_gain_gives_its_image(f_hz, gain):
+    k = dac.tone_bin(N, f_hz)
+    result = dac.tone(dac.with_channel(dac.ideal(), gain, 0.0), N, k, noise=False)
+    # the quantisation in the image bin (-84 dBc or lower) moves it by up to 0.43 dB here
+    assert abs(result["image_dbc"] - image_of_gain(gain, k)) < 0.5
+
+
+def test_b_gain_scales_b_not_a():
+    """B's gain cancels B cells made low by the same factor; on A it would double them."""
+    ideal = dac.ideal()
+    cells = ideal.i_cell.copy()
+    cells[1] /= 1.002
+    k = dac.tone_bin(N, 40e6)
+    low_b = dac.Parameters(**{**ideal.__dict__, "i_cell": cells})
+    assert dac.tone(low_b, N, k, noise=False)["image_dbc"] > -63
+    assert dac.tone(dac.with_channel(low_b, 0.002, 0.0), N, k, noise=False)["image_dbc"] < -80
+
+
+def test_delay_image_expression_at_the_tones():
+    # 2 ps at 5.07 MHz (k = 83) and 99.55 MHz (k = 1631), N = 4096
+    assert image_of_delay(2e-12, 83) == pytest.approx(-66.0, abs=0.05)
+    assert image_of_delay(2e-12, 1631) == pytest.approx(-73.7, abs=0.05)
+
+
+@pytest.mark.parametrize("k", [83, 1631])
+@pytest.mark.parametrize("delay", [2e-12, -2e-12])
+def test_b_delay_gives_its_image(k, delay):
+    result = dac.tone(dac.with_channel(dac.ideal(), 0.0, delay), N, k, noise=False)
+    # measured 0.14 dB low at 5.07 MHz (the edge charge's two points) and 0.31 dB high at
+    # 99.55 MHz (quantisation of -84 dBc in the image bin)
+    assert abs(result["image_dbc"] - image_of_delay(delay, k)) < 0.5
+
+
+def test_b_delay_moves_only_b_edges():
+    ideal = dac.ideal()
+    late_b = dac.with_channel(ideal, 0.0, 5e-12)
+    i_cell = ideal.i_cell[0, 0]
+    for sel_a, sel_b, expected in (([0, 1], [0, 0], 0.0), ([0, 0], [0, 1], -2 * i_cell * 5e-12)):
+        on = dac.bits(sel_a, sel_b)
+        i_p, i_n = dac.static_levels(late_b, on)
+        charges = dac.edge_charges(late_b, on, i_p, i_n, np.zeros((2, dac.NBITS)))
+        # the cell rises at edge 1 and falls at edge 0
+        assert charges[1] == pytest.approx(expected, abs=1e-30)
+        assert charges[0] == pytest.approx(-expected, abs=1e-30)
+
+
+def test_edge_charge_sits_on_its_edge():
+    """Half of an edge's charge in the point before the edge and half in the point after."""
+    codes = np.array([0, 255, 0, 255] * 4)
+    ideal = dac.ideal()
+    moved = dac.record(dac.with_channel(ideal, 0.0, 5e-12), codes, noise=False) \
+        - dac.record(ideal, codes, noise=False)
+    m = dac.M_POINTS
+    # B holds in odd cycles and gives an exact zero in even ones; edge n moves it by
+    # b_n - b_(n-1), 5 ps late
+    held = dac.record(ideal, codes, noise=False)[::m]
+    b = np.where(np.arange(len(codes)) % 2 == 1, held, 0.0)
+    charge = -5e-12 * (b - np.roll(b, 1))
+    point = dac.T_CLOCK / m
+    assert np.allclose(moved[::m], 0.5 * charge / point, rtol=1e-9, atol=0)
+    assert np.allclose(np.roll(moved, 1)[::m], 0.5 * charge / point, rtol=1e-9, atol=0)
+    assert np.all(moved.reshape(-1, m)[:, 1:m - 1] == 0)
+
+
 # static levels
 
 def test_one_cell_high_gives_its_static_error():
@@ -169,7 +250,8 @@ def test_glitch_scales_with_weight():
 
 def good_parameters():
     ideal = dac.ideal()
-    data = {key: getattr(ideal, key) for key in {**dac.STATIC_KEYS, **dac.EDGE_KEYS}}
+    data = {key: getattr(ideal, key)
+            for key in {**dac.STATIC_KEYS, **dac.EDGE_KEYS, **dac.CHANNEL_KEYS}}
     return {key: (value.tolist() if isinstance(value, np.ndarray) else value)
             for key, value in data.items()}
 
@@ -195,7 +277,8 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 @pytest.mark.parametrize("key, value", [("i_cell", [[1.0] * 21]), ("g_unit", "x"),
                                         ("c_unit", float("nan")), ("skew_sigma", -1e-12),
-                                        ("vdd", True)])
+                                        ("vdd", True), ("ab_gain", -1.0),
+                                        ("ab_delay", float("inf"))])
 def test_bad_parameter_fails(key, value):
     data = good_parameters()
     data[key] = value
@@ -209,6 +292,16 @@ def test_missing_edge_parameter_fails_unless_static():
     with pytest.raises(dac.ParameterError):
         dac.parameters_from(data)
     assert dac.parameters_from(data, static_only=True).glitch_rise == 0.0
+
+
+@pytest.mark.parametrize("key", ["ab_gain", "ab_delay"])
+def test_missing_channel_parameter_fails(key):
+    data = good_parameters()
+    del data[key]
+    with pytest.raises(dac.ParameterError):
+        dac.parameters_from(data)
+    with pytest.raises(dac.ParameterError):
+        dac.parameters_from(data, static_only=True)
 
 
 # measurements of the block runs
@@ -311,3 +404,77 @@ def test_tone_bins_are_coherent():
     assert all(k % 2 == 1 and math.gcd(k, N) == 1 for k in bins)
     assert abs(bins[-1] / (N * dac.T_CLOCK) - 99.6e6) < 0.1e6
     assert abs(bins[0] / (N * dac.T_CLOCK) - 5e6) < 0.1e6
+
+
+# budgeted channel terms and their tolerance
+
+def nonideal():
+    """Parameters with every term the model has, each of a plausible size."""
+    ideal = dac.ideal()
+    cells = ideal.i_cell * (1 + 0.002 * np.random.default_rng(3).standard_normal((2, dac.NBITS)))
+    return dac.Parameters(**{**ideal.__dict__, "i_cell": cells, "g_unit": 2e-8,
+                             "c_unit": 1e-15, "noise_density": 20e-12, "delay_rise": 660e-12,
+                             "delay_fall": 650e-12, "glitch_rise": -1.8e-15,
+                             "glitch_fall": 1.7e-15, "skew_sigma": 1.5e-12})
+
+
+def test_channel_parts_give_the_record_at_another_gain_and_delay():
+    model = nonideal()
+    k = dac.tone_bin(N, 60e6)
+    codes = spectrum.tone_codes(N, k)
+    records = bench.channel_records(model, codes, 4, bench.BUDGET_GAIN, bench.BUDGET_DELAY)
+    parts = bench.channel_parts(records, bench.BUDGET_GAIN, bench.BUDGET_DELAY)
+    scale = np.max(np.abs(records[0]))
+    for gain, delay in ((0.0, 0.0), (0.003, -5e-12), (-0.001, 9e-12)):
+        direct = dac.record(dac.with_channel(model, gain, delay), codes, seed=4)
+        assert np.max(np.abs(bench.record_at(parts, gain, delay) - direct)) < 1e-9 * scale
+
+
+@pytest.mark.parametrize("b_low", [True, False])
+def test_budget_is_added_in_the_worse_gain_sign(b_low):
+    """B cells 0.2 % off A: the worst combination takes the budget's gain the same way, an
+    image of (0.2 + 0.02) % / 2, with the delay's image in quadrature."""
+    ideal = dac.ideal()
+    cells = ideal.i_cell.copy()
+    cells[1] *= 0.998 if b_low else 1.002
+    model = dac.Parameters(**{**ideal.__dict__, "i_cell": cells})
+    k = dac.tone_bin(N, 40e6)
+    results, _ = bench.budgeted_tone(model, spectrum.tone_codes(N, k), k, 1)
+    _, at = bench.worst(results, "sfdr_db")
+    assert at["gain"] == pytest.approx(-bench.BUDGET_GAIN if b_low else bench.BUDGET_GAIN)
+    expected = 10 * math.log10(10 ** (image_of_gain(0.0022, k) / 10)
+                               + 10 ** (image_of_delay(bench.BUDGET_DELAY, k) / 10))
+    assert abs(at["image_dbc"] - expected) < 0.5
+    assert at["sfdr_db"] == pytest.approx(-at["image_dbc"], abs=0.01)
+
+
+@pytest.mark.parametrize("slope", [1000.0, -1000.0])
+def test_tolerated_takes_the_worse_sign(slope):
+    # 60 dBc falling 1 dB a 0.1 % of one sign, rising with the other: 5 dB left at 0.5 %
+    size = bench.tolerated(lambda x: 60.0 - slope * x, 0.01, steps=20)
+    assert size == pytest.approx(0.005, abs=1e-7)
+
+
+def test_tolerated_is_zero_below_the_limit_and_fails_at_a_holding_top():
+    assert bench.tolerated(lambda x: 54.0 - abs(x), 1.0) == 0.0
+    with pytest.raises(ValueError):
+        bench.tolerated(lambda x: 60.0, 1.0)
+    with pytest.raises(ValueError):
+        bench.tolerated(lambda x: float("nan") if x else 60.0, 1.0)
+
+
+def test_ideal_dac_tolerates_its_expected_skew_and_gain():
+    """55 dBc falls where the image of one term alone reaches -55 dBc at its worst tone:
+    skew at 4.94 MHz (image at 120 MHz), gain at 99.55 MHz (the carrier's droop)."""
+    tone_parts = []
+    for f in bench.TONES_HZ:
+        k = dac.tone_bin(N, f)
+        _, parts = bench.budgeted_tone(dac.ideal(), spectrum.tone_codes(N, k), k, 1)
+        tone_parts.append((k, parts))
+    skew = bench.tolerated(lambda d: bench.sfdr_at(tone_parts, 0.0, d), bench.DELAY_TOP)
+    gain = bench.tolerated(lambda g: bench.sfdr_at(tone_parts, g, 0.0), bench.GAIN_TOP)
+    bins = [k for k, _ in tone_parts]
+    skew_expected = min(2e-12 * 10 ** ((-55 - image_of_delay(2e-12, k)) / 20) for k in bins)
+    gain_expected = min(0.002 * 10 ** ((-55 - image_of_gain(0.002, k)) / 20) for k in bins)
+    assert skew == pytest.approx(skew_expected, rel=0.05)
+    assert gain == pytest.approx(gain_expected, rel=0.05)
