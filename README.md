@@ -71,10 +71,13 @@ corner and mismatch sample (`model/blocks.py`), in one command bench run:
 | Output noise | .noise of I_d at 10 MHz, midscale, loads noiseless |
 | Rise and fall delay, glitch charge | 11.5 ns transient of the clock buffer and four drivers on four cells of an extracted `rolid_unary`, clock and data through kit cells |
 | Random skew | the spread of the same four drivers' gate crossings |
+| A/B gain and delay | none yet (one extraction for both arrays, one ck node), written as zero |
 
 The bench `model` runs full-scale tones at 5, 20, 40, 60, 80 and 99.5 MHz on 4096 samples with
 randomization on and off and prints the worst tone's `sfdr_db`, `sndr_db`, `sfdr_off_db` and
-`image_dbc`. The bench `agree` sweeps the 64 agreement selections in the same .dc as the cell
+`image_dbc`. It also prints `sfdr_budgeted_db`, the worst tone with the systematic A/B budget
+(0.02 % gain, 2 ps ck arrival) added in the signs that lower it most, and the A/B skew and gain
+that the sample tolerates alone before its SFDR falls to 55 dBc. The bench `agree` sweeps the 64 agreement selections in the same .dc as the cell
 currents and prints the rms difference `rms_lsb`. `make model-sweep` runs 20 tones from 5 to
 100 MHz on every model sample of the last sign-off and records the results in
 `doc/model_sweep.md` and `doc/model_sweep.csv`.

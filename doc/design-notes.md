@@ -900,3 +900,87 @@ takes 22 % fewer iterations, which
 would save about 9 CPU-minutes of the step bench and its fault runs. At ss_hot with 10 ps the
 two readings are 2.0462 and 2.0450 ns. This change was not made; it needs the crossing in
 `benches/step.py` and a run at every corner.
+
+## Model: A/B channel terms and the budgeted SFDR
+
+The model has two channel terms for sub-DAC B against A. Every B cell carries 1 + `ab_gain`
+times its current, and every edge of a B cell comes `ab_delay` after the same edge of an A
+cell. The block runs give no systematic A/B difference, because one extraction of
+`rolid_unary` stands for both arrays and one ck node feeds every driver. The model bench
+therefore writes both terms as zero into its parameters and uses them only for the budgeted
+SFDR and the tolerance reports below.
+
+### The image of a B delay
+
+On an otherwise ideal DAC (N = 4096, noise off) a B delay of 2 ps gives these images at
+fs/2 - f_in against the carrier, in dBc. The expression is
+pi (fs/2 - f_in) dt sinc((fs/2 - f_in)/fs) / sinc(f_in/fs). "Delay's part" is the image bin of
+the record with the delay less that of the record without it. The shifted waveform is B's held
+output moved by exactly 2 ps on a grid of 2000 points a period, outside the model.
+
+| Tone | Expression | Model, delay's part | Model, whole image bin | Shifted waveform, delay's part | pi f_in dt |
+|---|---|---|---|---|---|
+| 5.07 MHz (k = 83) | -66.03 | -66.19 | -66.17 | -66.03 | -89.94 |
+| 99.55 MHz (k = 1631) | -73.67 | -73.72 | -73.36 | -73.67 | -64.08 |
+
+The expression holds, and the form pi f_in dt does not. The whole image bin also holds the
+ideal quantiser's own content of that bin (-90.2 and -84.4 dBc). The model's test takes the
+expression at both tones within 0.5 dB, and a B gain of 0.2 % at (g_A - g_B)/2 with the hold's
+response, both within 0.5 dB.
+
+### Edge charges centred on their edges
+
+The record used to put each edge's charge into the first of its period's eight points, which is
+T/16 = 0.25 ns after the edge. The size of the delay's image was right, but its phase at
+120 MHz was turned by 10.8 degrees against the images of the held levels. A gain image and a
+delay image are in quadrature, but in the worse sign they added up to 1.0 dB beyond their power
+sum (at 4.94 MHz with B cells 0.2 % off A and the budget added). Now they stay within 0.4 dB of
+it, which is the ideal quantiser's content of the image bin. Each edge's charge now goes half
+into the point before the edge and half into the point after it. An edge term loses 0.16 dB at
+120 MHz by this, and the test of the delay's image includes it. Over the 100 samples of the five
+corners (parameters of the runs below), the new placement moved `sfdr_db` by -0.06 to +0.10 dB,
+`sndr_db` by -0.02 to +0.02 dB and `sfdr_off_db` by -0.30 to +0.52 dB. It moved
+`sfdr_budgeted_db` of each corner's worst sample by -0.09 to +0.65 dB (ss_hot sample 12 gave
+59.54 dBc with the old placement and gives 60.19 dBc now). The model sweep table
+(`doc/model_sweep.md`) was made with the old placement and has not been made again.
+
+### Budgeted SFDR and the tolerated skew and gain
+
+For each of the six tones the bench makes four more records, with the budget of the
+architecture (Budgets, A/B systematic) at +-0.02 % A/B gain and +-2 ps A/B ck arrival.
+`sfdr_budgeted_db` is the lowest SFDR over the four sign combinations and the tones. Own row
+`sfdr_budgeted` asks for 55 dBc at every corner and sample.
+
+The record is affine in each channel term, so the four records give it at any gain and delay. A
+test compares such a record with one made directly and finds them equal to within 1e-9 of the
+record's largest value. On these records the bench searches each term alone for the size at
+which the lowest SFDR over the tones, in the worse of the two signs, falls to 55 dBc. The
+search bisects 12 times over 0 to 25 ps and 0 to 1 %. It prints `ab_skew_tolerated_ps` and
+`ab_gain_tolerated_pct`, reported by the stretch rows `ab_skew_tolerance` and
+`ab_gain_tolerance`, which have no limit. An ideal DAC tolerates 7.24 ps and 0.267 %, where the
+image expressions give 7.12 ps (at 4.94 MHz) and 0.275 % (at 99.55 MHz). At ss_cold sample 14,
+direct records give 55.002 dBc at 6.665 ps and 54.962 dBc at 6.70 ps, 55.004 dBc at -0.1462 %,
+and 56.60 dBc at -0.10 %.
+
+The figures below come from `signoff sim signoff/rolid.toml model --corner C --samples 20 -j 2`
+run for each of the five corners on commit 4f58298, each sample's figures from its own run
+folder.
+
+| Corner | Worst `sfdr_db` (sample) | Worst `sfdr_budgeted_db` (sample, tone, signs) | Tolerated skew, gain of that sample | Least tolerated over 20 samples |
+|---|---|---|---|---|
+| tt | 62.488 (12) | 60.638 (12, 99.55 MHz, +0.02 %, -2 ps) | 6.055 ps, 0.1602 % | 6.055 ps (12), 0.1602 % (12) |
+| ss_cold | 61.574 (14) | 60.038 (14, 99.55 MHz, -0.02 %, -2 ps) | 6.665 ps, 0.1462 % | 5.902 ps (12), 0.1462 % (14) |
+| ss_hot | 63.441 (12) | 60.194 (12, 39.98 MHz, +0.02 %, -2 ps) | 5.505 ps, 0.1741 % | 5.505 ps (12), 0.1726 % (14) |
+| sf_cold | 61.632 (14) | 60.075 (12, 99.55 MHz, +0.02 %, -2 ps) | 6.335 ps, 0.1482 % | 6.335 ps (12), 0.1470 % (14) |
+| ff_hot | 63.139 (12) | 61.143 (12, 99.55 MHz, +0.02 %, -2 ps) | 6.097 ps, 0.1685 % | 6.097 ps (12), 0.1685 % (12) |
+
+`sfdr_budgeted` holds at every corner and sample, 60.04 dBc at worst (ss_cold sample 14). The
+architecture's estimate for that sample was 57.1 dBc. With a 2 ps skew the budget leaves about
+3.5 ps of margin against the least tolerated skew (5.5 ps, ss_hot sample 12), and with 0.02 %
+of gain about seven times that gain against the least tolerated (0.146 %, ss_cold sample 14).
+
+The four records and the search cost 1.0 to 1.3 CPU-s a run. The record part of a run (from
+reading the parameters to the last figure, run alone on the parameter files of tt nominal and
+samples 1 and 2) took 0.39 to 0.44 CPU-s before and 1.44 to 1.68 CPU-s now. With the block
+runs, the 21 runs at tt took 16.5 to 27.1 s of wall time each, two at a time on the shared
+machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
