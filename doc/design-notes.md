@@ -1047,3 +1047,19 @@ reading the parameters to the last figure, run alone on the parameter files of t
 samples 1 and 2) took 0.39 to 0.44 CPU-s before and 1.44 to 1.68 CPU-s now. With the block
 runs, the 21 runs at tt took 16.5 to 27.1 s of wall time each, two at a time on the shared
 machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
+
+## Power bench: the decoder's transistor run over 16 clocks
+
+- Seen: the decoder's transistor run measured 32 clocks in one 33-clock transient of 1436 s
+  on one thread, which started when the sign-off's queue reached the power row and set the end
+  of the whole spec check.
+- Fix: it runs 17 clocks, reset and one clock, then 16 measured, beside the tone's four parts,
+  and ends before them. Its deck does not depend on the analog blocks.
+- Tolerance: the 16 measured clocks give 1.8489 mW (`signoff sim signoff/rolid.toml power
+  --corner tt`, this change), the 32 of the clean-clone CI run of 2470a72 gave 1.807 mW. The
+  0.042 mW between them is 0.09 % of the 48 mW row. In that run the tone's parts ended after
+  1121 to 1142 s and the decoder run after 1159 s, with eleven ngspice runs sharing the eight
+  cores. The run's measurement stopped on a check of 32 decoder cycles against a 17-clock
+  transient, because the constants in `benches/power.py` had stayed at 32; with them at 16,
+  the same folder gave p_top_mw 32.855, p_decoder_mw 1.849, p_mw 34.704, sine_sfdr_db 55.773
+  and sine_sndr_db 48.209 (`benches/power.py` rerun by hand on the run folder).
