@@ -29,7 +29,13 @@ def settle_time(t, i_d, level, lsb, t_edge, t_end, name):
         print(f"step {name}: not settled within {1e9 * (t_end - t_edge):.2f} ns "
               f"(final error {err[-1]:.2f} LSB)")
         return (t_end - t_edge) * 1e9 + 1000.0
-    return (t[sel][out[-1] + 1] - t_edge) * 1e9
+
+    # the band's edge between the last point outside and the next one, so that the figure
+    # does not move with the time step there
+    i = out[-1]
+    ts = t[sel]
+    f = (err[i] - 0.5) / (err[i] - err[i + 1])
+    return (ts[i] + f * (ts[i + 1] - ts[i]) - t_edge) * 1e9
 
 
 def main():

@@ -28,15 +28,16 @@ XPB2 pb ckb0 vdd vdd sg13_hv_pmos w=12u l=0.4u ng=3
 XNB  b  ckb0 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 * keeper while clk is high
 XBK  b  k    vdd vdd sg13_hv_pmos w=1u l=0.4u
-* 8 um: k drives 160 um of hv gates
+* 8 um: k drives 200 um of hv gates
 XKP  k  b    vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
 XKN  k  b    vss vss sg13_hv_nmos w=8u l=0.45u ng=2
-* 40 um: raises a (about 0.4 pF) to end the pulse
-XPK  a  k    vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8
+* 80 um: raises a (about 0.6 pF with the 240 um output PMOS) to end the pulse; 40 um made it
+* 1.08 ns wide at ss_hot, and the drivers' restore and the step's settling came later
+XPK  a  k    vdd vdd sg13_hv_pmos w=80u l=0.4u ng=16
 
 * output stage, into 42 ck inputs and the tree (about 1.5 pF)
 * 240 um: the 16 um tails of the drivers double their share of the load
 XB3P ck a  vdd vdd sg13_hv_pmos w=240u l=0.4u ng=48
-* 30 um: ends the pulse; wider loads a and slows the timed edge
-XB3N ck a  vss vss sg13_hv_nmos w=30u l=0.45u ng=6
+* 45 um: ends the pulse into the 16 um tails; wider loads a and slows the timed edge
+XB3N ck a  vss vss sg13_hv_nmos w=45u l=0.45u ng=9
 .ends rolid_clkbuf

@@ -51,10 +51,10 @@ XSH2 rb  gn  vdd vdd sg13_hv_pmos w=0.35u l=0.4u
 * 16 um: the switch gate 10-90 % in 0.11 ns at tt, high before the other one falls
 XOPS gp  sb  vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
 XOPR gn  rb  vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
-* 2 um feedback: the falling gate waits for the rising one; 3 um cost 10 ps of ck_cross at
-* ss_hot, and 1.5 um gave a larger kick at the restore and 0.12 ns more settling
-XOPF gp  gn  vdd vdd sg13_hv_pmos w=2u l=0.4u
-XOPG gn  gp  vdd vdd sg13_hv_pmos w=2u l=0.4u
+* 3 um feedback: the falling gate waits for the rising one; 2 um gained 10 ps of ck_cross
+* but held the on-gate less firmly at the restore, and the step settled 60 ps later (ss_hot)
+XOPF gp  gn  vdd vdd sg13_hv_pmos w=3u l=0.4u
+XOPG gn  gp  vdd vdd sg13_hv_pmos w=3u l=0.4u
 * 1.5 um stacks: the falling gate falls late and slowly, so the gates cross high
 XONS gp  sb  ns  vss sg13_hv_nmos w=1.5u l=0.45u
 XONF ns  gn  vss vss sg13_hv_nmos w=1.5u l=0.45u

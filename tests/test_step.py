@@ -34,13 +34,15 @@ def response(t, start, tau, before, after):
 
 
 def write(folder, rise=(0.2e-9, 0.15e-9), fall=(0.25e-9, 0.1e-9), rise_at=6e-9, ripple=0.0,
-          stop=20e-9, swap=False):
+          stop=20e-9, swap=False, coarse=False):
     """step.txt: I_d from the code-0 level to the code-255 level after the clk edge at
     rise_at with (delay, tau), back after the edge at 14 ns; the reference cores at the two
     levels; clock_root 35 ps before clk."""
     t = np.unique(np.concatenate([np.arange(0, stop + 1e-13, 10e-12),
                                   np.arange(6.2e-9, 7.5e-9, 1e-12),
                                   np.arange(14.2e-9, 15.5e-9, 1e-12)]))
+    if coarse:
+        t = np.arange(0, stop + 1e-13, 50e-12)
     t = t[t <= stop + 1e-13]
     i_d = response(t, rise_at + rise[0], rise[1], LOW, HIGH)
     i_d = np.where(t < 14e-9 + fall[0], i_d, response(t, 14e-9 + fall[0], fall[1], HIGH, LOW))
@@ -98,6 +100,17 @@ def test_settling_of_both_edges_and_the_worst(tmp_path, run, rise, fall):
     assert written.figure(out, "clk_cell_ps") == pytest.approx(35.0, abs=0.1)
     # sa0 steps between samples at 5.2 and 5.3 ns: its crossing half way
     assert written.figure(out, "sel_after_clk_ns") == pytest.approx(1.25, abs=1e-4)
+
+
+def test_settling_on_a_coarse_time_step_is_taken_at_the_band_edge(tmp_path, run):
+    # 50 ps between points: the first point back inside lies up to 50 ps late, the linear
+    # band crossing within 5 ps of the exponential's
+    write(tmp_path, coarse=True)
+    out = run()
+    assert written.figure(out, "settle_rise_ns") == pytest.approx(settle_ns(0.2e-9, 0.15e-9),
+                                                                  abs=5e-3)
+    assert written.figure(out, "settle_fall_ns") == pytest.approx(settle_ns(0.25e-9, 0.1e-9),
+                                                                  abs=5e-3)
 
 
 def test_a_step_not_settled_by_the_next_change_reads_1000_ns_more(tmp_path, run):
