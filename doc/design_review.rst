@@ -47,7 +47,7 @@ Review of the plan
      - medium
      - The power bench synthesises the decoder with the kit's typical Liberty, runs its netlist
        in kit transistors for 17 clocks of the test tone beside the tone of ``rolid_top``, and
-       adds its vddd power over the last 16 (@P_DEC16@ mW at tt, against 1.807 mW over 32) to
+       adds its vddd power over the last 16 (1.849 mW at tt, against 1.807 mW over 32) to
        ``p_mw``. The tone itself runs with the decoder in d_cosim.
      - Row ``power`` (``p_decoder_mw`` printed apart); the decoder run's selection is checked
        against the vectors in 16 cycles.
@@ -309,8 +309,16 @@ Review of the landed design
        removes any mean A/B offset. On the worst sample a systematic 0.10 % A/B gain or 6 ps of
        A/B skew takes SFDR to about 56 dBc.
      - high
-     - @L2_FIX@
-     - @L2_COVER@
+     - The model has channel terms for sub-DAC B, a gain on every B cell and a delay on every B
+       edge. The model bench adds the budget of 0.02 % and 2 ps in the signs that lower SFDR
+       most, and reports the skew and the gain that each sample tolerates alone. On the driver
+       before the repairs of L5 and P3 (``signoff sim signoff/rolid.toml model --corner C
+       --samples 20``, each corner) the worst budgeted SFDR was 60.04 dBc (ss_cold sample 14),
+       and the least tolerated skew and gain 5.5 ps (ss_hot sample 12) and 0.146 % (ss_cold
+       sample 14). The block runs write both terms as zero until the floorplan gives them.
+     - Own row ``sfdr_budgeted`` (55 dBc, five corners, 20 samples) and report rows
+       ``ab_skew_tolerance`` and ``ab_gain_tolerance``; tests ``tests/test_model.py`` (image
+       of a 0.2 % B gain, the worse gain sign taken, tolerance of an ideal DAC).
    * - L3
      - ``model_agreement`` compares levels built from the same .dc sweep, so it tests
        superposition only; the model's delay, glitch, skew and tail-charge terms never meet
@@ -345,7 +353,10 @@ Review of the landed design
      - Claims that were not true: one ngspice session a sample in the model's block runs, the
        DR1 and R11 figures without their runs, the lock's reason for ``conversion_tt``.
      - low
-     - @L6_FIX@
+     - ``model/blocks.py`` says that the model bench runs two ngspice sessions a sample (two
+       mismatch draws) and the agreement bench one; DR1 and R11 name their runs; the lock's
+       reason for ``conversion_tt`` gives 57.4 dBc on the sampled codes and 55.9 dBc on the
+       held output.
      - Reading.
    * - L7
      - The no-flip fault's text said the driver bench prints ``flip_ok`` = 0 at sf_cold, which
@@ -423,5 +434,9 @@ Review of the repair plan
      - The image of a B delay dt was expected at about pi f_in dt; delaying B's pulses gives
        pi (fs/2 - f_in) dt sinc((fs/2 - f_in)/fs) / sinc(f_in/fs).
      - medium
-     - @P5_FIX@
-     - @P5_COVER@
+     - The model's test takes the right expression. It was checked against B's output
+       shifted by exactly 2 ps outside the model (-66.03 and -73.67 dBc) and against the model
+       (-66.19 and -73.72 dBc for the delay's part). The check found the model's edge charges
+       0.25 ns after their edges; they are now centred on them.
+     - Test ``tests/test_model.py`` (a B delay of 2 ps at 5.07 and 99.55 MHz within
+       0.5 dB, both signs, and the edge charge half before and half after its edge).
