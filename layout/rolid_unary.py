@@ -9,8 +9,16 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers library SG13_dev
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-          "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "thickox": (44, 0)}
-LABEL = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+          "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+          "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+          "topvia2": (133, 0), "topmetal2": (134, 0), "thickox": (44, 0)}
+LABEL = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "topmetal2": (134, 25)}
+PIN = {"topmetal2": (134, 2)}
+
+# cut size, space along x in arrays of more than three rows, space, enclosure by both metals
+CUTS = {"via1": (0.19, 0.29, 0.22, 0.05), "via2": (0.19, 0.29, 0.22, 0.05),
+        "via3": (0.19, 0.29, 0.22, 0.05), "via4": (0.19, 0.29, 0.22, 0.05),
+        "topvia1": (0.42, 0.42, 0.42, 0.42), "topvia2": (0.9, 1.06, 1.06, 0.5)}
 
 PITCH = 10.0
 ROW = 7.6
@@ -38,8 +46,21 @@ OUTN_BUS = (SWITCH_BOTTOM + 2.0, SWITCH_BOTTOM + 4.0)
 BOTTOM_TAP = (-26.6, -25.8)
 BOTTOM = -27.4
 
+# vss straps of an active row, y from the row's origin: the Metal1 rail under the ptap, the
+# Metal2 strap and Metal3 segments between the previous row's drain tracks and this row's,
+# and the upper straps centred on the rail (space 0.6, 1.64 and 2.0 between rows)
+RAIL = (-1.67, -0.73)
+STRAP = (-2.6, -0.06)
+UPPER = {"metal4": 3.5, "metal5": 3.5, "topmetal1": 2.98, "topmetal2": 2.8}
+BAR_WIDTH = 5.0
+
 LEFT = -PITCH - 1.2
 RIGHT = COLUMNS * PITCH + UNIT_WIDTH + 1.2
+
+
+def grid(value):
+    """Nearest point of the 5 nm manufacturing grid."""
+    return round(value / 0.005) * 0.005
 
 
 def cell_at(column, row):
@@ -87,6 +108,21 @@ class Drawing:
     def via2(self, x, y):
         self.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
+    def cuts(self, layer, x1, y1, x2, y2):
+        """Array of cuts filling the box, their enclosure kept from its edges."""
+        size, wide, space, margin = CUTS[layer]
+        ny = int((y2 - y1 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        if ny > 3:
+            space_x = wide
+        else:
+            space_x = space
+        nx = int((x2 - x1 - 2 * margin - size) / (size + space_x) + 1e-6) + 1
+        for i in range(nx):
+            for j in range(ny):
+                x = grid((x1 + x2) / 2 + (i - (nx - 1) / 2) * (size + space_x))
+                y = grid((y1 + y2) / 2 + (j - (ny - 1) / 2) * (size + space))
+                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
     def contacts(self, x1, x2, y, trans=db.DTrans()):
         count = int((x2 - x1 - 0.16) / 0.4) + 1
         start = (x1 + x2) / 2 - (count - 1) * 0.2
@@ -101,6 +137,10 @@ class Drawing:
         for a, b in fingers:
             self.contacts(a + 0.05, b - 0.05, y + 0.18, trans)
         self.box("metal1", x1, y + 0.05, x2, y + 0.31, trans)
+
+    def pin(self, layer, name, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(x1, y1, x2, y2))
+        self.label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2)
 
     def label(self, layer, name, x, y):
         self.top.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
@@ -140,6 +180,46 @@ def draw_source_array(d):
     top = ROWS * ROW
     d.box("metal1", LEFT, -ROW + UNIT_W + 0.23, LEFT + 0.6, top + UNIT_W + 0.49)
     d.box("metal1", RIGHT - 0.6, BOTTOM_TAP[0], RIGHT, top - 0.73)
+
+
+def segments():
+    """x spans of the vss stacks along a row: the Metal3 room between the cells' collectors."""
+    edges = [cell * PITCH + COLLECTOR for cell in range(COLUMNS)]
+    spans = [(-PITCH, edges[0] - 0.39)]
+    spans += [(a + 0.39, b - 0.39) for a, b in zip(edges, edges[1:])]
+    spans.append((edges[-1] + 0.39, RIGHT - 0.5))
+    return spans
+
+
+def draw_stack(d, x1, x2, y0):
+    """vss via stack of one segment, Metal1 rail to TopMetal2, each level a full array."""
+    rail = (y0 + RAIL[0], y0 + RAIL[1])
+    strap = (y0 + STRAP[0], y0 + STRAP[1])
+    centre = y0 + sum(RAIL) / 2
+    levels = [("via1", rail), ("via2", strap), ("via3", strap), ("via4", strap),
+              ("topvia1", (centre - UPPER["topmetal1"], centre + UPPER["topmetal1"])),
+              ("topvia2", (centre - UPPER["topmetal2"], centre + UPPER["topmetal2"]))]
+    d.box("metal3", x1, strap[0], x2, strap[1])
+    for layer, (y1, y2) in levels:
+        d.cuts(layer, x1, y1, x2, y2)
+
+
+def draw_vss(d):
+    """The sources' return: each row's rail strapped up to TopMetal2, the straps joined by a
+    bar at each side of the array, which is a vss pin."""
+    for row in range(ROWS):
+        y0 = row * ROW
+        centre = y0 + sum(RAIL) / 2
+        d.box("metal2", -PITCH, y0 + STRAP[0], RIGHT, y0 + STRAP[1])
+        for layer, half in UPPER.items():
+            d.box(layer, LEFT, centre - half, RIGHT, centre + half)
+        for x1, x2 in segments():
+            draw_stack(d, x1, x2, y0)
+
+    top = ROWS * ROW + UNIT_W + 0.49
+    for x1 in (LEFT, RIGHT - BAR_WIDTH):
+        d.box("topmetal2", x1, BOTTOM, x1 + BAR_WIDTH, top)
+        d.pin("topmetal2", "vss", x1, BOTTOM, x1 + BAR_WIDTH, top)
 
 
 def draw_collectors(d):
@@ -225,7 +305,6 @@ def draw_labels(d):
             d.label("metal2", f"{side}{cell}", cell * PITCH + offset, BOTTOM + 0.3)
     d.label("metal1", "vbn", LEFT + 0.3, ROWS * ROW)
     d.label("metal2", "vbc", LEFT + 0.5, mid(VBC_BUS))
-    d.label("metal1", "vss", RIGHT - 0.3, BOTTOM_TAP[0] + 0.4)
 
 
 def main(path):
@@ -233,6 +312,7 @@ def main(path):
     draw_source_array(d)
     draw_collectors(d)
     draw_periphery(d)
+    draw_vss(d)
 
     # one thick-oxide box over every hv device
     d.box("thickox", -PITCH - 0.4, BOTTOM_TAP[0] - 0.4, COLUMNS * PITCH + UNIT_WIDTH + 0.4,
