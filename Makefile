@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tone test pytest signoff signoff-unary vectors cosim plots model-sweep datasheet deps tools gds layout layout-png sim-% crossings rtl flow clean
+.PHONY: all tone test pytest signoff signoff-unary vectors cosim plots model-sweep datasheet deps tools gds layout layout-png rail rail-static sim-% crossings rtl flow clean
 
 all: tone
 
@@ -47,6 +47,15 @@ layout: tools gds
 # doc/img/rolid_unary.png, the picture of the drawn array
 layout-png: gds
 	klayout -zz -rd gds=build/gds/rolid_unary.gds -rd png=doc/img/rolid_unary.png -r layout/plot_layout.py
+
+# source rise of the drawn unary array above its vss pins (the rail bench alone)
+rail: deps gds
+	$(PYTHON) benches/rail.py --netlist spice/rolid_unary.sp
+
+# The static bench at tt and ss_cold with each unary cell's source lifted by its rail rise,
+# against the same run without it; outside CI
+rail-static: deps tools layout
+	$(PYTHON) benches/rail_static.py --corners tt ss_cold
 
 # Crossed corners, outside CI: each block's shortest bench once at each crossing
 CROSSINGS := ss_cold_high ss_hot_high ff_hot_low ff_cold_low sf_hot_hl sf_hot_lh sf_cold_lh \

@@ -4,7 +4,7 @@ import os
 import pya
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (134, 0)}
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

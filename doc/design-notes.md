@@ -900,3 +900,68 @@ takes 22 % fewer iterations, which
 would save about 9 CPU-minutes of the step bench and its fault runs. At ss_hot with 10 ps the
 two readings are 2.0462 and 2.0450 ns. This change was not made; it needs the crossing in
 `benches/step.py` and a run at every corner.
+
+## Unary array: the sources' return through vss
+
+- Seen: the first drawing of `rolid_unary` (layout/rolid_unary.py at commit b24d6a6) returned
+  the 4.0 mA of its sources through eight 0.94 um Metal1 row rails, joined by one 0.6 um
+  Metal1 strip to a single vss label at the lower right corner. The extraction holds
+  capacitance only, so no simulation saw the drop. The rail bench on that drawing gives unit
+  rises of 19.13 to 42.51 mV (mean 33.84 mV) and a spread of the cells' mean rises of
+  0.898 mV. With each cell's source and body lifted by its mean rise, the static bench at tt
+  gives I_FS 3.479 mA (-13.1 %, row limit 3.88 mA) and INL 1.31 LSB.
+- Fix: each active row's Metal1 rail now has a Metal2 strap over it (2.54 um wide, between the
+  row's first drain track and the previous row's last), and between every two cells'
+  Metal3 collectors a stack of full cut arrays up to TopMetal2: about 47 Via1 cuts on the
+  rail, 122 each of Via2, Via3 and Via4, 64 TopVia1 and 8 or 9 TopVia2, 17 stacks a row.
+  Metal4 and Metal5 straps 7.0 um wide, a TopMetal1 strap 5.96 um and a TopMetal2 strap
+  5.6 um run along each row from side to side, and a 5 um TopMetal2 bar at each side of the
+  array, from the block's bottom edge to the top of the source array, joins the TopMetal2
+  straps. The two bars are the block's vss pins (pin shape and label on TopMetal2); the
+  Metal1 vss label is gone. The block's ground point is the two pins held at one potential.
+- The rail bench (`benches/rail.py`, bench `rail` of `signoff/rolid_unary.toml`) reads the
+  vss net of the built GDS from its labels, grids each of its metal layers (Metal1 0.1 um,
+  Metal2 and Metal3 0.2 um, Metal4 and Metal5 0.4 um, TopMetal1 and TopMetal2 0.8 um, each
+  cell conducting by its drawn coverage), joins the layers at every cut and each source
+  diffusion to its Metal1 through its contact cuts, and injects each cell's current (I_u for
+  each 5 um of source width in the netlist, 16 I_u a cell) evenly over its 16 fingers. The
+  resistances are the typical set of the kit's Magic extraction tech file: Metal1 110,
+  Metal2 to Metal5 88, TopMetal1 18, TopMetal2 11 mohm/sq, a Via1 to Via4 cut 9 ohm, a
+  TopVia1 cut 2.2 ohm, a TopVia2 cut 1.1 ohm and a diffusion contact 17 ohm. A unit's rise is
+  that of its source diffusions behind their contacts, of which the 14 contacts of a source
+  strip give about 19 uV. With every pitch doubled the worst rise reads 0.0751 mV and with
+  0.7 times every pitch 0.0758 mV, against 0.0757 mV; halving every pitch moved the first
+  drawing's by 0.3 %. A run takes 16 s of one core and 0.9 GB.
+
+| Drawing, metal | Worst unit rise (mV) | Least unit rise (mV) | Cell spread (mV) | Run |
+|---|---|---|---|---|
+| first drawing, typical | 42.513 | 19.128 | 0.898 | `python3 benches/rail.py --gds GDS --netlist spice/rolid_unary.sp` |
+| strapped, typical | 0.0757 | 0.0658 | 0.0027 | `make rail` |
+| strapped, high (hrhc) | 0.1125 | 0.0979 | 0.0046 | `make rail` with `--metal high` |
+| strapped, left pin alone, typical | 0.1082 | 0.0759 | 0.0027 | the GDS with the right pin's shape and label removed |
+| planted fault `unary_single_cut_stack`, typical | 1.2418 | 1.1855 | 0.0102 | `signoff run signoff/rolid_unary.toml` (faults) |
+
+- The static bench with each cell's source and body on a node held by a voltage source at
+  the cell's mean rise above vss (both arrays, since one extraction stands for A and B),
+  against the same run without it, nominal sample (`make rail-static`, which runs
+  `benches/rail_static.py`: `signoff sim signoff/rolid.toml static --corner C --samples 0`,
+  then the copied run with the lifted cells file in ngspice and `benches/static.py`). The
+  body follows the source because the ptap under each row's rail holds the substrate at the
+  rail's potential; lifting the source alone gave I_FS 3.325 mA for the first drawing.
+
+| Rises of | Corner | I_FS plain (mA) | I_FS lifted (mA) | Change | INL plain (LSB) | INL lifted (LSB) |
+|---|---|---|---|---|---|---|
+| first drawing | tt | 4.00115 | 3.47878 | -13.06 % | 0.0001 | 1.3105 |
+| strapped | tt | 4.00115 | 3.99999 | -0.029 % | 0.0001 | 0.0024 |
+| strapped | ss_cold | 4.00001 | 3.99872 | -0.032 % | 0.0002 | 0.0027 |
+
+- The strapped array's I_FS moves by 0.03 % against the 0.4 % of a millivolt, and its INL by
+  0.003 LSB. The cells' mean rises (0.071 to 0.074 mV) follow the distance of their columns
+  from the bars; the quadrant placement cancels the left-right part, so a single tied bar
+  leaves the spread as it was.
+- Cost: the extraction gives the cascodes' source nodes x0 to x15 245 to 249 fF (x15 275 fF)
+  against 152 to 227 fF before, from the Metal2 strap beside each row's first drain track and
+  the straps above, and vbn 145 fF more to vss. `outp` gains 0.13 fF; the
+  row `output_capacitance` reads 153.7 fF at ss_cold. DRC took 39 s against 19 s, and
+  `make layout` 20 s against 9 s. The whole-DAC benches (step, settling,
+  power, driver, model) were not rerun with the new extraction.
