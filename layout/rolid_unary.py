@@ -53,6 +53,8 @@ RAIL = (-1.67, -0.73)
 STRAP = (-2.6, -0.06)
 UPPER = {"metal4": 3.5, "metal5": 3.5, "topmetal1": 2.98, "topmetal2": 2.8}
 BAR_WIDTH = 5.0
+# a collector's half width and the 0.24 um that a wide Metal3 keeps from it
+COLLECTOR_CLEAR = 0.39
 
 LEFT = -PITCH - 1.2
 RIGHT = COLUMNS * PITCH + UNIT_WIDTH + 1.2
@@ -112,10 +114,7 @@ class Drawing:
         """Array of cuts filling the box, their enclosure kept from its edges."""
         size, wide, space, margin = CUTS[layer]
         ny = int((y2 - y1 - 2 * margin - size) / (size + space) + 1e-6) + 1
-        if ny > 3:
-            space_x = wide
-        else:
-            space_x = space
+        space_x = wide if ny > 3 else space
         nx = int((x2 - x1 - 2 * margin - size) / (size + space_x) + 1e-6) + 1
         for i in range(nx):
             for j in range(ny):
@@ -185,9 +184,9 @@ def draw_source_array(d):
 def segments():
     """x spans of the vss stacks along a row: the Metal3 room between the cells' collectors."""
     edges = [cell * PITCH + COLLECTOR for cell in range(COLUMNS)]
-    spans = [(-PITCH, edges[0] - 0.39)]
-    spans += [(a + 0.39, b - 0.39) for a, b in zip(edges, edges[1:])]
-    spans.append((edges[-1] + 0.39, RIGHT - 0.5))
+    spans = [(-PITCH, edges[0] - COLLECTOR_CLEAR)]
+    spans += [(a + COLLECTOR_CLEAR, b - COLLECTOR_CLEAR) for a, b in zip(edges, edges[1:])]
+    spans.append((edges[-1] + COLLECTOR_CLEAR, RIGHT - 0.5))
     return spans
 
 
