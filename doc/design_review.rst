@@ -299,10 +299,20 @@ Review of the landed design
      - Fix
      - Covered by
    * - L1
-     - @L1_CASE@
+     - The drawn ``rolid_unary`` returned its 4.0 mA through eight 0.94 um Metal1 row rails
+       joined by one 0.6 um Metal1 strip to a single vss pin: 19 to 43 mV of source rise, and
+       with each cell's source lifted by its mean rise the static bench at tt gave I_FS
+       3.48 mA and INL 1.31 LSB. The extraction holds capacitance only, so every row passed.
      - high
-     - @L1_FIX@
-     - @L1_COVER@
+     - Each row's rail strapped to TopMetal2 through Metal2 to TopMetal1 by full cut arrays
+       between the cells' collectors (17 stacks a row), the TopMetal2 straps joined by a vss
+       pin bar at each side of the array. Worst unit rise 0.076 mV, cell spread 0.003 mV at
+       typical metal; lifted by these rises the static bench moves I_FS by -0.03 % and INL by
+       +0.003 LSB at tt and ss_cold.
+     - Bench ``rail`` of ``signoff/rolid_unary.toml`` with rows ``rail_rise`` (at most 1 mV)
+       and ``rail_spread`` (at most 0.1 mV); planted fault ``unary_single_cut_stack`` caught
+       by ``rail_rise`` (1.24 mV); test ``tests/test_rail.py``; the lifted static runs
+       (``make rail-static``) in the design notes.
    * - L2
      - The systematic A/B difference that sets the worst SFDR had no figure: one extraction
        stands for both arrays, one ideal ck node feeds all 42 drivers, and ``ab_gain_sigma``
@@ -406,14 +416,16 @@ Review of the repair plan
      - The reference ground sits where equal returns of A and B meet, tied there by at most
        0.8 ohm (README, Connecting vss). The core's rail solve, A against B, comes with the
        floorplan.
-     - @P1_COVER@
+     - README, Connecting vss; the core's rail solve (A against B at most 25 uV) is open
+       until the core is drawn.
    * - P2
      - Cuts dominate the rise, and a fault of strap vias left out on one side moves the worst
        rise by only 63 uV.
      - medium
      - The rail bench takes the kit's cut and contact resistances; the planted fault is one cut
        a level where the straps change metal.
-     - @P2_COVER@
+     - Bench ``rail`` (cut and contact resistances read from the kit's extraction tech
+       file); planted fault ``unary_single_cut_stack`` caught by ``rail_rise``.
    * - P3
      - ``driver_delay`` had no room for the gp/gn wire and the drawn driver's wiring with the
        data at the decoder's latest time.

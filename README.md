@@ -47,7 +47,21 @@ netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. 
 ![rolid_unary](doc/img/rolid_unary.png)
 
 The drawn `rolid_unary` (`make layout-png`): the source array with its dummy ring above, one
-column a cell with the cascode and switch pair below, and the outp and outn buses.
+column a cell with the cascode and switch pair below, the outp and outn buses, and the vss
+straps (Metal2 over each row's rail, cut stacks up to TopMetal2 between the cells, and a
+TopMetal2 bar at each side, which are the vss pins).
+
+### Connecting vss
+
+The block's ground point is its two vss pins, the 5 um TopMetal2 bars along the left and right
+edges of the array. An integrator must tie both bars along their whole length to a wide
+TopMetal2 ground strap of the core, so that the sources' 4.0 mA return from both sides, and tie
+no other vss shape. The bias reference's vss must reach that strap at the point where the
+equal returns of A and B meet, on the core's mirror axis, by at most 0.8 ohm, and never through
+either array's bar, because its line carries iref and 11 ohm of it would move every cell by
+0.55 %. The bench `rail` of `signoff/rolid_unary.toml` computes every unit's source rise above
+the pins from the drawn shapes and the kit's typical sheet, via and contact resistances: 0.076
+mV at worst and 0.003 mV between the cells' means (0.108 mV with one bar tied alone).
 
 ## Floorplan and wire loads
 
