@@ -913,45 +913,56 @@ two readings are 2.0462 and 2.0450 ns. This change was not made; it needs the cr
   by about 20 ps; the late data adds about 6 ps (the edge with early data gave 499.5 ps). At
   ss_hot the set input fell 0.25 ns after ck, behind a tail that ck, rising in 311 ps from 10
   to 90 %, turns on slowly.
-- Fix: the tail is 16 um, the output latch's feedback PMOS 2 um, and the clock buffer's output
-  PMOS 240 um, which carries the doubled tail load. The bench now takes the first data change
-  at 150 ps, against which `clock_pulse_hold` is judged, and every later one at the routed
-  decoder's latest time for the run's `vddd` plus the clock cell's delay (1.05, 0.66 and
-  0.46 ns after the falling clk at the driver's input for 1.08, 1.2 and 1.32 V). It prints
-  the earliest and latest change as `data_early_ns` and `data_late_ns`.
+- Fix: the tail is 16 um, and the clock buffer's output PMOS 240 um, which carries the doubled
+  tail load, with its pulse-end devices scaled to it (XPK 80 um, XB3N 45 um). The bench now
+  takes the first data change at 150 ps, against which `clock_pulse_hold` is judged, and every
+  later one at the routed decoder's latest time for the run's `vddd` plus the clock cell's
+  delay (1.05, 0.66 and 0.46 ns after the falling clk at the driver's input for 1.08, 1.2 and
+  1.32 V). It prints the earliest and latest change as `data_early_ns` and `data_late_ns`.
 
 Attempts at ss_hot, the first supply run (vdd 2.25 V, vddd 1.08 V), each a scratch copy of the
 driver bench's deck with one block changed (`signoff sim signoff/rolid.toml driver --corner
 ss_hot`, then the same deck by hand):
 
-| Attempt | clk to ck (ps) | ck to crossing (ps) | clk to crossing (ps) | Crossing margin (V) |
-|---|---|---|---|---|
-| earlier cut | 417.9 | 505.8 | 891.7 | 0.250 |
-| set PMOS 20 um | 417.9 | 508.9 | 894.8 | 0.265 |
-| feedback PMOS 2 um | 417.9 | 496.3 | 882.3 | 0.239 |
-| tail 12 um | 450.2 | 483.7 | 901.6 | 0.252 |
-| clock buffer output 180 um | 405.0 | 500.9 | 874.0 | 0.250 |
-| feedback 2 um, tail 12 um, output 180 um | 426.7 | 473.0 | 867.7 | 0.241 |
-| feedback 2 um, tail 12 um, output 240 um | 423.5 | 470.1 | 861.9 | 0.241 |
-| feedback 2 um, tail 10 um, output 180 um | 416.3 | 482.0 | 866.3 | 0.241 |
-| feedback 2 um, tail 16 um, output 240 um (kept) | 441.7 | 457.1 | 866.7 | 0.243 |
-| as the one before, set stacks 9 um | 423.1 | 499.2 | 890.5 | 0.242 |
+| Attempt | clk to ck (ps) | ck to crossing (ps) | clk to crossing (ps) | Crossing margin (V) | ck pulse (ps) |
+|---|---|---|---|---|---|
+| earlier cut | 417.9 | 505.8 | 891.7 | 0.250 | 766 |
+| set PMOS 20 um | 417.9 | 508.9 | 894.8 | 0.265 | 766 |
+| feedback PMOS 2 um | 417.9 | 496.3 | 882.3 | 0.239 | 766 |
+| tail 12 um | 450.2 | 483.7 | 901.6 | 0.252 | 779 |
+| clock buffer output 180 um | 405.0 | 500.9 | 874.0 | 0.250 | 888 |
+| feedback 2 um, tail 12 um, output 180 um | 426.7 | 473.0 | 867.7 | 0.241 | 927 |
+| feedback 2 um, tail 12 um, output 240 um | 423.5 | 470.1 | 861.9 | 0.241 | 1034 |
+| feedback 2 um, tail 10 um, output 180 um | 416.3 | 482.0 | 866.3 | 0.241 | 909 |
+| feedback 2 um, tail 16 um, output 240 um | 441.7 | 457.1 | 866.7 | 0.243 | 1076 |
+| as the one before, set stacks 9 um | 423.1 | 499.2 | 890.5 | 0.242 | 1035 |
+| as the one before the last, pulse end XPK 80 um, XB3N 45 um | 454.0 | 456.3 | 880.7 | 0.242 | 846 |
+| as the one before, feedback back at 3 um (kept) | 454.0 | 466.2 | 890.6 | 0.252 | 846 |
 
-The kept sizes leave 43 ps under the `driver_delay` row and 52 ps under `clock_delay`. Wider
-set stacks load their own node and were slower, as 8 um were in the second cut. The driver
-bench at every corner (`signoff sim signoff/rolid.toml driver -j 2`):
+Wider set stacks load their own node and were slower, as 8 um were in the second cut. The
+whole-DAC step told the last two rows apart. With the 2 um feedback and the 1.08 ns pulse,
+the step at ss_hot settled in 2.267 ns; the on-gate, held only by its feedback PMOS once the
+fired set input is restored, took a kick of about 6 LSB at the restore, which came 1.4 ns after
+ck. The shorter pulse alone gave 1.563 against 1.555 ns at tt, and the 3 um feedback with it
+1.503 ns at tt and 2.207 ns at ss_hot, where the earlier driver and clock buffer with the same
+wires gave 2.208 ns (step bench decks run by hand with the blocks changed, 10 ps largest step).
+The wires themselves cost about 0.16 ns of settling at ss_hot against the 2.046 ns without
+them. The kept sizes leave 34 ps under both the `driver_delay` and the `clock_delay` rows.
 
-| Corner | ck to crossing (ps) | clk to ck (ps) | Crossing margin (V) | Hold (mV) | Pending (mV) | ck pulse hold (ps) |
-|---|---|---|---|---|---|---|
-| tt | 290.9 | 338.8 | 0.149 | 2.2 | 0.7 | 925 |
-| ss_cold | 334.9 | 399.5 | 0.111 | 1.8 | 0.7 | 791 |
-| ss_hot | 457.1 | 448.2 | 0.190 | 2.3 | 2.5 | 447 |
-| sf_cold | 293.8 | 331.7 | 0.141 | 2.0 | 0.5 | 939 |
-| ff_hot | 350.7 | 304.2 | 0.185 | 2.8 | 1.4 | 827 |
+The driver, step and ramp benches at every corner, before the unary array's vss straps
+(`signoff sim signoff/rolid.toml driver step ramp -j 6`):
 
-Each figure is the worst of the corner's three supply runs; every driver flipped on every
-edge. The clock buffer takes 3.74 mW in the first supply run at ss_hot against 2.54 mW with
-the earlier sizes, because the tails double the ck load (4.95 mW at tt).
+| Corner | ck to crossing (ps) | clk to ck (ps) | Crossing margin (V) | Hold (mV) | Pending (mV) | ck pulse hold (ps) | settle_ns | ramp_err_lsb |
+|---|---|---|---|---|---|---|---|---|
+| tt | 297.5 | 348.8 | 0.161 | 2.1 | 0.5 | 1145 | 1.494 | 0.0043 |
+| ss_cold | 342.3 | 414.4 | 0.124 | 1.7 | 0.5 | 1028 | 1.713 | 0.0044 |
+| ss_hot | 466.2 | 465.5 | 0.203 | 2.0 | 1.9 | 755 | 2.206 | 0.0043 |
+| sf_cold | 300.4 | 343.9 | 0.154 | 1.8 | 0.4 | 1150 | 1.273 | 0.0050 |
+| ff_hot | 358.1 | 314.0 | 0.198 | 2.6 | 1.0 | 1090 | 1.371 | 0.0042 |
+
+Each driver figure is the worst of the corner's three supply runs; every driver flipped on
+every edge. The clock buffer takes 3.94 mW in the first supply run at ss_hot against 2.54 mW
+with the earlier sizes, because the tails double the ck load (5.22 mW at tt).
 
 ## Decoder: mean arrival of sel_a against sel_b
 
