@@ -1138,3 +1138,19 @@ machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
   row `output_capacitance` reads 153.7 fF at ss_cold. DRC took 39 s against 19 s, and
   `make layout` 20 s against 9 s. The whole-DAC benches (step, settling,
   power, driver, model) were not rerun with the new extraction.
+
+## Faults aimed at short benches
+
+The planted no-flip fault (level-shift pull-downs of 2 um) was judged on `settling`, so the
+faults check ran the step bench at five corners after the spec check, 1205 s of run time in the
+clean-clone CI run of 2470a72. It is now judged on `driver_flip`, on the driver bench. Both were
+run on a scratch copy with the patch applied, on the present driver:
+
+| Bench, corner | Figure with the fault | Row |
+|---|---|---|
+| driver, sf_cold | flip_ok 0, hold 2.886 V, pending 2.750 V, ck to crossing 4000 ps (no crossing) | `driver_flip` missed |
+| step, sf_cold | settle_ns 5.275 (the shifter flips late, within the cycle) | `settling` missed |
+
+(`signoff sim signoff/rolid.toml driver --corner sf_cold` and `... step --corner sf_cold` on
+the copy.) The low-crossing fault, run the same way on the driver bench at tt, gives
+cross_margin_v -1.144 V, so `driver_crossing` still catches it with the 16 um tail.
