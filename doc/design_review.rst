@@ -374,7 +374,8 @@ Review of the landed design
      - low
      - The fault entry now names ``driver_flip``, the shortest bench that sees it; its text
        says what each bench shows.
-     - Planted fault ``driver_no_flip_sf_cold`` caught by ``driver_flip``; @L7_RUN@
+     - Planted fault ``driver_no_flip_sf_cold`` caught by ``driver_flip``; the step bench at sf_cold with the fault settles in 5.27 ns,
+       a recorded run (design notes, Faults aimed at short benches).
    * - L8
      - The power bench's tone is four parts stitched end to end, each from an operating point
        and four preamble cycles, and the stitching was tested on written data only.
