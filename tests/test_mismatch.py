@@ -30,20 +30,11 @@ def write(path, e, rows=32):
 @pytest.fixture
 def run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-
-    def go():
-        mismatch.main()
-        return capsys.readouterr().out
-    return go
+    return written.runner(mismatch.main, capsys)
 
 
 def fails(capsys, why):
-    with pytest.raises(SystemExit) as stop:
-        mismatch.main()
-    assert stop.value.code != 0
-    out, err = capsys.readouterr()
-    assert written.figures(out) == []
-    assert why in err
+    written.refused(mismatch.main, capsys, why)
 
 
 @pytest.mark.parametrize("high, low", [(0.7, -0.5), (0.5, -0.7)])

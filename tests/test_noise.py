@@ -39,20 +39,11 @@ def write(folder, temp_c=27.0, in_pa=20.0, src_pa=12.0, flicker=0.5, zt=25.0, f=
 def run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-
-    def go():
-        noise.main()
-        return capsys.readouterr().out
-    return go
+    return written.runner(noise.main, capsys)
 
 
 def fails(capsys, why):
-    with pytest.raises(SystemExit) as stop:
-        noise.main()
-    assert stop.value.code != 0
-    out, err = capsys.readouterr()
-    assert written.figures(out) == []
-    assert why in err
+    written.refused(noise.main, capsys, why)
 
 
 def test_core_noise_and_its_parts(tmp_path, run):

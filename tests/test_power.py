@@ -81,20 +81,11 @@ def run(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-
-    def go():
-        power.main()
-        return capsys.readouterr().out
-    return go
+    return written.runner(power.main, capsys)
 
 
 def fails(capsys, why):
-    with pytest.raises(SystemExit) as stop:
-        power.main()
-    assert stop.value.code != 0
-    out, err = capsys.readouterr()
-    assert "p_mw" not in out
-    assert why in err
+    written.refused(power.main, capsys, why, "p_mw")
 
 
 def test_power_figures(tmp_path, run):

@@ -45,20 +45,11 @@ def run(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-
-    def go():
-        ramp.main()
-        return capsys.readouterr().out
-    return go
+    return written.runner(ramp.main, capsys)
 
 
 def fails(capsys, why):
-    with pytest.raises(SystemExit) as stop:
-        ramp.main()
-    assert stop.value.code != 0
-    out, err = capsys.readouterr()
-    assert "ramp_err_lsb" not in out
-    assert why in err
+    written.refused(ramp.main, capsys, why, "ramp_err_lsb")
 
 
 def test_exact_ramp(tmp_path, run):

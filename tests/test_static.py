@@ -49,20 +49,11 @@ def table(path, holder, iu=IU, errors=None, offset=0.0, icore=0.3e-3, **headroom
 def run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-
-    def go():
-        static.main()
-        return capsys.readouterr().out
-    return go
+    return written.runner(static.main, capsys)
 
 
 def fails(capsys, why):
-    with pytest.raises(SystemExit) as stop:
-        static.main()
-    assert stop.value.code != 0
-    out, err = capsys.readouterr()
-    assert written.figures(out) == []
-    assert why in err
+    written.refused(static.main, capsys, why)
 
 
 def test_ideal_sweeps_give_their_full_scale_offset_and_gain(tmp_path, run):

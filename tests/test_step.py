@@ -71,20 +71,11 @@ def run(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-
-    def go():
-        step.main()
-        return capsys.readouterr().out
-    return go
+    return written.runner(step.main, capsys)
 
 
 def fails(capsys, why):
-    with pytest.raises(SystemExit) as stop:
-        step.main()
-    assert stop.value.code != 0
-    out, err = capsys.readouterr()
-    assert "settle_ns" not in out
-    assert why in err
+    written.refused(step.main, capsys, why, "settle_ns")
 
 
 @pytest.mark.parametrize("rise, fall", [((0.2e-9, 0.15e-9), (0.25e-9, 0.1e-9)),

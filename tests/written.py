@@ -2,6 +2,7 @@
 tests."""
 
 import numpy as np
+import pytest
 
 NBITS = 21
 
@@ -52,3 +53,25 @@ def figure(text, name):
     values = [v for n, v in figures(text) if n == name]
     assert len(values) == 1, f"{name} printed {len(values)} times"
     return values[0]
+
+
+def runner(main, capsys):
+    """A measurement's main, returning what it printed."""
+    def go():
+        main()
+        return capsys.readouterr().out
+    return go
+
+
+def refused(main, capsys, why, figure=None):
+    """main must stop with a non-zero code, print no figure (or not the one named) and give
+    why on stderr."""
+    with pytest.raises(SystemExit) as stop:
+        main()
+    assert stop.value.code != 0
+    out, err = capsys.readouterr()
+    if figure:
+        assert figure not in out
+    else:
+        assert figures(out) == []
+    assert why in err
