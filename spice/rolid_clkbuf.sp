@@ -21,7 +21,7 @@ XNA  na ckd0 vss vss sg13_hv_nmos w=240u l=0.45u ng=48
 XPA  a  b    vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 * pulse end: b rises once a is low, k falls, XNK lets go and XPK raises a
-* 12 um: sets the pulse width, 0.59 to 0.77 ns at ss_hot
+* 12 um: sets the pulse width, 0.65 to 0.85 ns at ss_hot
 XPB  b  a    pb  vdd sg13_hv_pmos w=12u l=0.4u ng=3
 XPB2 pb ckb0 vdd vdd sg13_hv_pmos w=12u l=0.4u ng=3
 * 20 um: on the falling clk, k rises 0.6 ns after ckd0 has fallen (ss_hot)

@@ -33,7 +33,7 @@ netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. 
 | `rolid_unary` | `spice/rolid_unary.sp`, `layout/rolid_unary.py` | One sub-DAC's 16 unary cells: cascoded hv NMOS source of 16 I_u (80u/4u, 320 um2), hv NMOS switch pair (20u/0.45u), dummy ring. Drawn: 16 x 8 unit pairs common-centroid (one quadrant mirrored about both axes), cascodes and switch pairs in one column a cell below, matched drain tracks; 17,021 um2. |
 | `rolid_binary` | `spice/rolid_binary.sp` | Cells of 1, 1, 2, 4, 8 I_u from the same unit device (5u/4u), same current densities. |
 | `rolid_driver` | `spice/rolid_driver.sp` | Latched switch driver: 1.2 V input, level shift to 2.5 V, register on the rising edge of ck, cross-coupled NAND output stage whose outputs cross high (one switch always conducts). |
-| `rolid_clkbuf` | `spice/rolid_clkbuf.sp` | 1.2 V clk to a 2.5 V ck pulse (0.43 to 0.59 ns) for all 42 drivers, its end cut by a series device so that it never races the 1.2 V side. |
+| `rolid_clkbuf` | `spice/rolid_clkbuf.sp` | 1.2 V clk to a 2.5 V ck pulse (0.48 to 0.85 ns) for all 42 drivers, its end cut by a series device so that it never races the 1.2 V side. |
 | `rolid_core` | `spice/rolid_core.sp` | Bias and both sub-DACs' arrays (parent). |
 | `rolid_top` | `spice/rolid_top.sp` | `rolid_core`, 42 drivers, clock buffer (parent). |
 | `rolid_decoder` | `rtl/rolid_decoder.sv`, `flow/` | TRI-DEMRZ selection in SystemVerilog: PRBS31 from the dense seed, 10 steps a clock, rotation, balanced zero, a full-period stage on the rising clk and a falling-edge retime; asynchronous reset puts both sub-DACs at their zero. 116 registers, 456 kit cells; routed by the stock flow on a 175 um die. |
@@ -116,16 +116,18 @@ currents and prints the rms difference `rms_lsb`. `make model-sweep` runs 20 ton
 ## Decoder timing
 
 The decoder computes `sel` in a full-period stage on the rising `clk` and retimes it on the
-falling `clk`; the drivers take it on the next rising `ck`, 0.30 to 0.42 ns after `clk`. The
-drivers' level shift sets the latest `sel` arrival: at ss_hot the data must reach a driver
-1.08 ns after the falling `clk` for `driver_delay` to stay within 500 ps (driver bench with the
-data delayed, five corners, in the design notes). `flow/constraint.sdc` asks `sel` to settle
-1.02 ns after the falling `clk` at the slow library, and to hold past the end of the `ck` pulse.
-The routed decoder changes `sel` 0.53 to 0.66 ns after the falling `clk` at the typical library,
-0.82 to 1.02 ns at the slow one and 0.36 to 0.45 ns at the fast one (bench `flow`, 5 % derate).
-In the whole-DAC benches d_cosim holds the decoder's outputs back so that `sel` reaches
-`rolid_top` at the latest of these times for the library of the corner's `vddd` (1.08, 1.2 and
-1.32 V), about 1.02, 0.66 and 0.45 ns after the falling `clk`.
+falling `clk`; the drivers take it on the next rising `ck`, 0.28 to 0.47 ns after `clk`.
+`flow/constraint.sdc` asks `sel` to settle 1.02 ns after the falling `clk` at the slow library,
+and to hold past the end of the `ck` pulse. The routed decoder changes `sel` 0.53 to 0.66 ns
+after the falling `clk` at the typical library, 0.82 to 1.02 ns at the slow one and 0.36 to
+0.45 ns at the fast one (bench `flow`, 5 % derate, 50 fF a port), and the mean arrival of the
+21 `sel_a` ports lies 0.74 ps after that of the 21 `sel_b` ports at the slow library. In the
+whole-DAC benches d_cosim holds the decoder's outputs back so that `sel` reaches `rolid_top` at
+the latest of these times for the library of the corner's `vddd` (1.08, 1.2 and 1.32 V), and
+the driver bench changes its data at the same times after its first change. The drivers'
+level shift and the `sel` wire make that latest case the slowest: at ss_hot the drivers take
+466 ps from `ck` to the switch gates' crossing with the data 1.05 ns after the falling `clk`,
+34 ps under the 500 ps row, which is the room left for the drawn driver's own wiring.
 
 ## Results
 
