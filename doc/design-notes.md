@@ -1154,3 +1154,25 @@ run on a scratch copy with the patch applied, on the present driver:
 (`signoff sim signoff/rolid.toml driver --corner sf_cold` and `... step --corner sf_cold` on
 the copy.) The low-crossing fault, run the same way on the driver bench at tt, gives
 cross_margin_v -1.144 V, so `driver_crossing` still catches it with the 16 um tail.
+
+## Step bench: a 50 ps largest step with the band's edge interpolated
+
+The step bench took `settle_ns` as the time of the first point back inside the 0.5 LSB band,
+so its 10 ps largest step set 2000 of its time points. It now takes the band's edge
+interpolated between the last point outside and the next one, and runs at a 50 ps largest step.
+Both readings on the present circuit, the 50 ps runs of `signoff sim signoff/rolid.toml step
+-j 5` and the same decks run again by hand with a 10 ps largest step, both measured with the
+interpolation:
+
+| Corner | settle_ns, 50 ps | settle_ns, 10 ps | Iterations, 50 ps | Iterations, 10 ps |
+|---|---|---|---|---|
+| tt | 1.5075 | 1.5123 | 7861 | 9903 |
+| ss_cold | 1.7277 | 1.7381 | 8175 | 9594 |
+| ss_hot | 2.2312 | 2.2321 | 7395 | 8752 |
+| sf_cold | 1.2819 | 1.2874 | 8661 | 10174 |
+| ff_hot | 1.3851 | 1.3842 | 7710 | 9845 |
+
+The 50 ps step reads up to 10.4 ps early (ss_cold) and 0.9 ps at ss_hot, where the row's
+margin is 269 ps, with 14 to 22 % fewer iterations. The runs shared the machine, so their
+elapsed times (246 to 320 s) do not compare. Taken on the 10 ps run of the step deck at tt and
+ss_hot, the interpolated edge lies 0.6 ps before the first point back inside.
