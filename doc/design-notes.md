@@ -1174,5 +1174,6 @@ interpolation:
 
 The 50 ps step reads up to 10.4 ps early (ss_cold) and 0.9 ps at ss_hot, where the row's
 margin is 269 ps, with 14 to 22 % fewer iterations. The runs shared the machine, so their
-elapsed times (246 to 320 s) do not compare. Taken on the 10 ps run of the step deck at tt and
-ss_hot, the interpolated edge lies 0.6 ps before the first point back inside.
+elapsed times (246 to 320 s) do not compare. On a 10 ps run at tt the interpolated edge lay
+8.4 ps before the first point back inside, and at ss_hot 0.05 ps (1.4948 against 1.5032 ns and
+2.2070 against 2.2070 ns, the driver before the vss straps).
