@@ -380,8 +380,11 @@ Review of the landed design
      - The power bench's tone is four parts stitched end to end, each from an operating point
        and four preamble cycles, and the stitching was tested on written data only.
      - medium
-     - @L8_FIX@
-     - @L8_RUN@
+     - None needed: the 132 cycles run once as one transient give p_top_mw within 0.0007 mW,
+       SFDR within 0.045 dB and SNDR within 0.088 dB of the four parts, so the parts keep
+       their four preamble cycles.
+     - Recorded pair of runs at tt (``make tone``, then ``make tone-continuous``), design
+       notes, Power bench: the four parts against one continuous tone.
    * - L9
      - The decoder's input bridge in d_cosim switched at a fixed 0.6 V, about 3 ps late at
        1.08 V.

@@ -1177,3 +1177,21 @@ margin is 269 ps, with 14 to 22 % fewer iterations. The runs shared the machine,
 elapsed times (246 to 320 s) do not compare. On a 10 ps run at tt the interpolated edge lay
 8.4 ps before the first point back inside, and at ss_hot 0.05 ps (1.4948 against 1.5032 ns and
 2.2070 against 2.2070 ns, the driver before the vss straps).
+
+## Power bench: the four parts against one continuous tone
+
+The tone's four parts each start from an operating point and four preamble cycles, and `vbn`'s
+1.9 MHz decoupling cannot reach its running state in 16 ns. The 132 cycles were run once as one
+transient from part 0's deck (`make tone-continuous` after `make tone`, outside CI, the driver
+with the 2 um feedback and the unary array before its vss straps) and measured over the same
+128 cycles:
+
+| Figure | Four parts | One transient | Difference |
+|---|---|---|---|
+| p_top_mw | 32.8549 | 32.8542 | +0.0007 |
+| sine_sfdr_db | 55.773 | 55.817 | -0.045 |
+| sine_sndr_db | 48.209 | 48.298 | -0.088 |
+
+Both lie within 0.1 mW and 0.2 dB, so the parts keep their four preamble cycles. The single
+transient took 105,860 iterations and 3044 s of elapsed time on a machine shared with up to
+ten other runs, part 0 29,399 iterations and 1140 s.
