@@ -93,7 +93,7 @@ def test_selection_check_fails_a_wrong_or_undecided_bit(tmp_path, flip, level):
 
 def test_selection_check_fails_a_short_or_missing_file(tmp_path):
     rows = ngwave.read_cycles(str(CASES / "vec_ramp.csv"))
-    selection_file(tmp_path / "sel.txt", rows[:10], 1.2)
+    selection_file(tmp_path / "sel.txt", rows[:5], 1.2)
     with pytest.raises(SystemExit):
         ngwave.check_selection(str(tmp_path / "sel.txt"), rows, 1.2)
     with pytest.raises(SystemExit):

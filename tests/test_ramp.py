@@ -14,9 +14,11 @@ VDDD = 1.2
 IU = 4.0e-3 / 255
 CYCLES = ngwave.read_cycles(str(ROOT / "tests" / "cases" / "vec_ramp.csv"))
 I_MID = 4.27e-3
+CODES = [int(r["code"]) for r in CYCLES[1:]]
+STOP = float(CYCLES[-1]["t_edge_ns"]) * 1e-9 + 5e-9
 
 
-def write(folder, errors=None, stop=71e-9, swap=False, gap=None):
+def write(folder, errors=None, stop=STOP, swap=False, gap=None):
     """ramp.txt: each cycle's code held from 0.4 ns after its edge to 0.1 ns after the next,
     a 1 mA glitch in between; errors in code steps by code."""
     t = np.arange(0, stop + 1e-13, 50e-12)
@@ -35,7 +37,7 @@ def write(folder, errors=None, stop=71e-9, swap=False, gap=None):
     clk = np.where((t % 4e-9) < 2e-9, VDDD, 0.0)
     written.write_named(folder / "ramp.txt", {"time": t, "v(clk)": clk, "i(vmp)": i_p,
                                               "i(vmn)": i_n})
-    ts = np.arange(0, 71e-9 + 1e-13, 100e-12)
+    ts = np.arange(0, STOP + 1e-13, 100e-12)
     written.write_named(folder / "selection.txt",
                         {"time": ts, **written.selection(ts, CYCLES, VDDD, change=-0.75e-9)})
 
@@ -60,24 +62,26 @@ def test_exact_ramp(tmp_path, run):
     # 255 I_u
     assert written.figure(out, "ramp_ifs_ma") == pytest.approx(4.0, abs=1e-4)
     saved = np.load(tmp_path / "ramp.npz")
-    assert list(saved["codes"]) == list(range(0, 256, 17))
+    assert list(saved["codes"]) == [0, 36, 73, 109, 146, 182, 219, 255]
 
 
-@pytest.mark.parametrize("errors", [{85: 0.3, 170: -0.4}, {85: -0.4, 170: 0.3}])
-def test_largest_error_and_smallest_step_in_both_orders(tmp_path, run, errors):
+# -0.4 steps at 182 shorten the step from 146 (36 codes); at 73 the step from 36 (37 codes)
+@pytest.mark.parametrize("errors, step", [({73: 0.3, 182: -0.4}, (36 - 0.4) / 36),
+                                          ({73: -0.4, 182: 0.3}, (37 - 0.4) / 37)])
+def test_largest_error_and_smallest_step_in_both_orders(tmp_path, run, errors, step):
     write(tmp_path, errors=errors)
     out = run()
     assert written.figure(out, "ramp_err_lsb") == pytest.approx(0.4, abs=1e-4)
-    assert written.figure(out, "ramp_min_step") == pytest.approx((17 - 0.4) / 17, abs=1e-4)
+    assert written.figure(out, "ramp_min_step") == pytest.approx(step, abs=1e-4)
     assert written.figure(out, "ramp_ifs_ma") == pytest.approx(4.0, abs=1e-4)
 
 
 def test_error_is_against_the_line_through_the_end_points(tmp_path, run):
     # the top level 1.7 code steps high tilts the line: code c is left c 1.7 / 256.7 steps
-    # below it, the largest at code 238
+    # below it, the largest at code 219
     write(tmp_path, errors={255: 1.7})
     out = run()
-    assert written.figure(out, "ramp_err_lsb") == pytest.approx(238 * 1.7 / 256.7, abs=1e-4)
+    assert written.figure(out, "ramp_err_lsb") == pytest.approx(219 * 1.7 / 256.7, abs=1e-4)
     assert written.figure(out, "ramp_min_step") == pytest.approx(255 / 256.7, abs=1e-4)
     assert written.figure(out, "ramp_ifs_ma") == pytest.approx(256.7 * IU * 1e3, abs=1e-4)
 
@@ -88,7 +92,7 @@ def test_swapped_outputs_fail(tmp_path, run, capsys):
 
 
 def test_transient_ending_before_the_last_level_fails(tmp_path, run, capsys):
-    write(tmp_path, stop=69e-9)
+    write(tmp_path, stop=STOP - 7e-9)
     fails(capsys, "before the last level")
 
 

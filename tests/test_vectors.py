@@ -146,7 +146,7 @@ def units(sel):
 def expected_codes(name):
     tone = [int(c) for c in tone_codes(128, 51)]
     return {
-        "ramp": [0] + [17 * i for i in range(16)],
+        "ramp": [0, 0, 36, 73, 109, 146, 182, 219, 255],
         "sine": tone[-4:] + tone,
         "sine_off": tone[-4:] + tone,
         "step": [0, 255, 255, 0, 0],
