@@ -11,9 +11,11 @@ T_NS = 4
 # vector cycles that repeat the one before: the decoder's clock loses the edge before them
 STEP_HELD = (2, 4)
 
-# The tone runs in parts side by side, each from 4 cycles before its share of the record.
-SINE_PARTS = 4
-PREAMBLE = 4
+# The tone runs in parts side by side, each from 2 cycles before its share of the record;
+# the vectors hold 4 cycles before the record.
+SINE_PARTS = 8
+PREAMBLE = 2
+TONE_PREAMBLE = 4
 
 
 def step_cycles():
@@ -83,9 +85,9 @@ def main():
     written = []
     cycles = tridemrz.sine_cycles(True)
     written.append(write_mem("sine", decoder_codes(cycles)))
-    share = (len(cycles) - PREAMBLE) // SINE_PARTS
+    share = (len(cycles) - TONE_PREAMBLE) // SINE_PARTS
     for part in range(SINE_PARTS):
-        first = part * share
+        first = TONE_PREAMBLE - PREAMBLE + part * share
         what = (f"part {part} of the test tone (DEM on): cycles {first}..{first + share + PREAMBLE - 1}, "
                 f"the record's cycles {first + PREAMBLE}..{first + share + PREAMBLE - 1}")
         written.append(write_inc(f"sine_{part}", what, cycles, first=first))

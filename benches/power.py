@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 import ngwave
-from cosim_sets import PREAMBLE, SINE_PARTS
+from cosim_sets import PREAMBLE, SINE_PARTS, TONE_PREAMBLE
 
 sys.path.insert(0, os.getcwd())
 from model import spectrum  # noqa: E402
@@ -43,7 +43,8 @@ def decoder_power(d, cyc, vddd):
 def part_rows(cyc, part):
     """The vectors' cycles of one part of the tone, timed from that part's own start."""
     share = N // SINE_PARTS
-    rows = [dict(r) for r in cyc[part * share:(part + 1) * share + PREAMBLE]]
+    first = TONE_PREAMBLE - PREAMBLE + part * share
+    rows = [dict(r) for r in cyc[first:first + share + PREAMBLE]]
     for k, r in enumerate(rows):
         r["t_edge_ns"] = str(k * T * 1e9 + 2)
     return rows
@@ -78,9 +79,9 @@ def main():
     if not np.isfinite(vddd):
         ngwave.fail("SIGNOFF_VDDD is not set")
     cyc = ngwave.read_cycles("tests/cases/vec_sine.csv")
-    if len(cyc) != N + PREAMBLE or N % SINE_PARTS:
+    if len(cyc) != N + TONE_PREAMBLE or N % SINE_PARTS:
         ngwave.fail(f"vec_sine.csv holds {len(cyc)} cycles, not {N} in {SINE_PARTS} parts "
-                    f"after {PREAMBLE}")
+                    f"after {TONE_PREAMBLE}")
     p_decoder = decoder_power(d, cyc, vddd)
 
     # power over the 128 whole periods, loads excluded; the stimulus cells count in vddd

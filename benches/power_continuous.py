@@ -40,10 +40,19 @@ def stitched(run, cyc, vddd):
     return figures(p, [w[1] for w in windows])
 
 
+def whole_rows(cyc):
+    """The vectors' cycles from part 0's first on, timed from its start."""
+    rows = [dict(r) for r in cyc[power.TONE_PREAMBLE - power.PREAMBLE:]]
+    for k, r in enumerate(rows):
+        r["t_edge_ns"] = str(k * power.T * 1e9 + 2)
+    return rows
+
+
 def continuous(folder, cyc, vddd):
-    ngwave.check_selection(os.path.join(folder, "selection.txt"), cyc, vddd)
+    rows = whole_rows(cyc)
+    ngwave.check_selection(os.path.join(folder, "selection.txt"), rows, vddd)
     w = ngwave.read(os.path.join(folder, "power.txt"))
-    t0 = float(cyc[power.PREAMBLE]["t_edge_ns"]) * 1e-9
+    t0 = float(rows[power.PREAMBLE]["t_edge_ns"]) * 1e-9
     t1 = t0 + power.N * power.T
     if w["time"][-1] < t1 - 1e-12:
         ngwave.fail(f"the continuous transient stops at {w['time'][-1]:.3e} s, before {t1:.3e} s")

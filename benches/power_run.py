@@ -6,7 +6,7 @@ import time
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 import ngwave  # noqa: E402
-from cosim_sets import PREAMBLE, SINE_PARTS  # noqa: E402
+from cosim_sets import PREAMBLE, SINE_PARTS, TONE_PREAMBLE  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 LIBERTY = os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -145,7 +145,8 @@ def top_decks(root, d, header, netlist):
         os.makedirs(folder, exist_ok=True)
         lines = [body[0], f".include {header}", f".include {netlist}"] + body[1:]
         text = "\n".join(lines).replace("@PART@", str(part)).replace("@STOP@", str(stop))
-        text = text.replace("@SKIP@", str(part * (TONE_N // SINE_PARTS)))
+        first = TONE_PREAMBLE - PREAMBLE + part * (TONE_N // SINE_PARTS)
+        text = text.replace("@SKIP@", str(first))
         with open(os.path.join(folder, "power.sp"), "w") as f:
             f.write(text + "\n")
         folders.append(folder)

@@ -15,6 +15,8 @@ VDDD = 1.2
 T = 4e-9
 CYCLES = ngwave.read_cycles(str(ROOT / "tests" / "cases" / "vec_sine.csv"))
 SHARE = power.N // power.SINE_PARTS
+# a part's first cycle less its share's start
+FIRST = power.TONE_PREAMBLE - power.PREAMBLE
 I_MID = 4.27e-3
 AMPLITUDE = 3.9e-3
 OFFSET = 0.5 * power.LSB
@@ -32,12 +34,12 @@ def samples(s):
 
 def held(first_cycle, cycles, stop):
     """A held waveform from cycle first_cycle on: cycle k's sample (its cycle less the
-    preamble) from 1 ps before its edge, the steps 1 ps long."""
-    t, s = [0.0], [first_cycle - power.PREAMBLE]
+    vectors' preamble) from 1 ps before its edge, the steps 1 ps long."""
+    t, s = [0.0], [first_cycle - power.TONE_PREAMBLE]
     for k in range(cycles):
         edge = 2e-9 + k * T
         t += [edge - 2e-12, edge - 1e-12, edge + 2e-9]
-        s += [first_cycle + k - 1 - power.PREAMBLE] + [first_cycle + k - power.PREAMBLE] * 2
+        s += [first_cycle + k - 1 - power.TONE_PREAMBLE] + [first_cycle + k - power.TONE_PREAMBLE] * 2
     t.append(stop)
     s.append(s[-1])
     return np.array(t), np.array(s)
@@ -54,10 +56,10 @@ def write(folder, p_supply=30e-3, i_decoder=-1e-3, part_stop=None, decoder_stop=
         d.mkdir()
         rows = power.part_rows(CYCLES, part)
         full = 2e-9 + T * len(rows) + 1e-9
-        t, s = held(part * SHARE, len(rows), part_stop or full)
+        t, s = held(FIRST + part * SHARE, len(rows), part_stop or full)
         x = samples(s)
-        # the preamble's first 16 ns draw 50 mW more, outside the record
-        early = np.where(t <= 16e-9, 50e-3, 0.0)
+        # the preamble draws 50 mW more, outside the record
+        early = np.where(t <= power.PREAMBLE * T, 50e-3, 0.0)
         if part != missing:
             written.write_named(d / "power.txt", {
                 "time": t, "v(clk)": 0 * t, "i(vmp)": I_MID + x / 2, "i(vmn)": I_MID - x / 2,
@@ -93,9 +95,11 @@ def test_power_figures(tmp_path, run):
     out = run()
     x = samples(np.arange(power.N))
     p_load = 25.0 * np.mean((I_MID + x / 2) ** 2 + (I_MID - x / 2) ** 2)
-    p_supply = 30e-3 + 1.5e-3
-    assert written.figure(out, "p_supply_mw") == pytest.approx(31.5, abs=1e-4)
-    assert written.figure(out, "p_vddd_mw") == pytest.approx(5.75, abs=1e-4)
+    # part p draws 30 + p mW from the supplies and 5 + 0.5 p mW from vddd
+    mean_part = (power.SINE_PARTS - 1) / 2
+    p_supply = 30e-3 + 1e-3 * mean_part
+    assert written.figure(out, "p_supply_mw") == pytest.approx(p_supply * 1e3, abs=1e-4)
+    assert written.figure(out, "p_vddd_mw") == pytest.approx(5 + 0.5 * mean_part, abs=1e-4)
     assert written.figure(out, "p_cells_mw") == pytest.approx(2.0, abs=1e-4)
     assert written.figure(out, "p_load_mw") == pytest.approx(p_load * 1e3, abs=2e-4)
     assert written.figure(out, "p_top_mw") == pytest.approx((p_supply - p_load) * 1e3, abs=2e-4)
@@ -132,8 +136,8 @@ def test_supply_power_of_the_wrong_sign_fails(tmp_path, run, capsys):
 
 
 def test_part_ending_before_its_record_fails(tmp_path, run, capsys):
-    # the record's end is 146 ns; the selection goes on to the last edge
-    write(tmp_path, part_stop=145e-9)
+    # the record's end is one period after the part's last edge; the selection goes on to it
+    write(tmp_path, part_stop=2e-9 + (SHARE + power.PREAMBLE) * T - 1e-9)
     fails(capsys, "part 0: the transient stops")
 
 

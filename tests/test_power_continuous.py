@@ -14,13 +14,15 @@ import written  # noqa: E402
 
 VDDD = test_power.VDDD
 T = test_power.T
+# part p draws 30 + p mW
+PARTS_MEAN = 30e-3 + 1e-3 * (power.SINE_PARTS - 1) / 2
 
 
 def write_continuous(folder, stop=None, p_supply=30e-3):
     """The whole tone in one record, with the same samples as the written parts."""
-    rows = test_power.CYCLES
+    rows = power_continuous.whole_rows(test_power.CYCLES)
     full = 2e-9 + T * len(rows) + 1e-9
-    t, s = test_power.held(0, len(rows), stop or full)
+    t, s = test_power.held(test_power.FIRST, len(rows), stop or full)
     x = test_power.samples(s)
     d = folder / "continuous"
     d.mkdir()
@@ -40,10 +42,9 @@ def at_root(monkeypatch):
 
 def test_stitched_and_continuous_agree_on_the_same_samples(tmp_path, at_root):
     test_power.write(tmp_path)
-    folder = write_continuous(tmp_path, p_supply=31.5e-3)
+    folder = write_continuous(tmp_path, p_supply=PARTS_MEAN)
     parts = power_continuous.stitched(str(tmp_path), test_power.CYCLES, VDDD)
     whole = power_continuous.continuous(str(folder), test_power.CYCLES, VDDD)
-    # the parts draw 30 + 0..3 mW, 31.5 mW on average
     assert parts["p_top_mw"] == pytest.approx(whole["p_top_mw"], abs=1e-4)
     assert parts["sine_sfdr_db"] == pytest.approx(whole["sine_sfdr_db"], abs=1e-3)
     assert parts["sine_sndr_db"] == pytest.approx(whole["sine_sndr_db"], abs=1e-3)
@@ -51,7 +52,7 @@ def test_stitched_and_continuous_agree_on_the_same_samples(tmp_path, at_root):
 
 def test_continuous_power_follows_its_supply(tmp_path, at_root):
     test_power.write(tmp_path)
-    folder = write_continuous(tmp_path, p_supply=33.5e-3)
+    folder = write_continuous(tmp_path, p_supply=PARTS_MEAN + 2e-3)
     parts = power_continuous.stitched(str(tmp_path), test_power.CYCLES, VDDD)
     whole = power_continuous.continuous(str(folder), test_power.CYCLES, VDDD)
     assert whole["p_top_mw"] - parts["p_top_mw"] == pytest.approx(2.0, abs=1e-4)
@@ -78,5 +79,5 @@ def test_deck_runs_to_the_record_end(tmp_path):
                                                  ".endc\n")
     power_continuous.continuous_deck(str(tmp_path), str(tmp_path / "continuous"))
     text = (tmp_path / "continuous" / "power.sp").read_text()
-    assert "tran 10p 531n 0 50p" in text
-    assert 2 + 4 * (power.N + power.PREAMBLE) + 1 == 531
+    assert "tran 10p 523n 0 50p" in text
+    assert 2 + 4 * (power.N + power.PREAMBLE) + 1 == 523

@@ -43,12 +43,15 @@ def write(path, columns):
         np.savetxt(f, np.column_stack([columns[n] for n in names]))
 
 
+FIRST = power.TONE_PREAMBLE - power.PREAMBLE
+
+
 def make_parts(folder, slip=0):
     share = power.N // power.SINE_PARTS
     for part in range(power.SINE_PARTS):
         rows = power.part_rows(CYCLES, part)
         t = np.arange(0, 2e-9 + T * len(rows) + 1e-9, 5e-12)
-        i_d = output(t + (part * share + slip) * T)
+        i_d = output(t + (FIRST + part * share + slip) * T)
         d = folder / f"part{part}"
         d.mkdir()
         write(d / "power.txt", {"time": t, "v(clk)": 0 * t, "i(vmp)": i_d, "i(vmn)": 0 * t,
@@ -62,7 +65,7 @@ def test_parts_take_their_rows_from_their_first_cycle():
     for part in range(power.SINE_PARTS):
         rows = power.part_rows(CYCLES, part)
         assert len(rows) == share + power.PREAMBLE
-        assert rows[0]["n"] == CYCLES[part * share]["n"]
+        assert rows[0]["n"] == CYCLES[FIRST + part * share]["n"]
         assert float(rows[0]["t_edge_ns"]) == 2.0
         assert float(rows[power.PREAMBLE]["t_edge_ns"]) == 2.0 + 4 * power.PREAMBLE
 
@@ -74,7 +77,7 @@ def stitched_error(folder):
         held.append(spectrum.resample(w["time"], w["i(vmp)"], t0, power.N // power.SINE_PARTS,
                                       power.M, T))
     t = np.arange(0, 2e-9 + T * len(CYCLES) + 1e-9, 5e-12)
-    t0 = float(CYCLES[power.PREAMBLE]["t_edge_ns"]) * 1e-9
+    t0 = float(CYCLES[power.TONE_PREAMBLE]["t_edge_ns"]) * 1e-9
     whole = spectrum.resample(t, output(t), t0, power.N, power.M, T)
     return np.max(np.abs(np.concatenate(held) - whole)) / np.max(np.abs(whole))
 
