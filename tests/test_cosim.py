@@ -13,9 +13,11 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import ngwave  # noqa: E402
 
-MADE = ["cosim_ramp.inc", "cosim_ramp.mem", "cosim_sine.mem", "cosim_sine_0.inc",
-        "cosim_sine_1.inc", "cosim_sine_2.inc", "cosim_sine_3.inc", "cosim_step.csv",
-        "cosim_step.inc", "cosim_step.mem", "cosim_step_ref.inc"]
+import cosim_sets  # noqa: E402
+
+MADE = sorted(["cosim_ramp.inc", "cosim_ramp.mem", "cosim_sine.mem", "cosim_step.csv",
+               "cosim_step.inc", "cosim_step.mem", "cosim_step_ref.inc"]
+              + [f"cosim_sine_{part}.inc" for part in range(cosim_sets.SINE_PARTS)])
 
 
 @pytest.fixture(scope="module")
@@ -135,8 +137,9 @@ def test_netlist_fails_an_unknown_cell_or_open_pin(tmp_path):
 
 def test_sine_parts_start_where_the_decoder_is():
     rows = ngwave.read_cycles(str(CASES / "vec_sine.csv"))
-    for part in range(4):
-        first = part * 32
+    share = 128 // cosim_sets.SINE_PARTS
+    for part in range(cosim_sets.SINE_PARTS):
+        first = cosim_sets.TONE_PREAMBLE - cosim_sets.PREAMBLE + part * share
         text = (CASES / f"cosim_sine_{part}.inc").read_text()
         sel_a = int(rows[first]["sel_a"])
         for bit in range(21):

@@ -201,15 +201,22 @@ outside CI on the vector benches) and their figures are in the design notes.
 ## Commands
 
 - `make` converts the 128-sample test tone (99.6 MHz) with the whole DAC at tt, prints SFDR,
-  SNDR and power, and writes the spectrum to `build/spectrum.png`.
+  SNDR and power, and writes the spectrum to `build/spectrum.png`. It runs the tone's four
+  parts and the decoder's transistor run side by side, prints a line as each of them ends,
+  and the decoder's run, whose power the figures include, ends before the parts. @MAKE_TIME@
+- `make tone-continuous`, after `make`, runs the same tone once more as one transient and
+  prints its figures beside the four parts' (outside CI, about four times a part's time on one
+  core).
 - `make test` draws and extracts `rolid_unary`, runs the tests (`pytest`) and the sign-off of
   each configuration in `signoff/` (`rolid_unary.toml`, then `rolid.toml`).
 
 While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, `make vectors`
 regenerates the vector files from the golden model, and `make cosim` the decoder's code streams
 and step set for d_cosim. `make gds` draws the unary array, `make layout` also extracts it,
-`make layout-png` redraws its picture, and `make crossings` runs each block's shortest bench
-at the crossed corners.
+`make layout-png` redraws its picture, `make rail` computes the array's source rises from its
+drawn vss shapes, `make rail-static` runs the static bench at tt and ss_cold with each cell's
+source lifted by its rise, and `make crossings` runs each block's shortest bench at the crossed
+corners.
 
 `make rtl` runs the decoder's RTL bench in Icarus against the golden selection (bench `rtl`),
 and `make flow` runs the kit's stock OpenROAD flow on the decoder into `build/flow`, then
