@@ -1195,3 +1195,23 @@ with the 2 um feedback and the unary array before its vss straps) and measured o
 Both lie within 0.1 mW and 0.2 dB, so the parts keep their four preamble cycles. The single
 transient took 105,860 iterations and 3044 s of elapsed time on a machine shared with up to
 ten other runs, part 0 29,399 iterations and 1140 s.
+
+## Ramp: 8 codes
+
+The ramp bench converted 16 codes (0 to 255 in steps of 17) in a 71 ns transient at each
+corner, 2752 s of run time over the five corners in the clean-clone CI run of d68c9e6, the
+largest share of that run's CPU time after the power bench. It now converts 8 codes (0 to 255
+in steps of 36 or 37, `round(255 i / 7)`) after its preamble cycle, in 39 ns. The end-point
+error against the 0.5 LSB row, 16 codes in that CI run against 8 codes (`signoff sim
+signoff/rolid.toml ramp -j 5`), on the same circuit:
+
+| Corner | ramp_err_lsb, 16 codes | ramp_err_lsb, 8 codes | Iterations, 16 codes | Iterations, 8 codes |
+|---|---|---|---|---|
+| tt | 0.0044 | 0.0042 | 14481 | 7949 |
+| ss_cold | 0.0045 | 0.0042 | 14214 | 7826 |
+| ss_hot | 0.0044 | 0.0041 | 12554 | 6909 |
+| sf_cold | 0.0051 | 0.0051 | 14535 | 8057 |
+| ff_hot | 0.0042 | 0.0044 | 14041 | 7765 |
+
+Every code still takes its own random selection, and `ramp_ifs_ma` is the same to its last
+printed digit at every corner.
