@@ -31,6 +31,8 @@ def read(path):
         data = np.array(rows, dtype=float)
     except ValueError:
         fail(f"unparsed numbers in {path}")
+    if not np.all(np.isfinite(data)):
+        fail(f"non-finite numbers in {path}")
     if data.shape[1] != len(head):
         fail(f"{path}: {len(head)} names but {data.shape[1]} columns")
     return {name: data[:, i] for i, name in enumerate(head)}
@@ -56,7 +58,9 @@ def crossings(t, v, level, up=True):
 def first_cross(t, a, b, t0, t1):
     m = (t >= t0) & (t <= t1)
     tt, s, aa = t[m], a[m] - b[m], a[m]
-    idx = np.nonzero(np.sign(s[:-1]) * np.sign(s[1:]) < 0)[0]
+    # A point exactly on the crossing counts with the low side: a product of signs misses it.
+    above = s > 0
+    idx = np.nonzero(above[:-1] != above[1:])[0]
     if idx.size == 0:
         return None
     i = idx[0]
