@@ -54,11 +54,13 @@ def gates(bits, vdd, clk_ck, up, down, cross, miss, runt):
 
 
 def transient(path, vdd, vddd, clk_ck=120e-12, up=150e-12, down=190e-12, cross=1.6,
-              width=0.6e-9, first=0.15e-9, later=0.615e-9, bumps=(), miss_a=(), miss_b=(),
-              runt_a=(), runt_b=(), stop=STOP, currents=(-120e-6, -50e-6, -400e-6, -300e-6)):
+              late_b=0.0, cross_b=None, width=0.6e-9, first=0.15e-9, later=0.615e-9, bumps=(),
+              miss_a=(), miss_b=(), runt_a=(), runt_b=(), stop=STOP,
+              currents=(-120e-6, -50e-6, -400e-6, -300e-6)):
     """driver_tranN.txt: clk at the bench's edges, ck width seconds long clk_ck after each,
     the first data change first seconds after its falling clk and every later one later,
-    bumps (gate, time, volts) added to the gates, constant supply currents."""
+    xdb's gates crossing late_b later and at cross_b, bumps (gate, time, volts) added to the
+    gates, constant supply currents."""
     clk = [(0.0, 0.0)]
     for te in EDGES:
         for t_mid, v in ((te, vddd), (te + TPER / 2, 0.0)):
@@ -74,7 +76,8 @@ def transient(path, vdd, vddd, clk_ck=120e-12, up=150e-12, down=190e-12, cross=1
         da += [(tc - EDGE / 2, vddd * DATA_A[n - 1]), (tc + EDGE / 2, vddd * DATA_A[n])]
     bits_b = [1 - b for b in DATA_A]
     gpa, gna = gates(DATA_A, vdd, clk_ck, up, down, cross, miss_a, runt_a)
-    gpb, gnb = gates(bits_b, vdd, clk_ck, up, down, cross, miss_b, runt_b)
+    gpb, gnb = gates(bits_b, vdd, clk_ck, up + late_b, down + late_b,
+                     cross if cross_b is None else cross_b, miss_b, runt_b)
     shapes = {"v(clk)": clk, "v(ck)": ck, "v(da)": da,
               "v(gpa)": gpa, "v(gna)": gna, "v(gpb)": gpb, "v(gnb)": gnb}
 
@@ -140,17 +143,20 @@ def fails(capsys, why):
 
 
 def test_one_bench_gives_its_delays_crossing_and_timing(tmp_path, run):
+    # gp rising crosses 150 ps after ck, gp falling 190 ps, xdb's 10 ps later and at 1.5 V:
+    # xda and xdb flip opposite ways, 50 ps apart as xda rises and 30 ps as it falls
+    given = dict(late_b=10e-12, cross_b=1.5)
     # runs 1 and 2 draw other currents: the powers are run 0's
-    bench(tmp_path, runs=({}, dict(currents=(-1e-3,) * 4), dict(currents=(-2e-3,) * 4)))
+    bench(tmp_path, runs=(given, dict(given, currents=(-1e-3,) * 4),
+                          dict(given, currents=(-2e-3,) * 4)))
     out = run()
     assert written.figure(out, "clk_ck_ps") == pytest.approx(120.0, abs=0.06)
-    # gp rising crosses 150 ps after ck, gp falling 190 ps: A and B flip opposite ways
-    assert written.figure(out, "ck_cross_ps") == pytest.approx(190.0, abs=0.06)
-    assert written.figure(out, "delay_ps") == pytest.approx(310.0, abs=0.06)
-    assert written.figure(out, "rise_fall_skew_ps") == pytest.approx(40.0, abs=0.06)
-    assert written.figure(out, "cross_v") == pytest.approx(1.6, abs=1e-4)
+    assert written.figure(out, "ck_cross_ps") == pytest.approx(200.0, abs=0.06)
+    assert written.figure(out, "delay_ps") == pytest.approx(320.0, abs=0.06)
+    assert written.figure(out, "rise_fall_skew_ps") == pytest.approx(50.0, abs=0.06)
+    assert written.figure(out, "cross_v") == pytest.approx(1.5, abs=1e-4)
     assert written.figure(out, "ton_v") == pytest.approx(0.75, abs=2e-4)
-    assert written.figure(out, "cross_margin_v") == pytest.approx(0.85, abs=2e-4)
+    assert written.figure(out, "cross_margin_v") == pytest.approx(0.75, abs=2e-4)
     assert written.figure(out, "flip_ok") == 1
     assert written.figure(out, "hold_glitch_v") == pytest.approx(0.0, abs=1e-4)
     assert written.figure(out, "pending_glitch_v") == pytest.approx(0.0, abs=1e-4)
