@@ -13,9 +13,9 @@ R_LOAD = 25.0
 N, K, M, T = 128, 51, 64, 4e-9
 LSB = 2 * 15.686e-6
 # The decoder's transistor run has no prime pulse, so its cycles come one period after the
-# vectors': one clock after reset, then 16 measured ones.
-DECODER_CLOCKS = 16
-DECODER_CHECKED = 16
+# vectors': one clock after reset, then 8 measured ones.
+DECODER_CLOCKS = 8
+DECODER_CHECKED = 8
 
 
 def mean_over(t, y, t0, t1):

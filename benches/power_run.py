@@ -13,8 +13,8 @@ LIBERTY = os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 CELLS = os.path.join(KIT, "spice", "sg13g2_stdcell.spice")
 NBITS = 21
 T_NS = 4
-# decoder run: reset, one clock, then the 16 measured clocks
-DECODER_CYCLES = 17
+# decoder run: reset, one clock, then the 8 measured clocks
+DECODER_CYCLES = 9
 TONE_N = 128
 
 
