@@ -27,14 +27,14 @@ deps:
 # signoff prints a bench's figures when it ends, so the bench's own log is followed meanwhile.
 TONE_LOG := $(SIMDIR).power/spec/power/tt/command.log
 tone: deps tools layout
-	@echo "power bench at tt: four parts of the tone and the decoder's transistor run side by side"
+	@echo "power bench at tt: eight parts of the tone and the decoder's transistor run side by side"
 	@mkdir -p build; rm -f $(TONE_LOG); \
 	  $(SIGNOFF) sim $(CONFIG) power --corner tt > build/tone.log 2>&1 & run=$$!; \
 	  tail -n +1 -F --pid=$$run $(TONE_LOG) 2>/dev/null; \
 	  wait $$run; status=$$?; cat build/tone.log; exit $$status
 	$(PYTHON) benches/plot_spectrum.py $(SIMDIR).power/spec/power/tt build/spectrum.png
 
-# The tone as one continuous transient against its four parts, outside CI, after `make tone`
+# The tone as one continuous transient against its parts, outside CI, after `make tone`
 tone-continuous: deps
 	$(PYTHON) benches/power_continuous.py $(SIMDIR).power/spec/power/tt
 
