@@ -27,7 +27,7 @@ deps:
 # signoff prints a bench's figures when it ends, so the bench's own log is followed meanwhile.
 TONE_LOG := $(SIMDIR).power/spec/power/tt/command.log
 tone: deps tools layout
-	@echo "power bench at tt: eight parts of the tone and the decoder's transistor run side by side"
+	@echo "power bench at tt: four parts of the tone and the decoder's transistor run side by side"
 	@mkdir -p build; rm -f $(TONE_LOG); \
 	  $(SIGNOFF) sim $(CONFIG) power --corner tt > build/tone.log 2>&1 & run=$$!; \
 	  tail -n +1 -F --pid=$$run $(TONE_LOG) 2>/dev/null; \

@@ -11,10 +11,10 @@ T_NS = 4
 # vector cycles that repeat the one before: the decoder's clock loses the edge before them
 STEP_HELD = (2, 4)
 
-# The tone runs in parts side by side, each from 2 cycles before its share of the record;
-# the vectors hold 4 cycles before the record.
-SINE_PARTS = 8
-PREAMBLE = 2
+# The tone runs in parts side by side, each from 4 cycles before its share of the record,
+# as the vectors hold 4 cycles before the record.
+SINE_PARTS = 4
+PREAMBLE = 4
 TONE_PREAMBLE = 4
 
 

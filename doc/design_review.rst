@@ -46,7 +46,7 @@ Review of the plan
      - The power row could not see the decoder, which d_cosim does not load.
      - medium
      - The power bench synthesises the decoder with the kit's typical Liberty, runs its netlist
-       in kit transistors for 9 clocks of the test tone beside the tone of ``rolid_top``, and
+       in kit transistors for 9 clocks of the test tone beside the four parts of the tone of ``rolid_top``, and
        adds its vddd power over the last 8 (1.850 mW at tt, against 1.849 mW over 16 and
        1.807 mW over 32) to ``p_mw``. The tone itself runs with the decoder in d_cosim.
      - Row ``power`` (``p_decoder_mw`` printed apart); the decoder run's selection is checked

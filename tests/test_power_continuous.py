@@ -79,5 +79,5 @@ def test_deck_runs_to_the_record_end(tmp_path):
                                                  ".endc\n")
     power_continuous.continuous_deck(str(tmp_path), str(tmp_path / "continuous"))
     text = (tmp_path / "continuous" / "power.sp").read_text()
-    assert "tran 10p 523n 0 50p" in text
-    assert 2 + 4 * (power.N + power.PREAMBLE) + 1 == 523
+    stop = 2 + 4 * (power.N + power.PREAMBLE) + 1
+    assert f"tran 10p {stop}n 0 50p" in text

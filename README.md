@@ -40,7 +40,7 @@ netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. 
 | model | `model/dac.py`, `model/blocks.py`, `model/bench.py` | Behavioural model of the output current and the block runs that give its parameters (section Model). |
 | golden selection | `model/tridemrz.py` | TRI-DEMRZ cell selection (hold, zero, PRBS31 with the dense seed, alternation), bit-exact reference for the decoder; writes the vectors in `tests/cases/`. |
 | decoder in the benches | `benches/rolid_cosim.sv`, `benches/top_cosim.inc`, `benches/cosim_sets.py` | `rolid_decoder` in d_cosim (Icarus) with its code stream, reset, a prime pulse that brings cycle 0 to the drivers before their first clock, edges that bring a later part of the tone to its first cycle, and a clock gate for the step bench's held cycles; its 42 outputs change as late after the falling `clk` as the routed decoder's at the library of the corner's `vddd`, and reach `rolid_top` through kit sg13g2_buf_4 cells. |
-| decoder in transistors | `benches/power_run.py`, `benches/decoder_netlist.py` | The power bench synthesises `rolid_decoder` (yosys, the kit's typical Liberty) at run time and simulates its kit-cell netlist for 9 clocks of the test tone (8 measured) beside the eight parts of the tone. |
+| decoder in transistors | `benches/power_run.py`, `benches/decoder_netlist.py` | The power bench synthesises `rolid_decoder` (yosys, the kit's typical Liberty) at run time and simulates its kit-cell netlist for 9 clocks of the test tone (8 measured) beside the four parts of the tone. |
 | spectrum | `model/spectrum.py` | SFDR and SNDR of the continuous output with its hold, DC bin apart. |
 | extraction joiner | `layout/merge_fingers.py` | Joins Magic's finger-by-finger extraction into the drawn devices for simulation. |
 
@@ -201,11 +201,11 @@ outside CI on the vector benches) and their figures are in the design notes.
 ## Commands
 
 - `make` converts the 128-sample test tone (99.6 MHz) with the whole DAC at tt, prints SFDR,
-  SNDR and power, and writes the spectrum to `build/spectrum.png`. It runs the tone's eight
+  SNDR and power, and writes the spectrum to `build/spectrum.png`. It runs the tone's four
   parts and the decoder's transistor run side by side, prints a line as each of them ends,
   and the decoder's run, whose power the figures include, ends before the parts. @MAKE_TIME@
 - `make tone-continuous`, after `make`, runs the same tone once more as one transient and
-  prints its figures beside the eight parts' (outside CI, about eight times a part's time on
+  prints its figures beside the four parts' (outside CI, about four times a part's time on
   one core).
 - `make test` draws and extracts `rolid_unary`, runs the tests (`pytest`) and the sign-off of
   each configuration in `signoff/` (`rolid_unary.toml`, then `rolid.toml`).

@@ -1059,7 +1059,7 @@ samples 1 and 2) took 0.39 to 0.44 CPU-s before and 1.44 to 1.68 CPU-s now. With
 runs, the 21 runs at tt took 16.5 to 27.1 s of wall time each, two at a time on the shared
 machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
 
-## Power bench: the decoder's transistor run over 16 clocks
+## Power bench: the decoder's transistor run over 16, then 8 clocks
 
 - Seen: the decoder's transistor run measured 32 clocks in one 33-clock transient of 1436 s
   on one thread, which started when the sign-off's queue reached the power row and set the end
@@ -1074,6 +1074,13 @@ machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
   transient, because the constants in `benches/power.py` had stayed at 32; with them at 16,
   the same folder gave p_top_mw 32.855, p_decoder_mw 1.849, p_mw 34.704, sine_sfdr_db 55.773
   and sine_sndr_db 48.209 (`benches/power.py` rerun by hand on the run folder).
+- Then 8: in the clean-clone CI run of d68c9e6 the 17-clock run took 993 s, as long as the
+  tone's parts, 0.10 s an iteration against 0.034 s in a part, because the decoder's 4500 lv
+  transistors are evaluated at every time point. It now runs 9 clocks, reset and one clock,
+  then 8 measured. Over the first 8 measured clocks the same decoder draws 1.8503 mW, both in
+  that CI run's 17-clock transient and in a 9-clock run of its deck (548 s), against 1.8489 mW
+  over 16 and 1.807 mW over 32 clocks: 0.09 % of the 48 mW row apart at most.
+
 ## Unary array: the sources' return through vss
 
 - Seen: the first drawing of `rolid_unary` (layout/rolid_unary.py at commit b24d6a6) returned
@@ -1215,3 +1222,14 @@ signoff/rolid.toml ramp -j 5`), on the same circuit:
 
 Every code still takes its own random selection, and `ramp_ifs_ma` is the same to its last
 printed digit at every corner.
+
+## Power bench: eight parts tried, four kept
+
+To shorten the power bench's wall time, which ends the spec check, the tone was run once as
+eight parts of 16 cycles, each from 2 preamble cycles (144 cycles in all, as with four parts
+of 32 and 4). At tt (`make tone`) the parts took 535 to 549 s side by side on a quiet machine
+and gave p_top_mw 33.1639, sine_sndr_db 48.055 and sine_sfdr_db 55.128, against 33.1637,
+48.088 and 55.892 dBc with four parts in the clean-clone CI run of d68c9e6. In both the worst
+spur is bin 31 (60.5 MHz), which the held quantised tone holds at about -56 dBc, and the eight
+seams moved it by 0.76 dB, more than the 0.2 dB by which four parts agree with one continuous
+transient. The bench keeps four parts of 32 cycles after 4 preamble cycles.
