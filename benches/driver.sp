@@ -123,8 +123,9 @@ let lo = 2m*floor(10*length(above)*(1 - mean(above)) - 50)
 let hi = lo + 0.2
 dc vgt $&lo $&hi 2m
 wrdata driver_ton0.txt i(vdt)
-* 20 ps maximum step: within 0.2 ps and 2 mV of a 5 ps step (ss_hot), in 61 % of its CPU time
-tran 5p 34n 0 20p
+* 50 ps maximum step: every delay within 0.1 ps and every voltage within 0.2 mV of a 20 ps
+* step at the five corners, which lay within 0.2 ps and 2 mV of a 5 ps step (ss_hot)
+tran 5p 34n 0 50p
 wrdata driver_tran0.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) i(vdd_dut) i(vddd_dut)
 + i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
 
@@ -140,7 +141,7 @@ let lo = 2m*floor(10*length(above)*(1 - mean(above)) - 50)
 let hi = lo + 0.2
 dc vgt $&lo $&hi 2m
 wrdata driver_ton1.txt i(vdt)
-tran 5p 34n 0 20p
+tran 5p 34n 0 50p
 wrdata driver_tran1.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) i(vdd_dut) i(vddd_dut)
 + i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
 alterparam vdd = $vdd0
@@ -157,7 +158,7 @@ let lo = 2m*floor(10*length(above)*(1 - mean(above)) - 50)
 let hi = lo + 0.2
 dc vgt $&lo $&hi 2m
 wrdata driver_ton2.txt i(vdt)
-tran 5p 34n 0 20p
+tran 5p 34n 0 50p
 wrdata driver_tran2.txt v(clk) v(ck) v(da) v(gpa) v(gna) v(gpb) v(gnb) i(vdd_dut) i(vddd_dut)
 + i(vdd_cb) i(vddd_cb) v(vdd_dut) v(vddd_dut) v(vdd_cb) v(vddd_cb)
 .endc

@@ -1233,3 +1233,12 @@ and gave p_top_mw 33.1639, sine_sndr_db 48.055 and sine_sfdr_db 55.128, against 
 spur is bin 31 (60.5 MHz), which the held quantised tone holds at about -56 dBc, and the eight
 seams moved it by 0.76 dB, more than the 0.2 dB by which four parts agree with one continuous
 transient. The bench keeps four parts of 32 cycles after 4 preamble cycles.
+
+## Driver bench: a 50 ps largest step
+
+The driver bench runs 15 times in a sign-off, five corners for its rows and ten for the two
+planted driver faults. At a 50 ps largest step (`signoff sim signoff/rolid.toml driver -j 5`)
+against the 20 ps of the clean-clone CI run of d68c9e6, on the same circuit, every delay moved
+by 0.1 ps at most, every crossing margin and gate movement by 0.2 mV at most, and the two
+power reports by 0.6 % at most (p_clkbuf_uw 5245.4 against 5220.4 uW at tt). The five runs
+took 106 to 148 s side by side on a quiet machine, the CI run's 154 to 188 s on a loaded one.
