@@ -93,7 +93,8 @@ capacitance moved between the two output levels. The selection is the golden
 come out of the same code as the vectors and the decoder's bench.
 
 Every parameter comes from block runs of the netlist that signoff hands the bench, at the same
-corner and mismatch sample (`model/blocks.py`), in one command bench run:
+corner and mismatch sample (`model/blocks.py`), in one command bench run of two ngspice
+sessions, a static and a transient block run:
 
 | Parameter | Block run |
 |---|---|
@@ -108,8 +109,9 @@ The bench `model` runs full-scale tones at 5, 20, 40, 60, 80 and 99.5 MHz on 409
 randomization on and off and prints the worst tone's `sfdr_db`, `sndr_db`, `sfdr_off_db` and
 `image_dbc`. It also prints `sfdr_budgeted_db`, the worst tone with the systematic A/B budget
 (0.02 % gain, 2 ps ck arrival) added in the signs that lower it most, and the A/B skew and gain
-that the sample tolerates alone before its SFDR falls to 55 dBc. The bench `agree` sweeps the 64 agreement selections in the same .dc as the cell
-currents and prints the rms difference `rms_lsb`. `make model-sweep` runs 20 tones from 5 to
+that the sample tolerates alone before its SFDR falls to 55 dBc. The bench `agree` sweeps the
+64 agreement selections in the same .dc as the cell currents and prints the rms difference
+`rms_lsb`. `make model-sweep` runs 20 tones from 5 to
 100 MHz on every model sample of the last sign-off and records the results in
 `doc/model_sweep.md` and `doc/model_sweep.csv`.
 
