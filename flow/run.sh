@@ -24,6 +24,9 @@ for folder in logs objects reports results; do
 done
 
 # stock flow through detailed routing, final database and extraction
+# A make that called this script (make -j test) would hand the stock flow its job server
+# through MAKEFLAGS, and the flow's own rules then raced (no rule for 2_1_floorplan.sdc).
+unset MAKEFLAGS MFLAGS MAKELEVEL
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" ROLID_ROOT="$root" \
         WORK_HOME="$out" FLOW_VARIANT=$variant NUM_CORES=2 "$logs/6_report.log" \

@@ -1242,3 +1242,25 @@ against the 20 ps of the clean-clone CI run of d68c9e6, on the same circuit, eve
 by 0.1 ps at most, every crossing margin and gate movement by 0.2 mV at most, and the two
 power reports by 0.6 % at most (p_clkbuf_uw 5245.4 against 5220.4 uW at tt). The five runs
 took 106 to 148 s side by side on a quiet machine, the CI run's 154 to 188 s on a loaded one.
+
+## CI time after the repairs
+
+Clean-clone runs of `.ci/run` on this machine (8 cores, empty HOME), each after the changes
+named:
+
+| Commit | Changes | Wall (s) | CPU (min) | Spec check (s) | Faults check (s) |
+|---|---|---|---|---|---|
+| 2470a72 | before the repairs | 2617 | 194.5 | 1823 | 723 |
+| d68c9e6 | wire loads, faster driver, decoder run of 16 clocks, no-flip fault on the driver bench, step at 50 ps | 1934 | 206.9 | 1456 | 364 |
+| 4e0adef | as d68c9e6, ramp of 8 codes, decoder run of 8 clocks, driver bench at 50 ps | 1820 | 183.9 | 1343 | 336 |
+| @CI3_COMMIT@ | as 4e0adef, the tests and the two sign-offs side by side (`make -j3 test`) | @CI3_WALL@ | @CI3_CPU@ | @CI3_SPEC@ | @CI3_FAULTS@ |
+
+The repairs added CPU time: the wires and the 16 um tails made every `rolid_top` transient
+slower (the tone's parts took 990 to 1019 s in the run of d68c9e6 against 815 to 833 s in that
+of 2470a72), and the model's budgeted records cost about 1 s a run. The cuts that followed
+took 23 CPU-minutes out of the run of d68c9e6. In the run of 4e0adef the spec check's end is
+set by the power bench, which the sign-off's queue reaches after the 100 model runs of the
+`sfdr` and `sndr` rows (at 436 s) and which then takes 894 s. Summed over their runs, the
+model bench took 2039 s, the ramp 1613 s, the static bench 1366 s, the step 1270 s and the
+driver 667 s, and the ten driver runs of the two planted driver faults most of the 336 s of
+the faults check.
