@@ -1264,3 +1264,12 @@ set by the power bench, which the sign-off's queue reaches after the 100 model r
 model bench took 2039 s, the ramp 1613 s, the static bench 1366 s, the step 1270 s and the
 driver 667 s, and the ten driver runs of the two planted driver faults most of the 336 s of
 the faults check.
+
+## Flow under a parallel make
+
+- Seen: with `.ci/run` calling `make -j3 test`, the bench `flow` stopped at once: the stock
+  flow's make found no rule for `2_1_floorplan.sdc` (clean-clone CI run of 3119a95, which
+  otherwise took 1596 s and 168.6 CPU-minutes and signed off everything else).
+- Cause: the sign-off runs `flow/run.sh` under the calling make, whose MAKEFLAGS carry its job
+  server into the stock flow's make, and the flow's rules then ran out of order.
+- Fix: `flow/run.sh` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow.
