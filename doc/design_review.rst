@@ -444,7 +444,10 @@ Review of the repair plan
        one 33-clock run.
      - high
      - The decoder's transistor run measures 16 clocks and runs beside the tone's four parts;
-       the no-flip fault is judged on the driver bench. @P4_FIX@
+       the no-flip fault is judged on the driver bench; the ramp converts 8 codes; the step
+       and driver benches run at a 50 ps largest step; ``.ci/run`` runs the tests and both
+       sign-offs side by side. The clean-clone CI run of 1fb977f took 1537 s and 160.5
+       CPU-minutes.
      - ``.ci/run`` wall and CPU time in the README.
    * - P5
      - The image of a B delay dt was expected at about pi f_in dt; delaying B's pulses gives

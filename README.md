@@ -133,59 +133,63 @@ level shift and the `sel` wire make that latest case the slowest: at ss_hot the 
 
 ## Results
 
-Made by the clean-clone `.ci/run` of commit 2470a72 on 2026-12-20 (empty HOME, this machine
-with 8 cores): 148 tests passed, `signoff run signoff/rolid_unary.toml` SIGNOFF PASS and
-`signoff run signoff/rolid.toml` SIGNOFF PASS (spec 26 of 26 items, faults 4 of 4 caught). Later
-commits change documents, plots and the datasheet, and add `tests/test_power_parts.py` (the
-power bench's parts end to end against one record), for which `benches/power.py` runs its main
-only as a script; rerun on that CI run's folder it prints the same figures. `rolid_unary` is simulated from its
-extraction (capacitance only, fingers joined) in both sub-DACs; the bias, binary cells, drivers
-and clock buffer from their SPICE netlists. The datasheet (`doc/datasheet.md`, `make
-datasheet`) lists every row with its typical and worst value, corner and sample.
+Made by the clean-clone `.ci/run` of commit 1fb977f on 2026-12-21 (empty HOME, this machine
+with 8 cores): 375 tests passed, `signoff run signoff/rolid_unary.toml` SIGNOFF PASS and
+`signoff run signoff/rolid.toml` SIGNOFF PASS (spec 27 of 27 items, faults 4 of 4 caught). Later commits
+change documents, plots and the datasheet only. `rolid_unary` is simulated from its
+extraction (capacitance only, fingers joined) in both sub-DACs; the bias, binary cells,
+drivers and clock buffer from their SPICE netlists, with the floorplan's estimated wires in
+`rolid_top`. The datasheet (`doc/datasheet.md`, `make datasheet`) lists every row with its
+typical and worst value, corner and sample.
 
 | Row (specification) | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
 | `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | ss_hot .. ff_hot | transistors |
-| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 2.046 ns | ss_hot (tt 1.405) | transistors, decoder in d_cosim |
+| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 2.231 ns | ss_hot (tt 1.508) | transistors, decoder in d_cosim |
 | `unary_mismatch` sigma, mean of 20 samples | <= 0.5 % | 0.176 % | tt | transistors |
 | `output_noise` at 10 MHz, midscale | <= 35 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors, .noise estimate |
-| `sfdr` 5 to 100 MHz, 20 samples | >= 55 dBc | 61.59 dBc | ss_cold sample 14 | model |
-| `sndr` 0 to 100 MHz, 20 samples | >= 45 dB | 47.55 dB | ss_hot sample 2 | model |
-| `power`, both supplies, loads excluded | <= 48 mW | 32.01 mW (30.20 rolid_top and stimulus cells, 1.81 decoder) | tt | transistors, decoder in d_cosim and in kit transistors |
+| `sfdr` 5 to 100 MHz, 20 samples | >= 55 dBc | 61.57 dBc | ss_cold sample 14 | model |
+| `sndr` 0 to 100 MHz, 20 samples | >= 45 dB | 47.61 dB | ss_hot sample 2 | model |
+| `power`, both supplies, loads excluded | <= 48 mW | 35.01 mW (33.16 rolid_top and stimulus cells, 1.85 decoder) | tt | transistors, decoder in d_cosim and in kit transistors |
 | `model_agreement`, 64 codes, 5 samples | <= 0.25 LSB | 0.004 LSB | ss_hot sample 5 | model against transistors |
-| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.70 dBc | tt | transistors, decoder in d_cosim |
-| `conversion` 16-code ramp, end-point error | <= 0.5 LSB | 0.005 LSB | sf_cold | transistors, decoder in d_cosim |
+| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.89 dBc | tt | transistors, decoder in d_cosim |
+| `conversion` 8-code ramp, end-point error | <= 0.5 LSB | 0.005 LSB | sf_cold | transistors, decoder in d_cosim |
 | `decoder_bench`, `decoder_reset` | 0, 0 | 0, 0 | | RTL in Icarus |
 | `decoder_slack`, `decoder_route` | >= 0 ns, 0 | +0.0054 ns, 0 | setup at the slow library | routed decoder |
-| `sfdr_stretch` (stretch) | >= 62 dBc | 61.59 dBc, 4 of 100 samples below | ss_cold sample 14 | model, missed |
+| `sfdr_stretch` (stretch) | >= 62 dBc | 61.57 dBc, 4 of 100 samples below | ss_cold sample 14 | model, missed |
 | `static_inl` (stretch), 20 samples | <= 0.5 LSB | 0.188 LSB | tt sample 2 | transistors |
 | `offset` (report), 20 samples | | -0.156 .. 0.112 LSB | tt | transistors |
-| `sfdr_randomization_off` (report) | | 51.67 .. 66.10 dBc | ss_hot .. sf_cold | model |
+| `sfdr_randomization_off` (report) | | 51.66 .. 66.03 dBc | model samples | model |
 
-Every one of the project's own rows is met; the datasheet gives their figures. The model's
-worst SFDR is set by the image at fs/2 - f_in (A/B gain mismatch, design review DR1) in every
-corner's worst sample. The longer sweep of 20 tones over every model sample of the same run
-(`make model-sweep`, recorded in `doc/model_sweep.md`) gives 61.79 dBc at worst (sf_cold), and
-51.61 dBc with randomization off:
+Every one of the project's own rows is met; the datasheet gives their figures. Among them, the
+model's SFDR with the systematic A/B budget added (`sfdr_budgeted`) is 60.04 dBc at worst
+(ss_cold sample 14), and the least A/B skew and gain that a sample tolerates alone before its
+SFDR falls to 55 dBc are 5.67 ps and 0.146 %. The drivers take 466 ps from `ck` to the switch
+gates' crossing at ss_hot with the decoder's latest `sel` (row `driver_delay`, 500 ps), and
+the drawn array's sources rise 0.076 mV at most above its vss pins (row `rail_rise`, 1 mV). The
+model's worst SFDR is set by the image at fs/2 - f_in (A/B gain mismatch, design review DR1)
+in every corner's worst sample. The longer sweep of 20 tones over every model sample of the
+same run (`make model-sweep`, recorded in `doc/model_sweep.md`) is plotted here:
 
 ![model sweep](doc/img/model_sweep.png)
 
 The transistor tone's spectrum (power bench at tt, the decoder in d_cosim, four parts end to
-end) and the 16-code ramp with the decoder in d_cosim (ramp bench at tt):
+end) and the 8-code ramp with the decoder in d_cosim (ramp bench at tt):
 
 ![spectrum](doc/img/sine_tt.png)
 
 ![ramp](doc/img/ramp_tt.png)
 
-`.ci/run` runs `make test`: the tests, the drawn array's configuration, then the whole
-sign-off; it prints the pending list, its wall time and its CPU time. The run above took 2617 s
-of wall time and 194.5 CPU-minutes, over the architecture's 30 minutes and 180 CPU-minutes
-(pending item `ci_time`). The spec check took 1823 s, its end set by the decoder's transistor
-run in the power bench (1436 s from its start at 376 s); the faults check took 723 s after it,
-most of it the step bench at five corners, two at a time, for the planted no-flip fault.
+`.ci/run` runs `make -j3 test`: the tests, the drawn array's configuration and the whole
+sign-off side by side; it prints the pending list, its wall time and its CPU time. The run
+above took 1537 s of wall time and 160.5 CPU-minutes, within the architecture's 30 minutes and
+180 CPU-minutes. The spec check took 1184 s, its end set by the power bench, and the faults
+check 336 s, most of it the driver bench at five corners for each of the two planted driver
+faults. On a machine with 2 cores the same CPU time alone is at least 80 minutes.
 
 The crossed corners (14 crossings of the supply, temperature, process and passive ranges, run
-outside CI on the vector benches) and their figures are in the design notes.
+outside CI on the vector benches before the repairs) and their figures are in the design
+notes.
 
 ## Tools the project needs
 
@@ -205,7 +209,9 @@ outside CI on the vector benches) and their figures are in the design notes.
 - `make` converts the 128-sample test tone (99.6 MHz) with the whole DAC at tt, prints SFDR,
   SNDR and power, and writes the spectrum to `build/spectrum.png`. It runs the tone's four
   parts and the decoder's transistor run side by side, prints a line as each of them ends,
-  and the decoder's run, whose power the figures include, ends before the parts. @MAKE_TIME@
+  and the decoder's run, whose power the figures include, ends before the parts. In the CI run
+  of the Results section the power bench took 13 minutes beside the rest of the sign-off (the
+  decoder's run 517 s, the parts 775 to 791 s).
 - `make tone-continuous`, after `make`, runs the same tone once more as one transient and
   prints its figures beside the four parts' (outside CI, about four times a part's time on
   one core).

@@ -1253,9 +1253,10 @@ named:
 | 2470a72 | before the repairs | 2617 | 194.5 | 1823 | 723 |
 | d68c9e6 | wire loads, faster driver, decoder run of 16 clocks, no-flip fault on the driver bench, step at 50 ps | 1934 | 206.9 | 1456 | 364 |
 | 4e0adef | as d68c9e6, ramp of 8 codes, decoder run of 8 clocks, driver bench at 50 ps | 1820 | 183.9 | 1343 | 336 |
-| @CI3_COMMIT@ | as 4e0adef, the tests and the two sign-offs side by side (`make -j3 test`) | @CI3_WALL@ | @CI3_CPU@ | @CI3_SPEC@ | @CI3_FAULTS@ |
+| 1fb977f | as 4e0adef, the tests and the two sign-offs side by side (`make -j3 test`), the flow's make apart from the calling one | 1537 | 160.5 | 1184 | 336 |
 
-The repairs added CPU time: the wires and the 16 um tails made every `rolid_top` transient
+The last run is within the architecture's 30 minutes and 180 CPU-minutes. The repairs added
+CPU time: the wires and the 16 um tails made every `rolid_top` transient
 slower (the tone's parts took 990 to 1019 s in the run of d68c9e6 against 815 to 833 s in that
 of 2470a72), and the model's budgeted records cost about 1 s a run. The cuts that followed
 took 23 CPU-minutes out of the run of d68c9e6. In the run of 4e0adef the spec check's end is
