@@ -40,47 +40,50 @@ latched switch drivers, each with a level shift from 1.2 V to 2.5 V.
 
 ## Performance
 
-Every figure below comes from one run: signoff run signoff/rolid.toml at commit 2470a72, 2026-12-20 22:24 UTC, verdict PASS. "Typical" is the value at tt on the nominal draw, or the mean of the tt samples where the row is judged on mismatch samples; "worst" names the corner and sample. Stretch and report rows gate nothing.
+Every figure below comes from one run: signoff run signoff/rolid.toml at commit 1fb977f, 2026-12-21 04:37 UTC, verdict PASS. "Typical" is the value at tt on the nominal draw, or the mean of the tt samples where the row is judged on mismatch samples; "worst" names the corner and sample. Stretch and report rows gate nothing.
 
 ### Specification rows
 
 | Row | Limit | Typical | Worst | Where | Source | About |
 |---|---|---|---|---|---|---|
 | `full_scale_current` | 3.88 to 4.12 mA | 4.001 mA | 4.003 mA | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Full-scale differential output current, 4.0 mA within 3%, extracted transistors |
-| `settling` | <= 2.5 ns | 1.405 ns | 2.046 ns | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | Full-scale step settles to 0.5 LSB, from the clock edge, extracted transistors |
+| `settling` | <= 2.5 ns | 1.508 ns | 2.231 ns | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | Full-scale step settles to 0.5 LSB, from the clock edge, extracted transistors |
 | `unary_mismatch` | <= 0.5 % | 0.1761 % | 0.1761 % | tt, mean of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Unary cell current mismatch sigma (per sample: std/mean of the 32 unary cells), extracted transistors |
 | `output_noise` | <= 35 pA/rtHz | 22.88 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Differential output current noise at 10 MHz, midscale, termination excluded, .noise estimate |
-| `sfdr` | >= 55 dBc | 66.18 dBc | 61.59 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | SFDR, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
-| `sndr` | >= 45 dB | 48.71 dB | 47.55 dB | ss_hot sample 2 | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
-| `power` | <= 48 mW | 32.01 mW | 32.01 mW | tt | transistors (rolid_unary extracted, other blocks schematic) | Power from both supplies at 250 MS/s, termination excluded, transistors |
+| `sfdr` | >= 55 dBc | 66.18 dBc | 61.57 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | SFDR, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
+| `sndr` | >= 45 dB | 48.73 dB | 47.61 dB | ss_hot sample 2 | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
+| `power` | <= 48 mW | 35.01 mW | 35.01 mW | tt | transistors (rolid_unary extracted, other blocks schematic) | Power from both supplies at 250 MS/s, termination excluded, transistors |
 | `model_agreement` | <= 0.25 LSB | 0.000146 LSB | 0.00398 LSB | ss_hot sample 5 | transistors (rolid_unary extracted, other blocks schematic) | Model against extracted transistors, static output levels of a 64-code run, rms |
-| `conversion_tt` | >= 50 dBc | 55.7 dBc | 55.7 dBc | tt | transistors (rolid_unary extracted, other blocks schematic) | Main function at typical: the whole DAC, every analog block as transistors, converts the 128-sample test tone (99.6 MHz) with TRI-DEMRZ running; SFDR |
-| `conversion` | <= 0.5 LSB | 0.0043 LSB | 0.005 LSB | sf_cold | transistors (rolid_unary extracted, other blocks schematic) | Main function at every corner: the whole DAC, every analog block as transistors, converts a ramp with TRI-DEMRZ running; largest settled level's error against the end-point line |
+| `conversion_tt` | >= 50 dBc | 55.89 dBc | 55.89 dBc | tt | transistors (rolid_unary extracted, other blocks schematic) | Main function at typical: the whole DAC, every analog block as transistors, converts the 128-sample test tone (99.6 MHz) with TRI-DEMRZ running; SFDR |
+| `conversion` | <= 0.5 LSB | 0.0042 LSB | 0.0051 LSB | sf_cold | transistors (rolid_unary extracted, other blocks schematic) | Main function at every corner: the whole DAC, every analog block as transistors, converts a ramp with TRI-DEMRZ running; largest settled level's error against the end-point line |
 | `decoder_bench` | <= 0 | 0  | 0  | tt | RTL in Icarus | Self-checking bench of the SystemVerilog decoder against the golden selection: sel_a and sel_b bits that differ |
 | `decoder_reset` | <= 0 | 0  | 0  | tt | RTL in Icarus | Reset test in Icarus: decoder output bits unknown (x or z) after reset |
 | `decoder_slack` | >= 0 ns | 0.0054 ns | 0.0054 ns | tt | routed decoder in OpenSTA | Routed decoder: worst setup and hold slack over the slow and fast libraries, 5% derate |
 | `decoder_route` | <= 0 | 0  | 0  | tt | routed decoder in OpenSTA | Routed decoder: routing and design-rule violations after detailed routing |
-| `sfdr_stretch` | >= 62 dBc | 66.18 dBc | 61.59 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR stretch goal, model |
+| `sfdr_stretch` | >= 62 dBc | 66.18 dBc | 61.57 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR stretch goal, model |
 | `static_inl` | <= 0.5 LSB | 0.1216 LSB | 0.1879 LSB | tt sample 2 | transistors (rolid_unary extracted, other blocks schematic) | (stretch or report) Static INL, untrimmed, fixed selection, extracted transistors |
 | `offset` | report | 0.003055 LSB | -0.1557 .. 0.1121 LSB | tt sample 6 .. tt sample 20 | transistors (rolid_unary extracted, other blocks schematic) | (stretch or report) Offset at midscale, untrimmed (report) |
-| `sfdr_randomization_off` | report | 59.73 dBc | 51.67 .. 66.1 dBc | ss_hot sample 9 .. sf_cold sample 11 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR with randomization off, model (report beside randomization on) |
+| `sfdr_randomization_off` | report | 59.93 dBc | 51.66 .. 66.03 dBc | ss_hot sample 9 .. sf_cold sample 3 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR with randomization off, model (report beside randomization on) |
 
 ### Rows of the design
 
 | Row | Limit | Typical | Worst | Where | Source | About |
 |---|---|---|---|---|---|---|
-| `sine_tt_sndr` | >= 44 dB | 48.16 dB | 48.16 dB | tt | transistors (rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz of the whole DAC converting the 128-sample test tone, transistors |
-| `sndr_nominal` | >= 45 dB | 49.03 dB | 49.03 dB | tt | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR of the model on the nominal draw (no mismatch), full-scale tones 5 to 100 MHz, worst tone |
+| `sine_tt_sndr` | >= 44 dB | 48.09 dB | 48.09 dB | tt | transistors (rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz of the whole DAC converting the 128-sample test tone, transistors |
+| `sndr_nominal` | >= 45 dB | 49.05 dB | 49.05 dB | tt | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR of the model on the nominal draw (no mismatch), full-scale tones 5 to 100 MHz, worst tone |
 | `ab_gain_sigma` | <= 0.09 % | 0.05386 % | 0.05386 % | tt, sigma of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Gain difference between sub-DACs A and B, sigma over 20 samples: the image at fs/2 - f_in is half of it (architecture, Budgets, A/B image) |
 | `unary_mismatch_ss_cold` | <= 0.25 % | 0.1924 % | 0.1924 % | ss_cold, mean of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Unary cell current mismatch sigma at ss_cold, mean of 20 samples (architecture, Budgets, Unary mismatch) |
-| `driver_crossing` | >= 0 V | 0.1598 V | 0.1259 V | ss_cold | transistors (rolid_unary extracted, other blocks schematic) | Switch gates cross above the switch's turn-on level, so one switch of a pair always conducts (design review DR9) |
+| `sfdr_budgeted` | >= 55 dBc | 63.69 dBc | 60.03 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | SFDR of the model with the systematic A/B budget added, 0.02 % gain and 2 ps ck arrival, in the signs that lower it most; full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds (architecture, Budgets, A/B systematic) |
+| `ab_skew_tolerance` | report | 6.764 ps | 5.67 .. 7.166 ps | ss_hot sample 12 .. sf_cold sample 15 | model (block runs: rolid_unary extracted, other blocks schematic) | A/B ck arrival difference alone, in its worse sign, at which the model's SFDR over the tones falls to 55 dBc (report; architecture, Budgets, Skew) |
+| `ab_gain_tolerance` | report | 0.2372 % | 0.1462 .. 0.2751 % | ss_cold sample 14 .. tt sample 5 | model (block runs: rolid_unary extracted, other blocks schematic) | A/B gain difference alone, in its worse sign, at which the model's SFDR over the tones falls to 55 dBc (report; architecture, Budgets, A/B systematic) |
+| `driver_crossing` | >= 0 V | 0.1615 V | 0.1239 V | ss_cold | transistors (rolid_unary extracted, other blocks schematic) | Switch gates cross above the switch's turn-on level, so one switch of a pair always conducts (design review DR9) |
 | `driver_flip` | >= 1 | 1  | 1  | tt | transistors (rolid_unary extracted, other blocks schematic) | Every driver takes its new data on every edge, each supply at both extremes (design review DR6) |
 | `driver_state` | >= 1 | 1  | 1  | tt | transistors (rolid_unary extracted, other blocks schematic) | Latch states set before the operating point hold there (no mid-rail latch) |
-| `driver_hold` | <= 0.01 V | 0.0021 V | 0.0027 V | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Switch gates stay within 10 mV of their rails over every clock period that brings no new data, right after flips too (a moving on-gate moves the tail node and I_d) |
-| `driver_pending` | <= 0.01 V | 0.0007 V | 0.0036 V | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | Switch gates stay within 10 mV of their rails from every data change at the driver's input to the next clock edge (the old state is held) |
-| `clock_pulse_hold` | >= 0 ps | 1197.30 ps | 824.4 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | The ck pulse, during which the drivers take their data, ends before the data change at the falling clk |
-| `clock_delay` | <= 500 ps | 318.2 ps | 417.9 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | clk to ck through the clock buffer (architecture, Budgets, Settling) |
-| `driver_delay` | <= 500 ps | 309.5 ps | 479.5 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | ck to the switch-gate crossing (architecture, Budgets, Settling) |
+| `driver_hold` | <= 0.01 V | 0.002 V | 0.0026 V | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Switch gates stay within 10 mV of their rails over every clock period that brings no new data, right after flips too (a moving on-gate moves the tail node and I_d) |
+| `driver_pending` | <= 0.01 V | 0.0005 V | 0.0019 V | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | Switch gates stay within 10 mV of their rails from every data change at the driver's input to the next clock edge (the old state is held) |
+| `clock_pulse_hold` | >= 0 ps | 1145.50 ps | 754.6 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | The ck pulse, during which the drivers take their data, ends before the data change at the falling clk |
+| `clock_delay` | <= 500 ps | 348.8 ps | 465.5 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | clk to ck through the clock buffer (architecture, Budgets, Settling) |
+| `driver_delay` | <= 500 ps | 297.6 ps | 466.1 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | ck to the switch-gate crossing (architecture, Budgets, Settling) |
 
 ### Model sweep
 
