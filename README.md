@@ -169,7 +169,8 @@ gates' crossing at ss_hot with the decoder's latest `sel` (row `driver_delay`, 5
 the drawn array's sources rise 0.076 mV at most above its vss pins (row `rail_rise`, 1 mV). The
 model's worst SFDR is set by the image at fs/2 - f_in (A/B gain mismatch, design review DR1)
 in every corner's worst sample. The longer sweep of 20 tones over every model sample of the
-same run (`make model-sweep`, recorded in `doc/model_sweep.md`) is plotted here:
+same run (`make model-sweep`, recorded in `doc/model_sweep.md`) gives 61.77 dBc at worst
+(ss_cold), and 51.59 dBc with randomization off (ss_hot):
 
 ![model sweep](doc/img/model_sweep.png)
 
