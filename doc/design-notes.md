@@ -838,7 +838,8 @@ rounds, so only the pairs compare:
   crossing figure stayed within 0.5 ps and 0.6 mV, but `p_driver_uw` and `p_clkbuf_uw` moved
   by up to 2.2 % (ff_hot). Against a 5 ps maximum step in the first supply run at ff_hot
   (308.34 and 4400.1 uW), 20 ps gives 308.51 and 4401.6 uW and 100 ps 315.20 and 4498.6 uW,
-  so the coarse step, not the finer one, is off. The step stays at 20 ps. The transient also keeps its 34 ns: the pattern's last two
+  so the coarse step, not the finer one, is off. The step stayed at 20 ps then; it is 50 ps
+since the drivers' resizing (section Driver bench: a 50 ps largest step). The transient also keeps its 34 ns: the pattern's last two
   edges are back-to-back flips, judged like the others, and the power window spans them.
   A transient iteration limit of 40 in place of 10 (itl4) changed no time point, so the
   rejected steps are set by the truncation error.
