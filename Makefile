@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tone tone-continuous test pytest signoff signoff-unary vectors cosim plots model-sweep datasheet deps tools gds layout layout-png rail rail-static sim-% crossings rtl flow clean
+.PHONY: all tone tone-continuous test pytest signoff signoff-leaves vectors cosim plots model-sweep datasheet deps tools gds layout layout-png rail rail-static sim-% crossings rtl flow clean
 
 all: tone
 
@@ -43,23 +43,28 @@ CORNER ?= tt
 sim-%: deps tools layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
-# drawn unary array and its joined extraction, which every simulating target needs
-gds:
+# The drawn leaves and their joined extractions, which every simulating target needs. Magic
+# writes each gate finger as a device; layout/merge_fingers.py joins them into the drawn ones.
+DRAWN := rolid_unary
+gds: $(DRAWN:%=gds-%)
+gds-%:
 	mkdir -p build/gds build/tmp
 	TMPDIR=$(CURDIR)/build/tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp/pycache \
-	  $(LAYOUT_PYTHON) layout/rolid_unary.py build/gds/rolid_unary.gds
+	  $(LAYOUT_PYTHON) layout/$*.py build/gds/$*.gds
 
-layout: tools gds
+layout: tools $(DRAWN:%=extract-%)
+extract-%: gds-%
 	mkdir -p build/extracted
-	$(SIGNOFF) extract signoff/rolid_unary.toml rolid_unary -D fingers= --to build/magic --out build/signoff/magic
-	$(PYTHON) layout/merge_fingers.py build/magic/rolid_unary.spice build/extracted/rolid_unary.fingers.spice
+	$(SIGNOFF) extract signoff/$*.toml $* -D fingers= --to build/magic --out build/signoff/magic-$*
+	$(PYTHON) layout/merge_fingers.py build/magic/$*.spice build/extracted/$*.fingers.spice
 
-# doc/img/rolid_unary.png, the picture of the drawn array
-layout-png: gds
-	klayout -zz -rd gds=build/gds/rolid_unary.gds -rd png=doc/img/rolid_unary.png -r layout/plot_layout.py
+# doc/img/CELL.png, the pictures of the drawn leaves
+layout-png: $(DRAWN:%=png-%)
+png-%: gds-%
+	klayout -zz -rd gds=build/gds/$*.gds -rd png=doc/img/$*.png -r layout/plot_layout.py
 
 # source rise of the drawn unary array above its vss pins (the rail bench alone)
-rail: deps gds
+rail: deps gds-rolid_unary
 	$(PYTHON) benches/rail.py --netlist spice/rolid_unary.sp
 
 # The static bench at tt and ss_cold with each unary cell's source lifted by its rail rise,
@@ -116,11 +121,12 @@ signoff: deps tools layout
 	  echo "signoff run $(CONFIG) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown), $$(date -u '+%Y-%m-%d %H:%M UTC')" > $(RUN)/run-info.txt; \
 	  exit $$status
 
-# The drawn unary array alone: DRC, LVS, its output capacitance and its planted fault.
-signoff-unary: deps tools layout
-	$(SIGNOFF) run signoff/rolid_unary.toml
+# Each drawn leaf alone: DRC, LVS, its own rows and its planted faults.
+signoff-leaves: $(DRAWN:%=signoff-%)
+signoff-%: deps tools layout
+	$(SIGNOFF) run signoff/$*.toml
 
-test: pytest signoff-unary signoff
+test: pytest signoff-leaves signoff
 
 clean:
 	rm -rf build

@@ -1,15 +1,16 @@
 """usage: python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice
 
-Magic writes every gate finger as a device. Fingers on the same nets join into the drawn
-devices (FINGERS); a cell's sixteen source fingers become one device, as in the schematic,
-since eight parallel devices left the static bench's DC sweep to gmin stepping. Dummies with
-a shorted channel become one instance with m.
+Magic writes every gate finger as a device. Fingers of one model and size on the same four
+nets join into one device with ng set to their count, as the schematics draw them; a unary
+cell's sixteen source fingers become one device, since eight parallel devices left the static
+bench's DC sweep to gmin stepping. Dummies with a shorted channel become one instance with m.
+Resistors, capacitors and wiring capacitors pass through as Magic wrote them.
 """
 import re
 import sys
 from collections import defaultdict
 
-FINGERS = {("5u", "4u"): 16, ("2u", "0.5u"): 16, ("10u", "0.45u"): 2}
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("ad", "as", "pd", "ps")
 
 
@@ -26,39 +27,33 @@ def parse(line):
     return name, [drain, gate, source, bulk], model, params
 
 
+def is_mos(line):
+    words = line.split()
+    return line[:1] in "Xx" and len(words) > 6 and words[5] in MOS
+
+
 def merge(lines):
     groups = defaultdict(list)
     others = []
     for line in lines:
-        if line[:1] in "Xx" and len(line.split()) > 6 and "=" in line:
-            name, nets, model, params = parse(line)
-            drain, gate, source, bulk = nets
-            if source != bulk and (drain == bulk or drain > source):
-                drain, source = source, drain
-                params["ad"], params["as"] = params["as"], params["ad"]
-                params["pd"], params["ps"] = params["ps"], params["pd"]
-            key = (drain, gate, source, bulk, model, params["w"], params["l"], params.get("pre_layout", "0"))
-            groups[key].append(params)
-        else:
+        if not is_mos(line):
             others.append(line)
-
-    devices = []
-    for key, fingers in groups.items():
-        drain, gate, source, bulk, model, width, length, pre_layout = key
-        if drain == source:
-            size = len(fingers)
-            devices.append((key, fingers, 1, size))
             continue
-        per_device = FINGERS.get((width, length))
-        if per_device is None or len(fingers) % per_device:
-            sys.exit(f"merge_fingers.py: {len(fingers)} fingers of {width}/{length} on {key[:4]} "
-                     f"do not make whole drawn devices")
-        for start in range(0, len(fingers), per_device):
-            devices.append((key, fingers[start:start + per_device], per_device, 1))
+        name, nets, model, params = parse(line)
+        if "m" in params or "ng" in params and params["ng"] != "1":
+            sys.exit(f"merge_fingers.py: {name} is not one finger ({line.strip()})")
+        drain, gate, source, bulk = nets
+        if source != bulk and (drain == bulk or drain > source):
+            drain, source = source, drain
+            params["ad"], params["as"] = params["as"], params["ad"]
+            params["pd"], params["ps"] = params["ps"], params["pd"]
+        key = (drain, gate, source, bulk, model, params["w"], params["l"], params.get("pre_layout", "0"))
+        groups[key].append(params)
 
     out = []
-    for index, (key, fingers, count, multiplier) in enumerate(devices):
+    for index, (key, fingers) in enumerate(groups.items()):
         drain, gate, source, bulk, model, width, length, pre_layout = key
+        count, multiplier = (1, len(fingers)) if drain == source else (len(fingers), 1)
         sums = {p: sum(value(f[p]) for f in fingers) / multiplier for p in SUMMED}
         total = value(width) * count * 1e6
         extra = f" m={multiplier}" if multiplier > 1 else ""
@@ -78,4 +73,6 @@ def main(source, target):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__.splitlines()[0])
     main(*sys.argv[1:3])
