@@ -1,7 +1,5 @@
 rolid driver bench: clock buffer and two switch drivers on their unary cells, ck load of 42
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .param tper=4n
 .param tedge=50p
 * The first data change comes early, the fast library's clock-to-output of the decoder's

@@ -1,5 +1,4 @@
 * rolid_top bench fixture
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/rolid_top.sp
 .include spice/rolid_core.sp
 

@@ -280,8 +280,6 @@ MAX_STEP = 20e-12
 
 
 def transient_deck(env):
-    stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     per = T_CLOCK
     # clock edges at 0.5, 4.5 and 8.5 ns; the first takes no new data and brings the clock
     # buffer and the drivers into their running state
@@ -294,7 +292,6 @@ def transient_deck(env):
     lines = ["model block run: drivers and their cells, glitch charge, delay and skew",
              f".include {env['HEADER']}",
              f".include {env['NETLIST']}",
-             f".include {stdcells}",
              "",
              "vdd vdd 0 {vdd}",
              "vddd vddd 0 {vddd}",
