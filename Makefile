@@ -45,7 +45,7 @@ sim-%: deps tools layout
 
 # The drawn leaves and their joined extractions, which every simulating target needs. Magic
 # writes each gate finger as a device; layout/merge_fingers.py joins them into the drawn ones.
-DRAWN := rolid_unary
+DRAWN := rolid_unary rolid_bias
 gds: $(DRAWN:%=gds-%)
 gds-%:
 	mkdir -p build/gds build/tmp
@@ -56,7 +56,7 @@ layout: tools $(DRAWN:%=extract-%)
 extract-%: gds-%
 	mkdir -p build/extracted
 	$(SIGNOFF) extract signoff/$*.toml $* -D fingers= --to build/magic --out build/signoff/magic-$*
-	$(PYTHON) layout/merge_fingers.py build/magic/$*.spice build/extracted/$*.fingers.spice
+	$(PYTHON) layout/merge_fingers.py build/magic/$*.spice build/extracted/$*.fingers.spice spice/$*.sp
 
 # doc/img/CELL.png, the pictures of the drawn leaves
 layout-png: $(DRAWN:%=png-%)

@@ -1,10 +1,12 @@
-"""usage: python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice
+"""usage: python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice [SCHEMATIC.sp]
 
 Magic writes every gate finger as a device. Fingers of one model and size on the same four
 nets join into one device with ng set to their count, as the schematics draw them; a unary
 cell's sixteen source fingers become one device, since eight parallel devices left the static
 bench's DC sweep to gmin stepping. Dummies with a shorted channel become one instance with m.
-Resistors, capacitors and wiring capacitors pass through as Magic wrote them.
+Resistors, capacitors and wiring capacitors pass through as Magic wrote them. With the
+schematic given, a joined device takes the name of the schematic's device of the same nets,
+model and size, so that the benches' operating-point probes find it.
 """
 import re
 import sys
@@ -32,7 +34,22 @@ def is_mos(line):
     return line[:1] in "Xx" and len(words) > 6 and words[5] in MOS
 
 
-def merge(lines):
+def schematic_names(path):
+    """Names of the schematic's MOS devices by (nets with drain and source sorted, model, w, l)."""
+    names = {}
+    with open(path) as handle:
+        for line in handle:
+            if not is_mos(line):
+                continue
+            name, (drain, gate, source, bulk), model, params = parse(line)
+            if "m" in params:
+                continue
+            key = (tuple(sorted((drain, source))), gate, bulk, model, value(params["w"]), value(params["l"]))
+            names[key] = name
+    return names
+
+
+def merge(lines, names=None):
     groups = defaultdict(list)
     others = []
     for line in lines:
@@ -51,13 +68,19 @@ def merge(lines):
         groups[key].append(params)
 
     out = []
+    taken = set()
     for index, (key, fingers) in enumerate(groups.items()):
         drain, gate, source, bulk, model, width, length, pre_layout = key
         count, multiplier = (1, len(fingers)) if drain == source else (len(fingers), 1)
         sums = {p: sum(value(f[p]) for f in fingers) / multiplier for p in SUMMED}
         total = value(width) * count * 1e6
         extra = f" m={multiplier}" if multiplier > 1 else ""
-        out.append(f"X{index} {drain} {gate} {source} {bulk} {model} w={total:.6g}u l={length} "
+        match = (tuple(sorted((drain, source))), gate, bulk, model, total * 1e-6, value(length))
+        name = next((n for k, n in (names or {}).items()
+                     if k[:4] == match[:4] and abs(k[4] - match[4]) < 1e-9 * match[4]
+                     and abs(k[5] - match[5]) < 1e-12 and n not in taken), f"Xjoined{index}")
+        taken.add(name)
+        out.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total:.6g}u l={length} "
                    f"ng={count}{extra} " + " ".join(f"{p}={sums[p]:.6g}" for p in SUMMED)
                    + f" pre_layout={pre_layout}\n")
     ends = [i for i, line in enumerate(others) if line.lower().startswith(".ends")]
@@ -65,14 +88,15 @@ def merge(lines):
     return others[:cut] + out + others[cut:]
 
 
-def main(source, target):
+def main(source, target, schematic=None):
     with open(source) as handle:
         lines = handle.readlines()
+    names = schematic_names(schematic) if schematic else None
     with open(target, "w") as handle:
-        handle.writelines(merge(lines))
+        handle.writelines(merge(lines, names))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__.splitlines()[0])
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:])

@@ -8,8 +8,12 @@
 xcr vbn iref xr vss sg13_hv_nmos w=16u l=0.5u ng=8
 
 * reference source, 8 I_u
-* 8 fingers of 5u/4u: the 1-LSB unit device
+* four of the cells' 10u/4u unit pairs, 2 x 2 in the middle of the ring
 xsr xr vbn vss vss sg13_hv_nmos w=40u l=4u ng=8
+
+* dummy ring
+* 12 unit pairs, so the reference's pairs see the cells' surroundings
+xdum vss vbn vss vss sg13_hv_nmos w=10u l=4u ng=2 m=12
 
 * cascode gate shift, vbc = vbn + 0.50 V
 * 3.98 kohm at 125.5 uA. The margin follows the resistor: 0.13 V with the resistor at the
@@ -19,6 +23,11 @@ xrlev iref vbn vss rppd w=1u l=15.2u
 * vbc filter
 * 2 kohm into 2.4 pF and the cascode gates: 20 MHz, absorbs the tails' kickback
 xrf iref vbc vss rppd w=1u l=7.5u
+
+* dummy strips beside the two
+xrdum vss vss vss rppd w=1u l=15.2u m=2
+
+* vbc decoupling
 xcvbc vbc vss cap_cmim w=40u l=40u
 
 * vbn decoupling
