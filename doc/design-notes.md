@@ -1275,3 +1275,32 @@ the faults check.
 - Cause: the sign-off runs `flow/run.sh` under the calling make, whose MAKEFLAGS carry its job
   server into the stock flow's make, and the flow's rules then ran out of order.
 - Fix: `flow/run.sh` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow.
+
+## Drawing rolid_bias
+
+- Plan: `layout/rolid_bias.py` draws the reference's eight 5u/4u fingers as four of the unary
+  array's 10u/4u unit pairs, 2 by 2 in a ring of twelve dummy pairs, with the unary array's
+  gate bars, vbn and vss rails and substrate ties. Being one device, the four pairs are
+  common-centroid about the ring's centre. The reference cascode is one nmosHV of eight 2u/0.5u
+  fingers below the ring, its gate bar on the far side from its combs so that the iref line
+  leaves under them. The level-shift and filter strips of rppd stand left of the ring between
+  two dummy strips of the level shift's length, and the two MIMs below, with a 6 um gap
+  between them on the block's axis.
+- Rails: each row's vss rail is strapped in Metal2 and stacked up to TopMetal1 along the whole
+  strap, clear of the xr collector, and the TopMetal1 straps join a TopMetal2 spine on the
+  axis, which is the vss pin. The MIMs' bottom plates join the spine through Metal5 in the gap.
+  `python3 benches/rail.py --gds build/gds/rolid_bias.gds --cell rolid_bias` (the bench
+  `rail` of `signoff/rolid_bias.toml`) gives a worst rise of the reference's sources of
+  0.0832 mV at 125.5 uA, against the row `reference_rail_rise` of 0.1 mV. With the stacks at
+  the spine alone the first drawing gave 0.1095 mV; stacks along the whole strap fixed it.
+- LVS: the dummy strips first had their ends on substrate ties only, and the check refused
+  devices that reach their net only through the substrate. A Metal1 bar beside each dummy
+  joins both its ends to the bottom dummy row's vss rail, which runs on under the strips; the
+  vbn spine moved to Metal2 for that rail to pass.
+- DRC: TopMetal1 leads of 1 um to the MIMs' top plates were under the 1.64 um minimum width;
+  they are 1.7 um.
+- Extraction: Magic writes each rppd body as a floating node with about 3 fF to vss and a few
+  tenths of a fF to its neighbours; the netlist keeps it as Magic wrote it.
+- In place, at tt with the extraction (`signoff sim signoff/rolid.toml static --corner tt
+  --samples 2`): I_FS 4.0011 mA, the reference's headroom 226.8 mV. `signoff sim
+  signoff/rolid.toml noise --corner ff_hot` gives 23.986 pA/rtHz, as with the schematic.
