@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tone tone-continuous test pytest signoff signoff-leaves vectors cosim plots model-sweep datasheet deps tools gds layout layout-png rail rail-static sim-% crossings rtl flow clean
+.PHONY: all driver-ck-load tone tone-continuous test pytest signoff signoff-leaves vectors cosim plots model-sweep datasheet deps tools gds layout layout-png rail rail-static sim-% crossings rtl flow clean
 
 all: tone
 
@@ -45,7 +45,7 @@ sim-%: deps tools layout
 
 # The drawn leaves and their joined extractions, which every simulating target needs. Magic
 # writes each gate finger as a device; layout/merge_fingers.py joins them into the drawn ones.
-DRAWN := rolid_unary
+DRAWN := rolid_unary rolid_clkbuf
 gds: $(DRAWN:%=gds-%)
 gds-%:
 	mkdir -p build/gds build/tmp
@@ -71,6 +71,11 @@ rail: deps gds-rolid_unary
 # against the same run without it; outside CI
 rail-static: deps tools layout
 	$(PYTHON) benches/rail_static.py --corners tt ss_cold
+
+# ck input capacitance of one schematic driver at tt, which sets the load of the clock
+# buffer's own bench (benches/clkbuf_delay.sp); outside signoff
+driver-ck-load:
+	ngspice -b benches/driver_ck_load.sp | grep -E '^ck_(rise|fall)_ff'
 
 # Crossed corners, outside CI: each block's shortest bench once at each crossing
 CROSSINGS := ss_cold_high ss_hot_high ff_hot_low ff_cold_low sf_hot_hl sf_hot_lh sf_cold_lh \

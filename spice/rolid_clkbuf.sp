@@ -13,7 +13,8 @@ XI2N ckd0 ckb0 vss  vss  sg13_lv_nmos w=30u l=0.13u ng=6
 * XNK cuts the pull-down as soon as k falls, so the pulse end never races the 1.2 V side, and
 * only a 1 um keeper holds a between pulses. The first cut, with a 40 um pull-up there and a
 * pulse end timed by the 1.2 V side, took 552 ps from clk to ck at ss_hot with vdd 2.75 V.
-* 120 um, half of XNA: it has the full vdd of gate drive
+* 120 um, half of XNA: it has the full vdd of gate drive. Drawn as two halves of 12
+* fingers, one at each end of XNA, on XNA's na plate.
 XNK  a  k    na  vss sg13_hv_nmos w=120u l=0.45u ng=24
 * 240 um: only vddd of gate drive; a at 50 % 0.18 ns after ckd0 at ss_hot
 XNA  na ckd0 vss vss sg13_hv_nmos w=240u l=0.45u ng=48
@@ -35,7 +36,7 @@ XKN  k  b    vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 * 1.08 ns wide at ss_hot, and the drivers' restore and the step's settling came later
 XPK  a  k    vdd vdd sg13_hv_pmos w=80u l=0.4u ng=16
 
-* output stage, into 42 ck inputs and the tree (about 1.5 pF)
+* output stage, into 42 ck inputs and the tree (about 1.75 pF), centred on the core's axis
 * 240 um: the 16 um tails of the drivers double their share of the load
 XB3P ck a  vdd vdd sg13_hv_pmos w=240u l=0.4u ng=48
 * 45 um: ends the pulse into the 16 um tails; wider loads a and slows the timed edge
