@@ -10,13 +10,14 @@ import sg13g2_pycell_lib  # noqa: F401  registers library SG13_dev
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "metal1": (8, 0),
           "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-          "via3": (49, 0), "metal4": (50, 0), "thickox": (44, 0)}
+          "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+          "thickox": (44, 0)}
 LABEL = {"metal3": (30, 25), "metal4": (50, 25)}
 PIN = {"metal3": (30, 2), "metal4": (50, 2)}
 
 # cut size, space along x in arrays of more than three rows, space, enclosure by both metals
 CUTS = {"via1": (0.19, 0.29, 0.22, 0.05), "via2": (0.19, 0.29, 0.22, 0.05),
-        "via3": (0.19, 0.29, 0.22, 0.05)}
+        "via3": (0.19, 0.29, 0.22, 0.05), "via4": (0.19, 0.29, 0.22, 0.05)}
 CUT_PITCH = 0.41
 
 # half of the block's width; the core's mirror axis is x = 0
@@ -43,7 +44,8 @@ BUS_HALF = 0.25
 
 # x of the vertical Metal4 links between the channels
 LINK = {"ckd0": -1.0, "k": -33.6, "ckb0": -34.6, "a": 25.8}
-CK_STRAP = 2.0
+# half width of the ck strap, Metal4 and Metal5
+CK_STRAP = 3.0
 
 
 def grid(value):
@@ -249,7 +251,8 @@ def draw_pulldown(d):
 
 def draw_output(d):
     """XB3P centred on the axis with its ck plate, XB3N above it across channel A; the gate
-    bars of both are joined in Metal1, and ck leaves upward in a Metal4 strap on the axis."""
+    bars of both are joined in Metal1, and ck leaves upward in a Metal4 and Metal5 strap on
+    the axis."""
     xb3p = d.device("pmosHV", 240, 0.4, 48, -18.87, P)
     d.to_rail(xb3p, xb3p.strips(0), V1_TAP + 1.0)
     d.track(xb3p.strips(1), P + 0.4, P + 4.6)
@@ -271,6 +274,8 @@ def draw_output(d):
         d.cuts("via2", x1, y + 0.4, x2, y + 4.6)
         d.cuts("via3", -CK_STRAP, y + 0.4, CK_STRAP, y + 4.6)
     d.box("metal4", -CK_STRAP, P + 0.4, CK_STRAP, TOP)
+    d.box("metal5", -CK_STRAP, P + 0.4, CK_STRAP, TOP)
+    d.cuts("via4", -CK_STRAP, P + 0.4, CK_STRAP, TOP)
     return xb3p
 
 
@@ -357,12 +362,12 @@ def main(path):
     d.box("nwell", -34.2, V1_TAP - 0.7, 33.2, P + 5.7)
     d.box("thickox", -EDGE, V0_TAP - 0.5, EDGE, TOP)
 
-    # ports in the schematic's order
+    # ports in the schematic's order, the supplies at both ends of their rails
     d.pin("metal3", "clk", -EDGE, LV_BUS["clk"] - BUS_HALF, -EDGE + 1.0, LV_BUS["clk"] + BUS_HALF)
     d.pin("metal4", "ck", -CK_STRAP, TOP - 1.0, CK_STRAP, TOP)
-    d.pin("metal3", "vdd", -EDGE, V1_TAP - 0.4, -EDGE + 2.0, V1_TAP + 1.4)
-    d.pin("metal3", "vddd", -EDGE, VDDD_TAP - 0.4, -EDGE + 2.0, VDDD_TAP + 1.4)
-    d.pin("metal3", "vss", -EDGE, V3_TAP - 0.4, -EDGE + 2.0, V3_TAP + 1.4)
+    for name, y in (("vdd", V1_TAP), ("vddd", VDDD_TAP), ("vss", V3_TAP)):
+        for x in (-EDGE, EDGE - 2.0):
+            d.pin("metal3", name, x, y - 0.4, x + 2.0, y + 1.4)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     d.save(path)

@@ -1275,3 +1275,158 @@ the faults check.
 - Cause: the sign-off runs `flow/run.sh` under the calling make, whose MAKEFLAGS carry its job
   server into the stock flow's make, and the flow's rules then ran out of order.
 - Fix: `flow/run.sh` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow.
+
+## Drawing rolid_clkbuf
+
+`layout/rolid_clkbuf.py` draws the clock buffer from the kit's PCells, one at a time, in a
+block of 74 um by 47 um (3478 um2) whose vertical centre line is the core's mirror axis
+(x = 0 in the script). `make gds-rolid_clkbuf` writes the GDS, `make extract-rolid_clkbuf`
+the extraction with Magic's fingers joined by `layout/merge_fingers.py` (unchanged, so the
+joined netlist of `rolid_unary` is as before), and `make png-rolid_clkbuf` the picture
+`doc/img/rolid_clkbuf.png`.
+
+### Placement
+
+The block is built in rows, from the bottom (away from the drivers) to the top (toward them).
+
+| Row | Devices | Gate bars face | Sources to |
+|---|---|---|---|
+| vddd rail | ntap1 1 um wide in the lv NWell | | |
+| lv PMOS | XI0P, XI2P | lv channel (clk, ckb0, ckd0) | vddd rail |
+| lv NMOS | XI0N, XI2N | lv channel | lower vss rail |
+| lower vss rail | ptap1 over the block's width | | |
+| pull-down | XNA (48 fingers) centred, XNK in two halves of 12 fingers at its ends | channel B (ckd0, k) | lower vss rail (XNA) |
+| vdd rail | ntap1 1 um wide in the hv NWell | | |
+| PMOS | XB3P (48 fingers) centred; XPB2, XPB, XBK, XKP, XPA left; XPK right | channel A (a, k, b, ckb0) | vdd rail |
+| output NMOS | XB3N (9 fingers) centred; XNB, XKN left | channel A | upper vss rail |
+| upper vss rail | ptap1 over the block's width | | |
+
+- The schematic is the drawn device list, finger for finger. The one split is XNK: its
+  24 fingers (120 um) stand as two halves of 12 at the two ends of XNA, so that all three
+  share one Metal2 plate for na. Magic's fingers join back into one device of 24 fingers.
+- ck leaves on the axis. XB3P's and XB3N's drains are each joined by a Metal2 plate with a
+  column of ten Via1 cuts on every drain strip, a Metal3 plate above it with a full Via2
+  array, and a strap of Metal4 and Metal5, 6 um wide, which runs on the axis from XB3P to the
+  top edge, where ck is the pin. 120 Via3 cuts join each plate to the strap and 492 Via4 cuts
+  join its two layers.
+- The gate bars of XB3P and XB3N face each other across channel A and are joined by two
+  Metal1 bars there. XNA's gate bar is tapped at five fingers to the ckd0 bus of channel B.
+- Connections between channels are single Metal4 links: ckd0 from the lv channel up to
+  channel B on the axis, ckb0 from the lv channel to channel A at the left edge, k from
+  channel A down to channel B, and a from each half of XNK up to channel A.
+- The lv devices have their own NWell on vddd with its ntap 1 um wide, 5 um below the hv
+  rows and outside the thick-oxide box. One ThickGateOx box covers every hv device, the
+  vdd ntap and both vss ptaps. The hv NWell on vdd holds the vdd ntap (1 um wide) and the
+  PMOS row. Every N+ active is within 16.1 um of a ptap (the vddd ntap is the farthest).
+- The two vss rails are joined by a Metal4 strap 1.5 um wide at each side of the block.
+  vdd, vddd and vss are pins on Metal3 at both ends of their rails, clk on Metal3 at the left
+  edge, ck on Metal4 at the top.
+
+The extraction gives the timed nodes these wiring capacitances (all of a node's capacitors
+to every other net): a 75.8 fF (against about 0.6 pF of gate), ckd0 62.5 fF (XNA alone has
+about 0.5 pF of gate), k 56.8 fF, ckb0 35.9 fF, b 14.7 fF, ck 45.2 fF; 280 fF in all.
+
+### Failures met
+
+- DRC, first drawing: pSD.b at two places, where two hv PMOS PCells (XPB2 and XPB, XB3P and
+  XPK) stood 0.6 um apart and their pSD shapes 0.24 um apart. They now stand 0.7 um apart.
+- DRC, first drawing: M1.a, where the Metal1 leg of XPK's last source strip overhung the end
+  of the vdd rail's Metal1 by a sliver. The vdd tap and its Metal1 now reach past XPK's last
+  strip.
+- LVS matched on the first drawing. A planted fault (`tests/faults/clkbuf_pulldown_gate_on_k.patch`)
+  takes XNA's gate stubs to the k bus, a track above the ckd0 bus; LVS refuses it.
+
+### Rails and the output current
+
+The ck edge's current runs from vdd through XB3P into the ck tree, and back from it through
+XB3N into vss. Its peaks come from the block's own bench with `i(vdd)` saved (the run deck
+of `signoff sim signoff/rolid_clkbuf.toml delay`, each corner, nominal sample): 37.9 mA at
+ff_hot, 35.2 mA at sf_cold, 29.2 mA at tt and 16.5 mA at ss_hot, each about 0.2 ns wide at
+half height. XB3N's discharge of the tree peaks at 16.6 mA (sf_cold).
+
+The drop is computed from the drawn shapes with the kit's typical values (Metal1 110,
+Metal2 to Metal5 88 mohm/sq, a Via1 to Via4 cut 9 ohm, a contact 17 ohm). An inner source or
+drain strip of XB3P serves two of its 48 fingers, 1/24 of the current, through 14 contacts.
+The vdd rail is a Metal1 rail 1 um wide over the tap, with two rows of Via1 cuts to Metal2
+and Metal3 rails 1.8 um wide (four rows of Via2 cuts), 20 mohm per um of rail for the three
+in parallel, fed at both ends of the block.
+
+| Part of the path, ff_hot, 37.9 mA | Drop (mV) |
+|---|---|
+| vdd, one source strip: 14 contacts, its Metal1 (0.16 um by 5 um, mean of the strip), the 0.5 um leg to the rail, 10 Via1 and 16 Via2 cuts of the rail under it | 6.4 |
+| vdd rail from the pins at both ends to the middle of XB3P | 10.4 |
+| ck, one drain strip: 14 contacts, 10 Via1 cuts | 3.3 |
+| ck plates (Metal2 and Metal3, 4.2 um tall) to the strap | 1.5 |
+| 120 Via3 cuts under the strap | 2.8 |
+| strap, Metal4 and Metal5 6 um wide, 14.8 um from XB3P to the pin | 4.1 |
+| total | 28.5 |
+
+The total is a series resistance of about 0.75 ohm: 22 mV at tt and 12.5 mV at ss_hot, for
+about 0.2 ns. Its effect on the delay was simulated: the block's own bench at ss_hot with
+0.45 ohm in series with vdd and 0.3 ohm in series with ck (the run deck copied, nominal
+sample) gave clk_ck_ps 424.1 against 423.1 ps without them. On the vss side an inner source
+strip of XB3N carries 2/9 of the discharge; contacts, strip, leg and Via1 cuts give 16.3 mV
+at 16.6 mA and the rail to the pins 5.5 mV. That edge ends the pulse, which is not timed
+against the clk to ck row, and `clock_pulse_hold` keeps 808 ps.
+
+### The block's own row
+
+`benches/clkbuf_delay.sp` drives clk from the kit's `sg13g2_buf_16` as the driver bench does,
+loads ck with one capacitor of 1.75 pF, and `benches/clkbuf_delay.py` takes the rising clk
+to ck delay at half of vddd and half of vdd on the second and third edges (the first brings
+the buffer into its running state) and the narrowest ck pulse. The load is the ck tree of
+`rolid_top`: 210 fF of wire and 42 driver ck inputs of 36.7 fF. That input capacitance is
+the charge that one schematic `rolid_driver` takes from a 100 ps ramp of ck to vdd, with a
+flip of its latch, divided by vdd (`make driver-ck-load`, which runs
+`benches/driver_ck_load.sp` at tt: 36.72 fF rising, 33.93 fF falling). With the deck's model
+and supply lines set to the other corners it read 34.4 fF at ss_hot, 36.5 fF at sf_cold and
+39.2 fF at ff_hot. The bench takes the tt figure, the largest of the row's three corners.
+The limit is the architecture's 0.5 ns from clk to ck (Budgets, Settling). The corners are tt,
+ss_hot for speed and sf_cold for the level shift's contention, where XNA has 1.08 V of gate
+drive and the PMOS are fast at 2.75 V.
+
+`signoff run signoff/rolid_clkbuf.toml -j 2` ends SIGNOFF PASS (DRC 21 s, LVS 8 s, the
+planted fault refused by LVS). Its row, with the schematic from `signoff sim
+signoff/rolid_clkbuf.toml delay --corner C --schematic`:
+
+| Corner | clk_ck_ps, drawn | clk_ck_ps, schematic | ck_width_ps, drawn | ck_width_ps, schematic |
+|---|---|---|---|---|
+| tt | 268.4 | 293.9 | 554.5 | 568.5 |
+| ss_hot | 423.4 | 465.1 | 796.0 | 808.5 |
+| sf_cold | 305.2 | 338.3 | 452.1 | 462.9 |
+
+The drawn block is faster than its schematic. The schematic's devices run with the kit's
+pre-layout setting (`pre_layout=1`, its default), which lengthens every gate's overlap (hv:
+63.9 nm against 53.9 nm) and adds an estimated fringe capacitance; the extracted devices
+carry `pre_layout=0` with the drawn diffusion areas and the drawn wiring (280 fF). The
+schematic with `pre_layout=0` on its 16 devices and no wiring (the run deck of the schematic
+run at ss_hot, copied with that change, nominal sample) gives clk_ck_ps 380.4 and
+ck_width_ps 610.5: the pre-layout setting is worth 85 ps at ss_hot, and the drawing's wiring
+and diffusion take 43 ps of it back.
+
+### In place: the driver bench
+
+With the `[[cell]]` entry of `rolid_clkbuf` in `signoff/rolid.toml`, every whole-DAC bench
+simulates the extraction. The driver bench, which judges the clock buffer's three rows, was
+run at tt and ss_hot on the final drawing (`signoff sim signoff/rolid.toml driver --corner C
+--out build/sim-clkbuf`, nominal sample; the unary array extracted, drivers, bias and binary
+cells schematic). The schematic's figures are those of the last sign-off. The ss_hot run's
+deck with the schematic clock buffer put back in its cells file reproduced them (465.5,
+466.1 and 754.6 ps).
+
+| Row (figure) | Limit | tt, schematic | tt, drawn | ss_hot, schematic | ss_hot, drawn |
+|---|---|---|---|---|---|
+| clock_delay (driver.clk_ck_ps) | at most 500 ps | 348.8 | 318.4 | 465.5 | 426.8 |
+| clock_pulse_hold (driver.ck_hold_ps) | at least 0 ps | not run | 1192.0 | 754.6 | 808.3 |
+| driver_delay (driver.ck_cross_ps) | at most 500 ps | 297.6 | 298.3 | 466.1 | 472.0 |
+
+Every row holds, and no attempt at a repair was needed. clock_delay has 73 ps of room at
+ss_hot against 34.5 ps before. driver_delay, measured from ck's half-way point, grows by
+5.9 ps at ss_hot: the drawn ck rises faster through its lower half (10 % to 50 % of vdd in
+101.9 ps against 109.6 ps, first supply run at ss_hot), so the drivers' tails turn on
+closer to that point. From clk to the switch gates' crossing the sum is 898.8 ps against
+931.6 ps. Against the schematic clock buffer in the same ss_hot deck, the bench's other figures
+moved little: crossing margin 0.2021 V against 0.2029 V, hold 2.1 mV against 2.0 mV, pending
+1.7 mV against 1.9 mV, the clock buffer's power 3815.6 uW against 3946.1 uW (5051.0 uW
+drawn at tt). The step, power, ramp and model benches were not run with the
+drawn clock buffer.
