@@ -1314,8 +1314,8 @@ The block is built in rows, from the bottom (away from the drivers) to the top (
 - Connections between channels are single Metal4 links: ckd0 from the lv channel up to
   channel B on the axis, ckb0 from the lv channel to channel A at the left edge, k from
   channel A down to channel B, and a from each half of XNK up to channel A.
-- The lv devices have their own NWell on vddd with its ntap 1 um wide, 5 um below the hv
-  rows and outside the thick-oxide box. One ThickGateOx box covers every hv device, the
+- The lv devices have their own NWell on vddd with its ntap 1 um wide. They stand below the
+  lower vss rail, 0.5 um or more outside the thick-oxide box. One ThickGateOx box covers every hv device, the
   vdd ntap and both vss ptaps. The hv NWell on vdd holds the vdd ntap (1 um wide) and the
   PMOS row. Every N+ active is within 16.1 um of a ptap (the vddd ntap is the farthest).
 - The two vss rails are joined by a Metal4 strap 1.5 um wide at each side of the block.
