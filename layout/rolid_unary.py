@@ -84,10 +84,10 @@ def track_of(cell, row):
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, name="rolid_unary"):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("rolid_unary")
+        self.top = self.layout.create_cell(name)
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.pcells = {}
 
@@ -232,31 +232,33 @@ def draw_collectors(d):
                 d.via2(x, row * ROW + TRACK_Y0 + TRACK_PITCH * track_of(cell, row))
 
 
-def draw_cascode(d, x0):
-    """nmosHV w=32u l=0.5u ng=16 turned upright: local x runs down, local y to the right."""
+def draw_cascode(d, x0, count=16):
+    """nmosHV of count 2u/0.5u fingers turned upright: local x runs down, local y to the right."""
     trans = d.pcell("nmosHV", x0 + COLLECTOR - 0.4, CASCODE_TOP, 3,
-                    w="32u", l="0.5u", ng="16")
-    fingers = [(0.34 + 0.88 * j, 0.84 + 0.88 * j) for j in range(16)]
+                    w=f"{2 * count}u", l="0.5u", ng=f"{count}")
+    fingers = [(0.34 + 0.88 * j, 0.84 + 0.88 * j) for j in range(count)]
     d.gate_bar(fingers, 2.18, trans)
 
     # source comb (x node, collector side) and drain comb (tail) in Metal2
-    d.box("metal2", 0.0, 0.25, 14.38, 0.55, trans)
-    d.box("metal2", 0.0, 1.45, 14.38, 1.75, trans)
-    for j in range(17):
+    length = 0.88 * count + 0.3
+    d.box("metal2", 0.0, 0.25, length, 0.55, trans)
+    d.box("metal2", 0.0, 1.45, length, 1.75, trans)
+    for j in range(count + 1):
         d.via1(0.15 + 0.88 * j, 0.4 if j % 2 == 0 else 1.6, trans)
 
     # gate bar up to the vbc bus
-    gate = db.DBox(0.34, 2.23, 14.04, 2.49).transformed(trans)
+    gate = db.DBox(0.34, 2.23, fingers[-1][1], 2.49).transformed(trans)
     d.box("metal1", gate.left, gate.bottom, gate.right, VBC_BUS[1])
     d.via1(gate.center().x, sum(VBC_BUS) / 2)
     return gate.center().x
 
 
-def draw_switches(d, x0, cell):
+def draw_switches(d, x0, cell, width="20u"):
+    """Switch pair of two-finger nmosHV, l 0.45u: outer strips to the tail, middle to an output."""
     xp, xn = x0 + 5.0, x0 + 7.46
     fingers = ((0.34, 0.79), (1.17, 1.62))
     for x in (xp, xn):
-        d.pcell("nmosHV", x, SWITCH_BOTTOM, w="20u", l="0.45u", ng="2")
+        d.pcell("nmosHV", x, SWITCH_BOTTOM, w=width, l="0.45u", ng="2")
         d.gate_bar([(x + a, x + b) for a, b in fingers], SWITCH_BOTTOM - 0.54)
         for s in (0.15, 1.81):
             d.via1(x + s, sum(TAIL_BAR) / 2)
