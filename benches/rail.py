@@ -40,6 +40,8 @@ import scipy.sparse.linalg as splinalg
 # I_u of the architecture (I_FS / 255) and the width of the 1-LSB unit device
 UNIT_CURRENT = 4.0e-3 / 255
 UNIT_WIDTH_UM = 5.0
+# a drawn cell's current against the netlist's, a fraction of the largest cell
+CURRENT_TOLERANCE = 1e-3
 
 # metal stack: GDS layer, name in the Magic extraction tech file, grid pitch (um)
 METALS = [
@@ -137,7 +139,8 @@ def resistance(values, name):
 def cell_currents(path, cell, ground):
     """Currents of the cells of a netlist of the block (the extracted one under signoff, else
     the schematic): its nmos devices with the source on ground and the drain elsewhere carry
-    I_u for each UNIT_WIDTH_UM of width, summed over each drain net."""
+    I_u for each UNIT_WIDTH_UM of width, summed over each drain net. A device with its gate on
+    ground carries nothing: a 1 I_u cell's idle finger."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -162,8 +165,8 @@ def cell_currents(path, cell, ground):
             continue
         if not inside or key[0] not in "xm" or len(words) < 6:
             continue
-        drain, source, model = words[1], words[3], words[5]
-        if "nmos" not in model or source != ground or drain == ground:
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        if "nmos" not in model or source != ground or drain == ground or gate == ground:
             continue
         params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
         width = re.fullmatch(r"([0-9.eE+-]+)u", params.get("w", ""))
@@ -182,7 +185,8 @@ def cell_currents(path, cell, ground):
 # layout
 
 class Layout:
-    """The flattened shapes of one top cell, and the nets of its metal and via layers."""
+    """The flattened shapes of one top cell, and the nets of its metal and via layers and of
+    the gate poly contacted to them."""
 
     def __init__(self, path, cell):
         if not os.path.isfile(path):
@@ -208,6 +212,12 @@ class Layout:
             self.l2n.connect(region)
             self.l2n.connect(self.metal[below], region)
             self.l2n.connect(region, self.metal[below + 1])
+        self.poly = self.l2n.make_layer(self._index(*GATPOLY), "GatPoly")
+        cont = self.l2n.make_layer(self._index(*CONT), "Cont")
+        self.l2n.connect(self.poly)
+        self.l2n.connect(cont)
+        self.l2n.connect(self.poly, cont)
+        self.l2n.connect(cont, self.metal[0])
         self.l2n.extract_netlist()
 
     def _index(self, layer, datatype):
@@ -229,6 +239,9 @@ class Layout:
 
     def net_at(self, metal, point):
         return self.l2n.probe_net(self.metal[metal], db.DPoint(point.x * self.dbu, point.y * self.dbu))
+
+    def gate_net(self, point):
+        return self.l2n.probe_net(self.poly, db.DPoint(point.x * self.dbu, point.y * self.dbu))
 
     def net_shapes(self, net, region):
         return self.l2n.shapes_of_net(net, region, True)
@@ -258,8 +271,9 @@ def ground_net(layout, name):
 
 
 def fingers_of(layout, vss):
-    """Current fingers: (unit, source diffusion, drain net) for every gate over diffusion with
-    a vss source and a drain on another net; and the contact cuts of each source diffusion."""
+    """Current fingers: (unit, source diffusion, drain net, gate width in um) for every gate
+    over diffusion with a vss source, a drain on another net and a gate that is not on vss;
+    and the contact cuts of each source diffusion."""
     activ = layout.region(*ACTIV).merged() - layout.region(*PSD)
     gate = layout.region(*GATPOLY).merged()
     diffusion = (activ - gate).merged()
@@ -311,14 +325,30 @@ def fingers_of(layout, vss):
         net = layout.net_at(0, drain_cuts[drain[0]])
         if net is None:
             continue
+        gate = layout.gate_net(channel.bbox().center())
+        if gate is not None and gate.cluster_id == vss.cluster_id:
+            continue
         unit = containing(units, unit_boxes, channel.bbox().center())
         if len(unit) != 1:
             raise RailError(f"gate at {channel.bbox().center()} lies in no single diffusion")
-        fingers.append((unit[0], source[0], net.cluster_id))
+        fingers.append((unit[0], source[0], net.cluster_id, gate_width(channel, boxes[source[0]],
+                                                                        layout.dbu)))
     if not fingers:
         raise RailError("no finger with its source on the ground net and its drain elsewhere")
-    sources = {k: cuts_of[k] for _, k, _ in fingers}
+    sources = {k: cuts_of[k] for _, k, _, _ in fingers}
     return fingers, sources
+
+
+def gate_width(channel, source, dbu):
+    """Width (um) of a box channel: its extent across the side that the source touches."""
+    if not channel.is_box():
+        raise RailError(f"gate at {channel.bbox()} is no box")
+    box = channel.bbox()
+    if source[2] <= box.left or source[0] >= box.right:
+        return box.height() * dbu
+    if source[3] <= box.bottom or source[1] >= box.top:
+        return box.width() * dbu
+    raise RailError(f"gate at {box} has its source on no side")
 
 
 # network
@@ -438,10 +468,11 @@ def rail(gds, cell, netlist, tech, variant="", ground="vss", pitch_scale=1.0):
 
     Every metal layer of the ground net becomes a grid of cells whose conductance follows the
     drawn coverage; each via cut joins the cells above and below it, and each source diffusion
-    joins its Metal1 through its contact cuts. A finger is a gate over diffusion between a
-    ground source and a drain on another net; the fingers on one drain net make a cell, and
-    one diffusion polygon makes a unit. Each cell carries the current of its source devices in
-    the netlist, split evenly over its fingers. The ground point is the area of the pins
+    joins its Metal1 through its contact cuts. A finger is a gate off the ground net over
+    diffusion between a ground source and a drain on another net; the fingers on one drain net
+    make a cell, and one diffusion polygon makes a unit. Each finger carries I_u for each
+    UNIT_WIDTH_UM of its drawn gate width, and the cells' sums must equal the currents of the
+    netlist's source devices, compared sorted. The ground point is the area of the pins
     (pin shapes under the ground labels), held at 0 V. A unit's rise is that of its source
     diffusions behind their contacts.
     """
@@ -453,12 +484,19 @@ def rail(gds, cell, netlist, tech, variant="", ground="vss", pitch_scale=1.0):
     vss, pins = ground_net(layout, ground)
     fingers, sources = fingers_of(layout, vss)
 
-    cells = sorted({net for _, _, net in fingers})
+    cells = sorted({net for _, _, net, _ in fingers})
     if len(cells) != len(currents):
         raise RailError(f"layout has {len(cells)} cells on {ground}, netlist {len(currents)}")
-    if max(currents) - min(currents) > 1e-9 * max(currents):
-        raise RailError("netlist cells of unequal current: the bench cannot tell them apart")
-    per_cell = currents[0]
+    finger_current = [UNIT_CURRENT * width / UNIT_WIDTH_UM for _, _, _, width in fingers]
+    drawn = {net: 0.0 for net in cells}
+    for (_, _, net, _), current in zip(fingers, finger_current):
+        drawn[net] += current
+    for a, b in zip(sorted(drawn.values()), sorted(currents)):
+        if abs(a - b) > CURRENT_TOLERANCE * max(currents):
+            raise RailError("drawn cells carry " + " ".join(f"{v / UNIT_CURRENT:.3f}" for v in
+                                                          sorted(drawn.values()))
+                            + " I_u, the netlist's " + " ".join(f"{v / UNIT_CURRENT:.3f}" for v in
+                                                               sorted(currents)))
 
     network = Network()
     grids = []
@@ -522,22 +560,16 @@ def rail(gds, cell, netlist, tech, variant="", ground="vss", pitch_scale=1.0):
             inside[at] = True
         grounded[grid.node[inside]] = True
 
-    fingers_in = {net: 0 for net in cells}
-    for _, _, net in fingers:
-        fingers_in[net] += 1
     injection = np.zeros(network.count)
-    finger_current = []
-    for _, piece, net in fingers:
-        current = per_cell / fingers_in[net]
+    for (_, piece, _, _), current in zip(fingers, finger_current):
         injection[source_node[piece]] += current
-        finger_current.append(current)
 
     potential = solve(network.matrix(), injection, grounded)
 
-    rise = np.array([potential[source_node[piece]] for _, piece, _ in fingers])
+    rise = np.array([potential[source_node[piece]] for _, piece, _, _ in fingers])
     weight = np.array(finger_current)
-    unit_of = np.array([unit for unit, _, _ in fingers])
-    cell_of = np.array([cells.index(net) for _, _, net in fingers])
+    unit_of = np.array([unit for unit, _, _, _ in fingers])
+    cell_of = np.array([cells.index(net) for _, _, net, _ in fingers])
     units = np.unique(unit_of)
     unit_rise = np.array([np.average(rise[unit_of == u], weights=weight[unit_of == u])
                           for u in units])
@@ -549,6 +581,7 @@ def rail(gds, cell, netlist, tech, variant="", ground="vss", pitch_scale=1.0):
         "mean_rise": float(np.average(rise, weights=weight)),
         "spread": float(cell_rise.max() - cell_rise.min()),
         "cell_rise": cell_rise,
+        "cell_current": np.array([drawn[net] for net in cells]),
         "cell_nets": cells,
         "unit_rise": unit_rise,
         "layout": layout,
@@ -597,6 +630,7 @@ def main(argv=None):
     print(f"rail: {result['cells']} cells, {result['units']} units, {result['fingers']} fingers, "
           f"{result['current'] * 1e3:.4f} mA, {result['nodes']} nodes")
     print("rail: cuts " + ", ".join(f"{k} {n}" for k, n in result["cuts"].items()))
+    print("rail: cell currents I_u " + " ".join(f"{i / UNIT_CURRENT:g}" for i in result["cell_current"]))
     print("rail: cell mean rises mV " + " ".join(f"{r * 1e3:.4f}" for r in result["cell_rise"]))
     print(f"rail: {time.time() - wall:.1f} s wall, {result['cpu_s']:.1f} s cpu")
     print(f"worst_rise_mv = {result['worst_rise'] * 1e3:.4f}")
