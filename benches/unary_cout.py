@@ -8,7 +8,7 @@ I_ON = 8 * 251e-6
 
 
 def fail(message):
-    print(f"unary_cout.py: {message}", file=sys.stderr)
+    print(f"{os.path.basename(sys.argv[0])}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
@@ -20,15 +20,15 @@ def read(name):
         fail(f"cannot read {path}: {error}")
 
 
-def main():
+def main(i_on=I_ON):
     dc = read("cout_dc.txt")
     ac = read("cout.txt")
     if dc.shape != (1, 4) or ac.shape != (10, 3):
         fail(f"unexpected shapes {dc.shape} {ac.shape}")
 
     ion = dc[0, 1]
-    if abs(ion / I_ON - 1.0) > 0.1:
-        fail(f"outp carries {ion * 1e3:.3f} mA, not about {I_ON * 1e3:.3f} mA")
+    if abs(ion / i_on - 1.0) > 0.1:
+        fail(f"outp carries {ion * 1e3:.3f} mA, not about {i_on * 1e3:.3f} mA")
 
     cap = ac[:, 2] / (2.0 * math.pi * ac[:, 0])
     if not np.all(np.isfinite(cap)) or abs(cap[0] / cap[-1] - 1.0) > 0.1:
