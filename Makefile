@@ -53,11 +53,14 @@ gds-%:
 	TMPDIR=$(CURDIR)/build/tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp/pycache \
 	  $(LAYOUT_PYTHON) layout/$*.py build/gds/$*.gds
 
+# Leaves whose joined devices take their schematic names, for benches that probe them by name
+NAMED := rolid_binary
 layout: tools $(DRAWN:%=extract-%)
 extract-%: gds-%
 	mkdir -p build/extracted
 	$(SIGNOFF) extract signoff/$*.toml $* -D fingers= --to build/magic --out build/signoff/magic-$*
-	$(PYTHON) layout/merge_fingers.py build/magic/$*.spice build/extracted/$*.fingers.spice
+	$(PYTHON) layout/merge_fingers.py build/magic/$*.spice build/extracted/$*.fingers.spice \
+	  $(if $(filter $*,$(NAMED)),spice/$*.sp)
 
 # doc/img/CELL.png, the pictures of the drawn leaves
 layout-png: $(DRAWN:%=png-%)

@@ -1,10 +1,12 @@
-"""usage: python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice
+"""usage: python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice [SCHEMATIC.sp]
 
 Magic writes every gate finger as a device. Fingers of one model and size on the same four
 nets join into one device with ng set to their count, as the schematics draw them; a unary
 cell's sixteen source fingers become one device, since eight parallel devices left the static
 bench's DC sweep to gmin stepping. Dummies with a shorted channel become one instance with m.
 Resistors, capacitors and wiring capacitors pass through as Magic wrote them.
+Given the schematic, a joined device takes the name of the one schematic device of its model
+and length on the same four nets, so that benches can probe it by name; others stay X0, X1..
 """
 import re
 import sys
@@ -32,7 +34,34 @@ def is_mos(line):
     return line[:1] in "Xx" and len(words) > 6 and words[5] in MOS
 
 
-def merge(lines):
+def oriented(nets, params):
+    """Drain and source in one order for devices that Magic may write either way round."""
+    drain, gate, source, bulk = nets
+    if source != bulk and (drain == bulk or drain > source):
+        drain, source = source, drain
+        if "ad" in params:
+            params["ad"], params["as"] = params["as"], params["ad"]
+            params["pd"], params["ps"] = params["ps"], params["pd"]
+    return drain, gate, source, bulk
+
+
+def schematic_names(lines):
+    """Schematic device name for each (nets, model, length) that only one device has."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] = joined[-1].rstrip("\n") + " " + line[1:]
+        else:
+            joined.append(line)
+    names = defaultdict(list)
+    for line in joined:
+        if is_mos(line):
+            name, nets, model, params = parse(line)
+            names[oriented(nets, params) + (model, params["l"])].append(name)
+    return {key: found[0] for key, found in names.items() if len(found) == 1}
+
+
+def merge(lines, names=None):
     groups = defaultdict(list)
     others = []
     for line in lines:
@@ -42,22 +71,23 @@ def merge(lines):
         name, nets, model, params = parse(line)
         if "m" in params or "ng" in params and params["ng"] != "1":
             sys.exit(f"merge_fingers.py: {name} is not one finger ({line.strip()})")
-        drain, gate, source, bulk = nets
-        if source != bulk and (drain == bulk or drain > source):
-            drain, source = source, drain
-            params["ad"], params["as"] = params["as"], params["ad"]
-            params["pd"], params["ps"] = params["ps"], params["pd"]
+        drain, gate, source, bulk = oriented(nets, params)
         key = (drain, gate, source, bulk, model, params["w"], params["l"], params.get("pre_layout", "0"))
         groups[key].append(params)
 
+    named = defaultdict(int)
+    for key in groups:
+        named[(names or {}).get(key[:5] + key[6:7])] += 1
     out = []
     for index, (key, fingers) in enumerate(groups.items()):
         drain, gate, source, bulk, model, width, length, pre_layout = key
+        name = (names or {}).get(key[:5] + key[6:7])
+        label = name if name and named[name] == 1 else f"X{index}"
         count, multiplier = (1, len(fingers)) if drain == source else (len(fingers), 1)
         sums = {p: sum(value(f[p]) for f in fingers) / multiplier for p in SUMMED}
         total = value(width) * count * 1e6
         extra = f" m={multiplier}" if multiplier > 1 else ""
-        out.append(f"X{index} {drain} {gate} {source} {bulk} {model} w={total:.6g}u l={length} "
+        out.append(f"{label} {drain} {gate} {source} {bulk} {model} w={total:.6g}u l={length} "
                    f"ng={count}{extra} " + " ".join(f"{p}={sums[p]:.6g}" for p in SUMMED)
                    + f" pre_layout={pre_layout}\n")
     ends = [i for i, line in enumerate(others) if line.lower().startswith(".ends")]
@@ -65,14 +95,18 @@ def merge(lines):
     return others[:cut] + out + others[cut:]
 
 
-def main(source, target):
+def main(source, target, schematic=None):
     with open(source) as handle:
         lines = handle.readlines()
+    names = None
+    if schematic:
+        with open(schematic) as handle:
+            names = schematic_names(handle.readlines())
     with open(target, "w") as handle:
-        handle.writelines(merge(lines))
+        handle.writelines(merge(lines, names))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__.splitlines()[0])
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:])
