@@ -1275,3 +1275,130 @@ the faults check.
 - Cause: the sign-off runs `flow/run.sh` under the calling make, whose MAKEFLAGS carry its job
   server into the stock flow's make, and the flow's rules then ran out of order.
 - Fix: `flow/run.sh` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow.
+
+## Drawing rolid_binary
+
+`layout/rolid_binary.py` draws one sub-DAC's binary cells b0 to b4 (1, 1, 2, 4 and 8 I_u) from
+the unary array's unit pair, nmosHV w=10u l=4u ng=2, one 5u/4u finger for each I_u. It imports
+the unary script's constants and its drawing helpers (the drawing class, the cascode, the
+switch pair and the vss stack). Those helpers now take a cascode's finger count, a switch
+pair's width and the top cell's name, with the unary array's values as defaults; the unary
+GDS built after the change equals the one before it (KLayout's layout comparison), and its
+joined extraction is byte-identical.
+
+### Plan
+
+- Sources. Nine active unit pairs stand in a 3 x 3 block inside a ring of 16 dummy pairs, at
+  the unary array's 10 um column pitch and 7.6 um row pitch, with its gate bar, vbn and vss
+  rails and ptap rows. b4 takes the four corners and b3 the middles of the left and right
+  sides, so both have the centre of the block as their centroid. b2 takes the centre pair.
+  b0 uses the left finger of the top middle pair and b1 the right finger of the bottom middle
+  pair, so the two sit point-symmetric about the centre.
+- Idle fingers. A 1 I_u cell uses one finger of a pair, and the pair's other finger stays
+  drawn with its gate on vss: a poly pad below the active, contacted to Metal1 that joins the
+  finger's outer source tie. The active finger so keeps the diffusion, poly and neighbours of
+  a unary unit. The two fingers share the middle drain strip, so no other cell can use the
+  idle one. The schematic lists it (xi0, xi1), and the rail bench gives it no current.
+- Drains and collectors. Each active row carries one Metal2 drain track for each cell in it
+  (two a row). Cell i's Metal3 collector runs down at x = 10 i + 2.3 um to its cascode, as in
+  the unary array, so cell i's cascode and switch pair stand in column i of five.
+- Cascodes and switches. Cell i has a cascode of one 2u/0.5u finger for each I_u (ng 1, 1, 2,
+  4, 8) and a switch pair of 1.25 um width for each I_u at L 0.45 um (1.25u to 10u, two
+  fingers each, outer strips to the tail, middle strip to the output, as in the unary array).
+  The periphery keeps the unary array's heights: the vbc bus, the tail bar, the outp and outn
+  buses, the bottom ptap and the bottom edge. The shorter switch fingers reach the tail bar
+  and the output buses through their Metal1 strips drawn longer, and the cascodes of one
+  finger through their drain comb drawn longer. The gate stubs leave the bottom edge in
+  Metal2 at 5.98 um (gp) and 8.44 um (gn) from each column's origin, as in the unary array,
+  so that the 21 drivers of a sub-DAC can stand in one row under both arrays.
+- Size: 51.46 um x 55.8 um, 2871.5 um2 (the LVS check's area figure).
+
+### Rails and their drop
+
+The vss of the binary array is drawn as in the unary array: a Metal1 rail under each row's
+ptap, a 2.54 um Metal2 strap over each active row's rail, between every two collectors a stack
+of full cut arrays up to TopMetal2, Metal4, Metal5, TopMetal1 and TopMetal2 straps along each
+row, and a 5 um TopMetal2 bar at each side, which is a vss pin. The `rail` bench reads the
+drawn vss shapes with the kit's typical resistances (Metal1 110, Metal2 to Metal5 88,
+TopMetal1 18, TopMetal2 11 mohm/sq, a Via1 to Via4 cut 9 ohm, a TopVia1 cut 2.2 ohm, a contact
+17 ohm) and injects each finger's current at its source contacts.
+
+The bench first refused cells of unequal current: it split each cell's current from the
+netlist evenly over the cell's fingers. It now takes each finger's current from its drawn
+gate width (I_u for each 5 um), leaves out a finger whose gate lies on the ground net (gate
+poly joined to the metal through its contacts), and checks the drawn cells' currents against
+those of the netlist's source devices, sorted, within 0.1 % of the largest cell; a netlist
+device with its gate on the ground net carries nothing there either. `make rail` printed the
+unary array's figures unchanged (worst 0.0757 mV, least 0.0658 mV, mean 0.0726 mV, spread
+0.0027 mV), and `pytest tests/test_rail.py` passes with new cases for unequal cells in both
+orders and places, for a netlist that disagrees with the drawn widths, and for an idle finger.
+
+| Binary array, metal | Worst unit rise (mV) | Least unit rise (mV) | Cell spread (mV) | Run |
+|---|---|---|---|---|
+| typical | 0.0600 | 0.0547 | 0.0044 | `signoff run signoff/rolid_binary.toml` (bench `rail`) |
+| high (hrhc) | 0.0872 | 0.0776 | 0.0081 | `python3 benches/rail.py --gds build/gds/rolid_binary.gds --cell rolid_binary --netlist build/extracted/rolid_binary.fingers.spice --metal high` |
+
+The 16 I_u (0.251 mA) of the array are too small to drop much on the straps. Most of each
+unit's rise is its own: about 19 uV through the 14 contacts of its source strip and about as
+much along its Metal1 source strip and tie to the rail, the same per finger as in the unary
+array. With every grid pitch halved the worst rise reads 0.0602 mV, and doubled 0.0590 mV.
+
+### Failures met
+
+- DRC and LVS passed on the first drawing.
+- The static bench stopped at tt with `no such vector @n.xcore.xba.xs4.nsg13_hv_nmos[vsat]`:
+  it reads the saturation margins of b4's source, cascode and switches by name, and the noise
+  bench reads b4's source noise the same way, while the joined extraction names its devices
+  X0, X1 and so on. `layout/merge_fingers.py` now takes the schematic as an optional third
+  argument and gives each joined device the name of the one schematic device of its model and
+  length on the same four nets (xs4, xc4, xp4, xn4, xdum and the rest); the Makefile passes it
+  for the leaves in `NAMED` (`rolid_binary`), so the unary array's joined netlist stays
+  byte-identical.
+- The planted fault `binary_b4_short` of the whole-DAC configuration patched the schematic
+  alone and no longer applied to the new schematic. Rewritten to apply, it leaves the
+  simulated netlist as it was, since the benches simulate the extraction, and the model bench
+  then stops on signoff's own check that the extraction matches the schematic ("xs4 is
+  sg13_hv_nmos W=35 L=4 in the schematic and W=40 L=4 in the layout"), a row not measured. A
+  slip in the drawing alone is refused by `signoff extract` in the build
+  (`make extract-rolid_binary` fails). The fault now builds b4 with seven units in both views
+  (one of its pairs drawn with an idle finger, its schematic source 35u with ng=7 and an idle
+  device), with `build = "make extract-rolid_binary"`. Run on a copy with the patch applied
+  (`signoff sim signoff/rolid.toml model --corner tt --samples 0 -j 1`), the model gives
+  sndr_db 40.843 (row `sndr_nominal` at least 45), against 49.046 without it.
+
+### Figures
+
+`signoff run signoff/rolid_binary.toml`: SIGNOFF PASS (DRC, LVS, pex, spec, faults). The
+planted fault `binary_plan_swap` (the plan gives b3's right-hand pair to b2) is caught by LVS
+("xs2 is sg13_hv_nmos W=10 L=4 in the schematic and W=20 L=4 in the layout").
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| output_capacitance (fF) | 17.86 | 18.01 | 17.73 | 35 (1.2 pF x 20/680) |
+| rail_rise (mV) | 0.0600 | | | 1 |
+| rail_spread (mV) | 0.0044 | | | 0.1 |
+
+The whole-DAC benches with both arrays extracted (`signoff sim signoff/rolid.toml BENCH
+--corner C -j 1 --out build/sim-binary/...`), against the schematic figures of the last
+sign-off, which had the binary array as a schematic with estimated wire loads:
+
+| Bench, corner, samples | Figure | Drawn | Schematic |
+|---|---|---|---|
+| static, tt, nominal | full_scale_current (mA) | 4.00115 | |
+| static, ss_cold, nominal | full_scale_current (mA) | 4.00001 | 3.9997 to 4.0032 over the corners (ss_hot to ff_hot) |
+| static, tt, 20 samples | static_inl (LSB), worst | 0.1737 | 0.188 |
+| static, ss_cold, 20 samples | static_inl (LSB), worst | 0.1883 | |
+| static, tt, 20 samples | ab_gain_sigma (%) | 0.0579 | |
+| static, ss_cold, 20 samples | ab_gain_sigma (%) | 0.0642 | |
+| step, tt | settling (ns) | 1.5092 | 1.508 |
+| step, ss_hot | settling (ns) | 2.2318 | 2.231 |
+| mismatch, tt, 20 samples | unary_mismatch (%) | 0.1787 | 0.176 |
+| noise, tt, nominal | output_noise (pA/rtHz) | 22.88 | |
+| model, tt, nominal | sndr_nominal (dB) | 49.046 | |
+
+No row moved beyond its limit, and no row was mended. The drawn array's settling differs from
+the schematic's by 1 ps. The sample figures are other draws than the schematic's: the same
+seed gives the same draw only for the same netlist in the same order, and the extraction
+lists other devices (idle fingers, dummies) in another order. Not run with the binary array
+drawn: static and step at the other corners, ramp, power, driver, agree, and the model's
+mismatch samples.
