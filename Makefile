@@ -45,13 +45,14 @@ sim-%: deps tools layout
 
 # The drawn leaves and their joined extractions, which every simulating target needs. Magic
 # writes each gate finger as a device; layout/merge_fingers.py joins them into the drawn ones.
-DRAWN := rolid_unary rolid_bias rolid_clkbuf
+DRAWN := rolid_unary rolid_bias rolid_clkbuf rolid_binary
 gds: $(DRAWN:%=gds-%)
 gds-%:
 	mkdir -p build/gds build/tmp
 	TMPDIR=$(CURDIR)/build/tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp/pycache \
 	  $(LAYOUT_PYTHON) layout/$*.py build/gds/$*.gds
 
+# Joined devices take their schematic names, for the benches that probe them by name.
 layout: tools $(DRAWN:%=extract-%)
 extract-%: gds-%
 	mkdir -p build/extracted

@@ -4,9 +4,10 @@ Magic writes every gate finger as a device. Fingers of one model and size on the
 nets join into one device with ng set to their count, as the schematics draw them; a unary
 cell's sixteen source fingers become one device, since eight parallel devices left the static
 bench's DC sweep to gmin stepping. Dummies with a shorted channel become one instance with m.
-Resistors, capacitors and wiring capacitors pass through as Magic wrote them. With the
-schematic given, a joined device takes the name of the schematic's device of the same nets,
-model and size, so that the benches' operating-point probes find it.
+Resistors, capacitors and wiring capacitors pass through as Magic wrote them.
+Given the schematic, a joined device takes the name of the one schematic device of its model
+and length on the same four nets, so that benches can probe it by name; others are named
+Xjoined0, Xjoined1.., apart from the names Magic gives resistors and capacitors.
 """
 import re
 import sys
@@ -34,19 +35,31 @@ def is_mos(line):
     return line[:1] in "Xx" and len(words) > 6 and words[5] in MOS
 
 
-def schematic_names(path):
-    """Names of the schematic's MOS devices by (nets with drain and source sorted, model, w, l)."""
-    names = {}
-    with open(path) as handle:
-        for line in handle:
-            if not is_mos(line):
-                continue
-            name, (drain, gate, source, bulk), model, params = parse(line)
-            if "m" in params:
-                continue
-            key = (tuple(sorted((drain, source))), gate, bulk, model, value(params["w"]), value(params["l"]))
-            names[key] = name
-    return names
+def oriented(nets, params):
+    """Drain and source in one order for devices that Magic may write either way round."""
+    drain, gate, source, bulk = nets
+    if source != bulk and (drain == bulk or drain > source):
+        drain, source = source, drain
+        if "ad" in params:
+            params["ad"], params["as"] = params["as"], params["ad"]
+            params["pd"], params["ps"] = params["ps"], params["pd"]
+    return drain, gate, source, bulk
+
+
+def schematic_names(lines):
+    """Schematic device name for each (nets, model, length) that only one device has."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] = joined[-1].rstrip("\n") + " " + line[1:]
+        else:
+            joined.append(line)
+    names = defaultdict(list)
+    for line in joined:
+        if is_mos(line):
+            name, nets, model, params = parse(line)
+            names[oriented(nets, params) + (model, params["l"])].append(name)
+    return {key: found[0] for key, found in names.items() if len(found) == 1}
 
 
 def merge(lines, names=None):
@@ -59,28 +72,23 @@ def merge(lines, names=None):
         name, nets, model, params = parse(line)
         if "m" in params or "ng" in params and params["ng"] != "1":
             sys.exit(f"merge_fingers.py: {name} is not one finger ({line.strip()})")
-        drain, gate, source, bulk = nets
-        if source != bulk and (drain == bulk or drain > source):
-            drain, source = source, drain
-            params["ad"], params["as"] = params["as"], params["ad"]
-            params["pd"], params["ps"] = params["ps"], params["pd"]
+        drain, gate, source, bulk = oriented(nets, params)
         key = (drain, gate, source, bulk, model, params["w"], params["l"], params.get("pre_layout", "0"))
         groups[key].append(params)
 
+    named = defaultdict(int)
+    for key in groups:
+        named[(names or {}).get(key[:5] + key[6:7])] += 1
     out = []
-    taken = set()
     for index, (key, fingers) in enumerate(groups.items()):
         drain, gate, source, bulk, model, width, length, pre_layout = key
+        name = (names or {}).get(key[:5] + key[6:7])
+        label = name if name and named[name] == 1 else f"Xjoined{index}"
         count, multiplier = (1, len(fingers)) if drain == source else (len(fingers), 1)
         sums = {p: sum(value(f[p]) for f in fingers) / multiplier for p in SUMMED}
         total = value(width) * count * 1e6
         extra = f" m={multiplier}" if multiplier > 1 else ""
-        match = (tuple(sorted((drain, source))), gate, bulk, model, total * 1e-6, value(length))
-        name = next((n for k, n in (names or {}).items()
-                     if k[:4] == match[:4] and abs(k[4] - match[4]) < 1e-9 * match[4]
-                     and abs(k[5] - match[5]) < 1e-12 and n not in taken), f"Xjoined{index}")
-        taken.add(name)
-        out.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total:.6g}u l={length} "
+        out.append(f"{label} {drain} {gate} {source} {bulk} {model} w={total:.6g}u l={length} "
                    f"ng={count}{extra} " + " ".join(f"{p}={sums[p]:.6g}" for p in SUMMED)
                    + f" pre_layout={pre_layout}\n")
     ends = [i for i, line in enumerate(others) if line.lower().startswith(".ends")]
@@ -91,7 +99,10 @@ def merge(lines, names=None):
 def main(source, target, schematic=None):
     with open(source) as handle:
         lines = handle.readlines()
-    names = schematic_names(schematic) if schematic else None
+    names = None
+    if schematic:
+        with open(schematic) as handle:
+            names = schematic_names(handle.readlines())
     with open(target, "w") as handle:
         handle.writelines(merge(lines, names))
 
