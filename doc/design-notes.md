@@ -1535,9 +1535,10 @@ array. With every grid pitch halved the worst rise reads 0.0602 mV, and doubled 
   bench reads b4's source noise the same way, while the joined extraction names its devices
   X0, X1 and so on. `layout/merge_fingers.py` now takes the schematic as an optional third
   argument and gives each joined device the name of the one schematic device of its model and
-  length on the same four nets (xs4, xc4, xp4, xn4, xdum and the rest); the Makefile passes it
-  for the leaves in `NAMED` (`rolid_binary`), so the unary array's joined netlist stays
-  byte-identical.
+  length on the same four nets (xs4, xc4, xp4, xn4, xdum and the rest), and names the others
+  Xjoined0, Xjoined1 and so on, apart from Magic's names for resistors and capacitors. The
+  Makefile passes the schematic for every drawn leaf; the unary array's joined netlist
+  differs from before in its device names only.
 - The planted fault `binary_b4_short` of the whole-DAC configuration patched the schematic
   alone and no longer applied to the new schematic. Rewritten to apply, it leaves the
   simulated netlist as it was, since the benches simulate the extraction, and the model bench
