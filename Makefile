@@ -46,6 +46,7 @@ sim-%: deps tools layout
 # The drawn leaves and their joined extractions, which every simulating target needs. Magic
 # writes each gate finger as a device; layout/merge_fingers.py joins them into the drawn ones.
 DRAWN := rolid_unary
+DRAWN += rolid_driver
 gds: $(DRAWN:%=gds-%)
 gds-%:
 	mkdir -p build/gds build/tmp

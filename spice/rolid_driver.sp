@@ -35,26 +35,29 @@ XST  t   ck  vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 * data device and pulled the set input down when d changed (14 mV on the on-gate at tt).
 * 0.5 um: t at 90 % of vdd 1.1 to 1.5 ns after ck falls
 XTP  t   ck  vdd vdd sg13_hv_pmos w=0.5u l=0.4u
-* 7 um: sb at 50 % 0.15 ns (tt) to 0.24 ns (ss_hot) after ck; 8 um were no faster
-XSA  sb  ap  qs  vss sg13_hv_nmos w=7u l=0.45u ng=2
-XSI1 qs  l   t   vss sg13_hv_nmos w=7u l=0.45u ng=2
-XSB  rb  an  qr  vss sg13_hv_nmos w=7u l=0.45u ng=2
-XSI2 qr  lb  t   vss sg13_hv_nmos w=7u l=0.45u ng=2
-* restore, gated by the output that fell; 3 um: sb back at 90 % 1.2 to 1.9 ns after ck
-XSK1 sb  gn  vdd vdd sg13_hv_pmos w=3u l=0.4u
-XSK2 rb  gp  vdd vdd sg13_hv_pmos w=3u l=0.4u
+* 7 um: sb at 50 % 0.15 ns (tt) to 0.24 ns (ss_hot) after ck; 8 um were no faster.
+* Drawn as four fingers of 1.75 um each, interleaved in one stack, to fit the half pitch.
+XSA  sb  ap  qs  vss sg13_hv_nmos w=7u l=0.45u ng=4
+XSI1 qs  l   t   vss sg13_hv_nmos w=7u l=0.45u ng=4
+XSB  rb  an  qr  vss sg13_hv_nmos w=7u l=0.45u ng=4
+XSI2 qr  lb  t   vss sg13_hv_nmos w=7u l=0.45u ng=4
+* restore, gated by the output that fell; 3 um: sb back at 90 % 1.2 to 1.9 ns after ck.
+* Drawn as two fingers of 1.5 um, in one stack with the feedback device.
+XSK1 sb  gn  vdd vdd sg13_hv_pmos w=3u l=0.4u ng=2
+XSK2 rb  gp  vdd vdd sg13_hv_pmos w=3u l=0.4u ng=2
 * hold while armed: minimum size, it fights the fire
 XSH1 sb  gp  vdd vdd sg13_hv_pmos w=0.35u l=0.4u
 XSH2 rb  gn  vdd vdd sg13_hv_pmos w=0.35u l=0.4u
 
 * output latch: gp = NAND(sb, gn), gn = NAND(rb, gp)
-* 16 um: the switch gate 10-90 % in 0.11 ns at tt, high before the other one falls
-XOPS gp  sb  vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
-XOPR gn  rb  vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
+* 16 um: the switch gate 10-90 % in 0.11 ns at tt, high before the other one falls.
+* Drawn as ten fingers of 1.6 um, which fit the half pitch beside the supply spine.
+XOPS gp  sb  vdd vdd sg13_hv_pmos w=16u l=0.4u ng=10
+XOPR gn  rb  vdd vdd sg13_hv_pmos w=16u l=0.4u ng=10
 * 3 um feedback: the falling gate waits for the rising one; 2 um gained 10 ps of ck_cross
 * but held the on-gate less firmly at the restore, and the step settled 60 ps later (ss_hot)
-XOPF gp  gn  vdd vdd sg13_hv_pmos w=3u l=0.4u
-XOPG gn  gp  vdd vdd sg13_hv_pmos w=3u l=0.4u
+XOPF gp  gn  vdd vdd sg13_hv_pmos w=3u l=0.4u ng=2
+XOPG gn  gp  vdd vdd sg13_hv_pmos w=3u l=0.4u ng=2
 * 1.5 um stacks: the falling gate falls late and slowly, so the gates cross high
 XONS gp  sb  ns  vss sg13_hv_nmos w=1.5u l=0.45u
 XONF ns  gn  vss vss sg13_hv_nmos w=1.5u l=0.45u

@@ -1,0 +1,473 @@
+import os
+import sys
+
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path += [os.path.join(KLAYOUT_TECH, "python"),
+             os.path.join(KLAYOUT_TECH, "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers library SG13_dev
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
+          "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+          "metal4": (50, 0), "nwell": (31, 0), "psd": (14, 0), "thickox": (44, 0), "extblock": (111, 0)}
+LABEL = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+PIN = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2)}
+
+# the arrays' column pitch; the unary array's gate stubs at 5.98 (gp) and 8.44 (gn)
+PITCH = 10.0
+GP_X = 5.98
+GN_X = 8.44
+AXIS = (GP_X + GN_X) / 2
+
+# gp half, drawn once and mirrored about AXIS for gn: device actives end at X_RIGHT with the
+# gate contacts beyond it, the half's supply spine runs in Metal1 along its outer edge, and
+# four Metal2 columns carry its nets from row to row
+X_RIGHT = 6.52
+SPINE = (4.43, 4.59)
+T1 = 5.0
+T2 = 5.45
+G = GP_X
+T3 = 6.43
+R = X_RIGHT + 0.36
+
+# rows, bottom to top (y of the first strip's lower edge)
+TOP = 44.8
+VDDD_TAP = (0.3, 1.3)
+VSS_TAP = (6.4, 7.2)
+OXIDE_Y = 6.1
+SET_Y = 7.5
+STACK_Y = 14.84
+RES_Y = 19.4
+ARM_N_Y = 24.35
+MID_TAP = (25.9, 26.7)
+WELL_Y = 27.35
+VDD_BAR = (27.45, 27.75)
+ARM_P_Y = 28.0
+HOLD_Y = 29.48
+RESTORE_Y = 30.96
+OUT_Y = 34.78
+VDD_TAP = (43.15, 44.15)
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def mirror_x(x):
+    return 2 * AXIS - x
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("rolid_driver")
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.pcells = {}
+        self.mirrored = False
+
+    def box(self, layer, x1, y1, x2, y2):
+        boxes = [(x1, x2)]
+        if self.mirrored:
+            boxes.append((mirror_x(x1), mirror_x(x2)))
+        for a, b in boxes:
+            shape = db.DBox(grid(min(a, b)), grid(min(y1, y2)), grid(max(a, b)), grid(max(y1, y2)))
+            self.top.shapes(self.index[layer]).insert(shape)
+
+    def pcell(self, name, trans, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params).cell_index()
+        self.top.insert(db.DCellInstArray(self.pcells[key], trans))
+        if self.mirrored:
+            flip = db.DTrans(db.DTrans.M90, db.DVector(2 * AXIS, 0))
+            self.top.insert(db.DCellInstArray(self.pcells[key], flip * trans))
+
+    def cut(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def contact(self, x, y):
+        self.cut("cont", x, y, 0.16)
+
+    def via1(self, x, y, vertical=True):
+        """Via1 with its Metal1 pad long in x and its Metal2 pad long along a vertical column."""
+        self.box("metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+        self.cut("via1", x, y, 0.19)
+        if vertical:
+            self.box("metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+        else:
+            self.box("metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def via2(self, x, y):
+        self.box("metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+        self.cut("via2", x, y, 0.19)
+        self.box("metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def cuts(self, layer, x1, y1, x2, y2, size=0.19, space=0.22, margin=0.05):
+        """Array of cuts filling the box, their enclosure kept from its edges."""
+        nx = int((x2 - x1 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        ny = int((y2 - y1 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        if ny > 3 and nx > 3:
+            space_x = 0.29
+            nx = int((x2 - x1 - 2 * margin - size) / (size + space_x) + 1e-6) + 1
+        else:
+            space_x = space
+        for i in range(nx):
+            for j in range(ny):
+                x = (x1 + x2) / 2 + (i - (nx - 1) / 2) * (size + space_x)
+                y = (y1 + y2) / 2 + (j - (ny - 1) / 2) * (size + space)
+                self.cut(layer, x, y, size)
+
+    def pin(self, layer, name, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(x1, y1, x2, y2))
+        self.top.shapes(self.layout.layer(*LABEL[layer])).insert(
+            db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
+    def save(self, path):
+        self.layout.write(path)
+
+
+class Stack:
+    """A device turned on its side: fingers along x, strips stacked in y, active ending at x_right.
+
+    Strip k's centre is y0 + k p + 0.15, finger k's centre y0 + k p + 0.34 + l/2.
+    """
+
+    def __init__(self, d, name, y0, finger_w, ng, l, x_right=X_RIGHT):
+        self.d, self.y0, self.w, self.ng, self.l = d, y0, finger_w, ng, l
+        self.pitch = l + 0.38
+        self.xr = x_right
+        self.xa = x_right - finger_w
+        total = f"{finger_w * ng:.4g}u"
+        d.pcell(name, db.DTrans(1, True, self.xa, y0), w=total, l=f"{l:g}u", ng=str(ng))
+        self.top = y0 + ng * self.pitch + 0.3
+
+    def strip(self, k):
+        return self.y0 + k * self.pitch + 0.15
+
+    def finger(self, k):
+        return self.y0 + k * self.pitch + 0.34 + self.l / 2
+
+    def strip_via(self, k, x):
+        self.d.box("metal1", min(x - 0.145, self.xa), self.strip(k) - 0.08,
+                   max(x + 0.145, self.xa + 0.3), self.strip(k) + 0.08)
+        self.d.via1(x, self.strip(k))
+
+    def strip_to_spine(self, k):
+        self.d.box("metal1", SPINE[0], self.strip(k) - 0.08, self.xa + 0.3, self.strip(k) + 0.08)
+
+    def gate_pad(self, k):
+        """Contact on finger k beyond the active's right end."""
+        y, x = self.finger(k), self.xr + 0.36
+        self.d.box("poly", self.xr + 0.1, y - self.l / 2, self.xr + 0.54, y + self.l / 2)
+        self.d.contact(x, y)
+        self.d.box("metal1", self.xr + 0.18, y - 0.13, self.xr + 0.58, y + 0.13)
+
+    def gate_bar(self):
+        """All fingers joined by a poly bar beyond the active's right end, contacted on each."""
+        first, last = self.finger(0), self.finger(self.ng - 1)
+        self.d.box("poly", self.xr + 0.1, first - self.l / 2, self.xr + 0.54, last + self.l / 2)
+        for k in range(self.ng):
+            self.d.contact(self.xr + 0.36, self.finger(k))
+        self.d.box("metal1", self.xr + 0.18, first - 0.13, self.xr + 0.58, last + 0.13)
+
+    def gate_run(self, k, x):
+        """Finger k's contact joined along the finger to a column at x."""
+        y = self.finger(k)
+        # a run shorter than the Metal1 space is drawn at the pads' height, leaving no notch
+        half = 0.13 if self.xr + 0.18 - (x + 0.145) < 0.18 else 0.08
+        self.d.box("metal1", x - 0.145, y - half, self.xr + 0.58, y + half)
+        self.d.via1(x, y)
+
+    def gate_via(self, k):
+        self.d.via1(R, self.finger(k))
+
+
+def column(d, x, y1, y2):
+    d.box("metal2", x - 0.1, y1 - 0.145, x + 0.1, y2 + 0.145)
+
+
+def draw_half(d):
+    """The gp half; the drawing mirrors each shape about AXIS for gn."""
+    d.mirrored = True
+
+    # set stack: XSI1 (t-l-qs) and XSA (qs-ap-sb), four fingers each, 1.75 um
+    s = Stack(d, "nmosHV", SET_Y, 1.75, 8, 0.45)
+    nets = ["t", "qs", "sb", "qs", "t", "qs", "sb", "qs", "t"]
+    gates = ["l", "ap", "ap", "l", "l", "ap", "ap", "l"]
+    for k, net in enumerate(nets):
+        if net == "t":
+            s.strip_via(k, G)
+        elif net == "sb":
+            s.strip_via(k, T1)
+        else:
+            s.strip_via(k, T3)
+    for k, net in enumerate(gates):
+        s.gate_pad(k)
+        if net == "ap":
+            s.gate_run(k, T2)
+        else:
+            s.gate_via(k)
+    column(d, G, s.strip(0), s.strip(8))
+    column(d, R, s.finger(0), s.finger(7))
+    column(d, T3, s.strip(1), s.strip(7))
+    set_stack = s
+
+    # output pull-down stacks: XONS (gp-sb-ns), XONF (ns-gn-vss), XOLA (vss-ap-nh), XOLS (nh-sb-gp)
+    s = Stack(d, "nmosHV", STACK_Y, 1.5, 4, 0.45)
+    s.strip_via(0, G)
+    s.strip_via(4, G)
+    s.strip_to_spine(2)
+    for k in range(4):
+        s.gate_pad(k)
+    s.gate_run(0, T1)
+    s.gate_via(1)
+    s.gate_run(2, T2)
+    s.gate_run(3, T1)
+    column(d, R, s.finger(1) - 0.5, s.finger(1) + 0.5)
+    pull_down = s
+
+    # arming resistor XRAP, gp at its lower head, gpr at its upper head
+    res_x = G - 0.25
+    d.pcell("rhigh", db.DTrans(res_x, RES_Y), w="0.5u", l="4u", b="0")
+    d.box("extblock", res_x - 0.2, RES_Y - 0.61, res_x + 0.7, RES_Y + 4.61)
+    d.box("nsd", res_x - 0.18, RES_Y - 0.61, res_x + 0.68, RES_Y + 4.61)
+    d.via1(G, RES_Y - 0.28)
+    d.box("metal1", res_x + 0.02, RES_Y + 4.15, T3 + 0.145, RES_Y + 4.41)
+    d.via1(T3, RES_Y + 4.28)
+
+    # arming pull-down XAPN (ap-gpr-vss)
+    s = Stack(d, "nmosHV", ARM_N_Y, 1.0, 1, 0.45)
+    s.strip_via(0, T2)
+    s.strip_to_spine(1)
+    s.gate_pad(0)
+    s.gate_run(0, T3)
+    arm_n = s
+
+    # vss spine from the bottom tap to the middle tap
+    d.box("metal1", SPINE[0], VSS_TAP[0], SPINE[1], MID_TAP[1])
+
+    # arming pull-up XAPP (ap-gpr-vdd)
+    s = Stack(d, "pmosHV", ARM_P_Y, 1.0, 1, 0.4)
+    s.strip_via(0, T2)
+    s.strip_to_spine(1)
+    s.gate_pad(0)
+    s.gate_run(0, T3)
+    arm_p = s
+
+    # hold XSH1 (sb-gp-vdd)
+    s = Stack(d, "pmosHV", HOLD_Y, 0.35, 1, 0.4)
+    s.strip_to_spine(0)
+    s.strip_via(1, T1)
+    s.gate_pad(0)
+    s.gate_run(0, G)
+    hold = s
+
+    # restore XSK1 (sb-gn-vdd) and feedback XOPF (gp-gn-vdd), two fingers each, one gate bar
+    s = Stack(d, "pmosHV", RESTORE_Y, 1.5, 4, 0.4)
+    for k, net in enumerate(["sb", "vdd", "gp", "vdd", "sb"]):
+        if net == "sb":
+            s.strip_via(k, T1)
+        elif net == "gp":
+            s.strip_via(k, G)
+        else:
+            s.strip_to_spine(k)
+    s.gate_bar()
+    for k in (0, 3):
+        s.gate_via(k)
+    column(d, R, s.finger(0), s.finger(3))
+    restore = s
+
+    # set pull-up XOPS (gp-sb-vdd), ten fingers of 1.6 um
+    s = Stack(d, "pmosHV", OUT_Y, 1.6, 10, 0.4)
+    for k in range(11):
+        if k % 2:
+            s.strip_via(k, G)
+        else:
+            s.strip_to_spine(k)
+    s.gate_bar()
+    s.gate_run(0, T1)
+    pull_up = s
+
+    # one pSD over the half's PMOS rows, which the devices' own would notch
+    d.box("psd", s.xa - 0.4, ARM_P_Y - 0.18, X_RIGHT + 0.4, s.top + 0.18)
+
+    # vdd spine from the well's bar to the top tap
+    d.box("metal1", SPINE[0], VDD_BAR[0], SPINE[1], VDD_TAP[1])
+
+    # columns: sb, ap, gp, gpr
+    column(d, T1, set_stack.strip(2), pull_up.finger(0))
+    column(d, T2, set_stack.finger(1), arm_p.strip(0))
+    column(d, G, pull_down.strip(0), TOP - 0.145)
+    column(d, T3, RES_Y + 4.28, arm_p.finger(0))
+
+    d.mirrored = False
+    return set_stack, pull_down, restore
+
+
+def draw_crossings(d, pull_down, restore):
+    """Each output to the other half's gate column, gp and gn on Metal3 at different heights."""
+    for stack, k in ((pull_down, 1), (restore, 1)):
+        y = stack.finger(k)
+        for x_from, x_to, dy in ((GN_X, R, -0.25), (GP_X, mirror_x(R), 0.25)):
+            d.via2(x_from, y + dy)
+            d.via2(x_to, y + dy)
+            d.box("metal3", min(x_from, x_to) - 0.145, y + dy - 0.1, max(x_from, x_to) + 0.145, y + dy + 0.1)
+
+
+def draw_rails(d):
+    """vddd, vss and vdd taps with Metal1 rails across the whole pitch, and the wells."""
+    d.pcell("ntap1", db.DTrans(0.3, VDDD_TAP[0]), w="9.4u", l="1u")
+    d.box("metal1", 0.0, VDDD_TAP[0], PITCH, VDDD_TAP[1])
+    d.box("nwell", 0.0, 0.0, PITCH, 4.3)
+    for y1, y2 in (VSS_TAP, MID_TAP):
+        d.pcell("ptap1", db.DTrans(0.3, y1), w="9.4u", l=f"{y2 - y1:.2f}u")
+        d.box("metal1", 0.0, y1, PITCH, y2)
+    # kept 1 um inside the well's generated buried layer, which it would otherwise notch
+    d.pcell("ntap1", db.DTrans(1.24, VDD_TAP[0]), w="7.52u", l="1u")
+    d.box("metal1", 0.0, VDD_TAP[0] - 0.05, PITCH, VDD_TAP[1] + 0.05)
+    d.box("metal1", 0.0, VDD_BAR[0], PITCH, VDD_BAR[1])
+    d.box("nwell", 0.0, WELL_Y, PITCH, TOP)
+    d.box("thickox", 0.0, OXIDE_Y, PITCH, TOP)
+
+
+def draw_input(d):
+    """Input inverter XI1P/XI1N (lv, on vddd) under the bottom vss rail, d from the bottom edge."""
+    x0 = 3.0
+    d.pcell("pmos", db.DTrans(x0, 1.9), w="2u", l="0.13u", ng="1")
+    d.pcell("nmos", db.DTrans(x0, 4.75), w="1u", l="0.13u", ng="1")
+    d.box("metal1", x0 + 0.07, VDDD_TAP[1] - 0.1, x0 + 0.23, 2.0)
+    d.box("metal1", x0 + 0.07, 5.6, x0 + 0.23, VSS_TAP[0] + 0.1)
+    d.box("metal1", x0 + 0.58, 3.8, x0 + 0.74, 4.85)
+    # gate: one poly line through both, contacted on the left between them
+    d.box("poly", x0 + 0.34, 4.0, x0 + 0.47, 4.65)
+    d.box("poly", 2.5, 4.15, x0 + 0.47, 4.51)
+    d.contact(2.7, 4.33)
+    d.box("metal1", 0.755, 4.25, 2.83, 4.41)
+    d.box("metal1", 2.57, 4.2, 2.83, 4.46)
+    d.via1(0.9, 4.33)
+    d.via1(x0 + 0.66, 4.33)
+
+
+def draw_shifter_and_tail(d):
+    """Tail XST and level shifter XLA/XLB beside the set stacks, upright fingers of 4 um."""
+    strips = [0.55, 1.38, 2.21, 3.04, 3.87]
+    fingers = [(0.74, 1.19), (1.57, 2.02), (2.40, 2.85), (3.23, 3.68)]
+
+    # tail XST: vss, t, vss, t, vss; gate ck on a bar above
+    y0 = 8.0
+    d.pcell("nmosHV", db.DTrans(0.4, y0), w="16u", l="0.45u", ng="4")
+    for x in (strips[0], strips[2], strips[4]):
+        d.box("metal1", x - 0.08, VSS_TAP[1] - 0.1, x + 0.08, y0 + 0.1)
+    top = y0 + 4.0
+    d.box("poly", 0.74, top + 0.1, 3.68, top + 0.54)
+    for a, b in fingers:
+        d.contact((a + b) / 2, top + 0.36)
+    d.box("metal1", 0.69, top + 0.23, 3.73, top + 0.49)
+    d.via1(2.55, top + 0.36)
+    d.via2(2.55, top + 0.36)
+    d.box("metal3", 0.0, top + 0.21, PITCH, top + 0.51)
+    ck_y = top + 0.36
+    # t: both strips joined in Metal2, on Metal3 to both halves' t columns
+    t_y = 10.0
+    d.via1(strips[1], t_y)
+    d.via1(strips[3], t_y)
+    d.box("metal2", strips[1] - 0.1, t_y - 0.1, strips[3] + 0.1, t_y + 0.1)
+    d.via2(strips[3], t_y)
+    d.via2(G, t_y)
+    d.via2(GN_X, t_y)
+    d.box("metal3", strips[3] - 0.145, t_y - 0.1, GN_X + 0.145, t_y + 0.1)
+
+    # level shifter pull-downs XLA (lb-d-vss) and XLB (l-db-vss): vss, lb, vss, l, vss
+    y0 = 13.8
+    d.pcell("nmosHV", db.DTrans(0.4, y0), w="16u", l="0.45u", ng="4")
+    for x in (strips[0], strips[2], strips[4]):
+        d.box("metal1", x - 0.08, 13.3, x + 0.08, y0 + 0.1)
+    d.box("metal1", 0.47, 13.3, SPINE[1], 13.56)
+    top = y0 + 4.0
+    for (a, _), (_, b), x_via in ((fingers[0], fingers[1], 0.9), (fingers[2], fingers[3], 3.66)):
+        d.box("poly", a, top + 0.1, b, top + 0.54)
+        d.contact((a + 0.1 + (a + 0.45)) / 2 - 0.05, top + 0.36)
+        d.contact((b - 0.45 + b) / 2, top + 0.36)
+        d.box("metal1", a - 0.05, top + 0.23, max(b + 0.05, x_via + 0.145), top + 0.49)
+        d.via1(x_via, top + 0.36)
+    # d from the bottom edge, db from the inverter
+    d.box("metal2", 0.8, 0.0, 1.0, top + 0.36 + 0.145)
+    d.box("metal2", 3.56, 4.33 - 0.145, 3.76, top + 0.36 + 0.145)
+    # lb and l to the gn and gp halves' gate columns on Metal3
+    lb_y, l_y = 12.85, 13.3
+    d.via1(strips[1], 14.3)
+    d.via1(strips[3], 14.3)
+    d.via2(strips[1], lb_y)
+    d.via2(strips[3], l_y)
+    d.via2(mirror_x(R), lb_y)
+    d.via2(R, l_y)
+    d.box("metal3", strips[1] - 0.145, lb_y - 0.1, mirror_x(R) + 0.145, lb_y + 0.1)
+    d.box("metal3", strips[3] - 0.145, l_y - 0.1, R + 0.145, l_y + 0.1)
+    return ck_y, t_y
+
+
+def draw_upper_left(d, ck_y, t_y):
+    """Tail precharge XTP and level shifter pull-ups XLPA/XLPB in the vdd well."""
+    # risers from below: lb, t, ck, l
+    lb_x, t_x, ck_x, l_x = 1.38, 2.05, 2.55, 3.04
+    d.box("metal2", lb_x - 0.1, 12.85, lb_x + 0.1, 30.0)
+    d.box("metal2", t_x - 0.1, t_y, t_x + 0.1, 28.35)
+    d.box("metal2", ck_x - 0.1, ck_y, ck_x + 0.1, 28.96)
+    d.box("metal2", l_x - 0.1, 13.3, l_x + 0.1, 31.86)
+
+    # XTP: t, ck, vdd
+    d.pcell("pmosHV", db.DTrans(1.9, 28.1), w="0.5u", l="0.4u", ng="1")
+    d.box("metal1", 2.75, VDD_BAR[0] + 0.05, 2.91, 28.2)
+    d.via1(t_x, 28.35)
+    d.box("poly", 2.24, 28.5, 2.64, 29.14)
+    d.contact(2.44, 28.96)
+    d.box("metal1", 2.26, 28.83, 2.70, 29.09)
+    d.via1(ck_x, 28.96)
+
+    # XLPA (vdd, gate l, lb) and XLPB (l, gate lb, vdd)
+    y0 = 30.5
+    d.pcell("pmosHV", db.DTrans(0.5, y0), w="1u", l="0.8u", ng="1")
+    d.pcell("pmosHV", db.DTrans(2.2, y0), w="1u", l="0.8u", ng="1")
+    d.box("metal1", 0.57, VDD_BAR[0] + 0.05, 0.73, y0 + 0.1)
+    d.box("metal1", 3.45, y0 + 0.42, SPINE[1], y0 + 0.58)
+    # lb strip to XLPB's gate below, and to the lb riser
+    d.box("poly", 2.54, 29.78, 3.34, 30.4)
+    d.contact(2.94, 30.0)
+    d.box("metal1", lb_x - 0.145, 29.92, 3.07, 30.08)
+    d.box("metal1", 1.75, 29.92, 1.91, y0 + 0.1)
+    d.via1(lb_x, 30.0)
+    # l strip to XLPA's gate above, and to the l riser
+    d.box("poly", 0.84, y0 + 0.9, 1.64, y0 + 1.54)
+    d.contact(1.24, y0 + 1.36)
+    d.box("metal1", 1.11, y0 + 1.28, l_x + 0.145, y0 + 1.44)
+    d.box("metal1", 2.27, y0 + 0.9, 2.43, y0 + 1.44)
+    d.via1(l_x, y0 + 1.36)
+
+
+def draw_pins(d):
+    d.pin("metal2", "d", 0.8, 0.0, 1.0, 0.4)
+    d.pin("metal3", "ck", 0.0, 12.21, 0.4, 12.51)
+    d.pin("metal2", "gp", GP_X - 0.1, TOP - 0.4, GP_X + 0.1, TOP)
+    d.pin("metal2", "gn", GN_X - 0.1, TOP - 0.4, GN_X + 0.1, TOP)
+    d.pin("metal1", "vdd", 0.0, VDD_TAP[0], 0.4, VDD_TAP[1])
+    d.pin("metal1", "vddd", 0.0, VDDD_TAP[0], 0.4, VDDD_TAP[1])
+    d.pin("metal1", "vss", 0.0, VSS_TAP[0], 0.4, VSS_TAP[1])
+
+
+def main(path):
+    d = Drawing()
+    set_stack, pull_down, restore = draw_half(d)
+    draw_crossings(d, pull_down, restore)
+    draw_rails(d)
+    draw_input(d)
+    ck_y, t_y = draw_shifter_and_tail(d)
+    draw_upper_left(d, ck_y, t_y)
+    draw_pins(d)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    d.save(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/rolid_driver.gds")
