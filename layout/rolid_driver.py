@@ -25,8 +25,8 @@ AXIS = (GP_X + GN_X) / 2
 # four Metal2 columns carry its nets from row to row
 X_RIGHT = 6.52
 SPINE = (4.43, 4.59)
-T1 = 5.0
-T2 = 5.45
+T1 = 4.94
+T2 = 5.52
 G = GP_X
 T3 = 6.43
 R = X_RIGHT + 0.36
@@ -37,9 +37,9 @@ VDDD_TAP = (0.3, 1.3)
 VSS_TAP = (6.4, 7.2)
 OXIDE_Y = 6.1
 SET_Y = 7.5
-STACK_Y = 14.84
-RES_Y = 19.4
-ARM_N_Y = 24.35
+ARM_N_Y = 14.84
+RES_Y = 16.9
+STACK_Y = 21.85
 MID_TAP = (25.9, 26.7)
 WELL_Y = 27.35
 VDD_BAR = (27.45, 27.75)
@@ -48,6 +48,18 @@ HOLD_Y = 29.48
 RESTORE_Y = 30.96
 OUT_Y = 34.78
 VDD_TAP = (43.15, 44.15)
+
+# left of the halves: tail XST and shifter XLA/XLB upright, Metal3 lines to the halves
+TAIL_Y = 7.85
+SHIFT_Y = 13.15
+CK_Y = TAIL_Y + 4.36
+T_Y = SET_Y + 4 * 0.83 + 0.15
+T_SPINE = 4.53
+VSS_JOIN_Y = 15.0
+LB_Y = 13.4
+L_Y = 13.9
+CK_X = 2.3
+T_X = 0.45
 
 
 def grid(value):
@@ -170,7 +182,7 @@ class Stack:
         self.d.box("poly", self.xr + 0.1, first - self.l / 2, self.xr + 0.54, last + self.l / 2)
         for k in range(self.ng):
             self.d.contact(self.xr + 0.36, self.finger(k))
-        self.d.box("metal1", self.xr + 0.18, first - 0.13, self.xr + 0.58, last + 0.13)
+        self.d.box("metal1", self.xr + 0.23, first - 0.16, self.xr + 0.49, last + 0.16)
 
     def gate_run(self, k, x):
         """Finger k's contact joined along the finger to a column at x."""
@@ -180,8 +192,12 @@ class Stack:
         self.d.box("metal1", x - 0.145, y - half, self.xr + 0.58, y + half)
         self.d.via1(x, y)
 
-    def gate_via(self, k):
-        self.d.via1(R, self.finger(k))
+    def gate_via(self, k, bar=False):
+        if bar:
+            self.d.cut("via1", R, self.finger(k), 0.19)
+            self.d.box("metal2", R - 0.1, self.finger(k) - 0.145, R + 0.1, self.finger(k) + 0.145)
+        else:
+            self.d.via1(R, self.finger(k))
 
 
 def column(d, x, y1, y2):
@@ -198,7 +214,7 @@ def draw_half(d):
     gates = ["l", "ap", "ap", "l", "l", "ap", "ap", "l"]
     for k, net in enumerate(nets):
         if net == "t":
-            s.strip_via(k, G)
+            s.strip_to_spine(k)
         elif net == "sb":
             s.strip_via(k, T1)
         else:
@@ -209,8 +225,7 @@ def draw_half(d):
             s.gate_run(k, T2)
         else:
             s.gate_via(k)
-    column(d, G, s.strip(0), s.strip(8))
-    column(d, R, s.finger(0), s.finger(7))
+    column(d, R, s.finger(0), L_Y)
     column(d, T3, s.strip(1), s.strip(7))
     set_stack = s
 
@@ -228,14 +243,14 @@ def draw_half(d):
     column(d, R, s.finger(1) - 0.5, s.finger(1) + 0.5)
     pull_down = s
 
-    # arming resistor XRAP, gp at its lower head, gpr at its upper head
+    # arming resistor XRAP, gpr at its lower head, gp at its upper head
     res_x = G - 0.25
     d.pcell("rhigh", db.DTrans(res_x, RES_Y), w="0.5u", l="4u", b="0")
     d.box("extblock", res_x - 0.2, RES_Y - 0.61, res_x + 0.7, RES_Y + 4.61)
     d.box("nsd", res_x - 0.18, RES_Y - 0.61, res_x + 0.68, RES_Y + 4.61)
-    d.via1(G, RES_Y - 0.28)
-    d.box("metal1", res_x + 0.02, RES_Y + 4.15, T3 + 0.145, RES_Y + 4.41)
-    d.via1(T3, RES_Y + 4.28)
+    d.via1(G, RES_Y + 4.28)
+    d.box("metal1", res_x + 0.02, RES_Y - 0.41, T3 + 0.145, RES_Y - 0.15)
+    d.via1(T3, RES_Y - 0.28)
 
     # arming pull-down XAPN (ap-gpr-vss)
     s = Stack(d, "nmosHV", ARM_N_Y, 1.0, 1, 0.45)
@@ -245,8 +260,9 @@ def draw_half(d):
     s.gate_run(0, T3)
     arm_n = s
 
-    # vss spine from the bottom tap to the middle tap
-    d.box("metal1", SPINE[0], VSS_TAP[0], SPINE[1], MID_TAP[1])
+    # the spine carries t beside the set stack, and vss above it from the middle tap
+    d.box("metal1", SPINE[0], SET_Y - 0.05, SPINE[1], set_stack.top + 0.05)
+    d.box("metal1", SPINE[0], set_stack.top + 0.25, SPINE[1], MID_TAP[1])
 
     # arming pull-up XAPP (ap-gpr-vdd)
     s = Stack(d, "pmosHV", ARM_P_Y, 1.0, 1, 0.4)
@@ -275,7 +291,7 @@ def draw_half(d):
             s.strip_to_spine(k)
     s.gate_bar()
     for k in (0, 3):
-        s.gate_via(k)
+        s.gate_via(k, bar=True)
     column(d, R, s.finger(0), s.finger(3))
     restore = s
 
@@ -299,8 +315,8 @@ def draw_half(d):
     # columns: sb, ap, gp, gpr
     column(d, T1, set_stack.strip(2), pull_up.finger(0))
     column(d, T2, set_stack.finger(1), arm_p.strip(0))
-    column(d, G, pull_down.strip(0), TOP - 0.145)
-    column(d, T3, RES_Y + 4.28, arm_p.finger(0))
+    column(d, G, RES_Y + 4.28, TOP - 0.145)
+    column(d, T3, arm_n.finger(0), arm_p.finger(0))
 
     d.mirrored = False
     return set_stack, pull_down, restore
@@ -355,8 +371,8 @@ def draw_shifter_and_tail(d):
     strips = [0.55, 1.38, 2.21, 3.04, 3.87]
     fingers = [(0.74, 1.19), (1.57, 2.02), (2.40, 2.85), (3.23, 3.68)]
 
-    # tail XST: vss, t, vss, t, vss; gate ck on a bar above
-    y0 = 8.0
+    # tail XST: vss, t, vss, t, vss; gate ck on a bar above, under the ck rail
+    y0 = TAIL_Y
     d.pcell("nmosHV", db.DTrans(0.4, y0), w="16u", l="0.45u", ng="4")
     for x in (strips[0], strips[2], strips[4]):
         d.box("metal1", x - 0.08, VSS_TAP[1] - 0.1, x + 0.08, y0 + 0.1)
@@ -364,91 +380,114 @@ def draw_shifter_and_tail(d):
     d.box("poly", 0.74, top + 0.1, 3.68, top + 0.54)
     for a, b in fingers:
         d.contact((a + b) / 2, top + 0.36)
-    d.box("metal1", 0.69, top + 0.23, 3.73, top + 0.49)
-    d.via1(2.55, top + 0.36)
-    d.via2(2.55, top + 0.36)
-    d.box("metal3", 0.0, top + 0.21, PITCH, top + 0.51)
-    ck_y = top + 0.36
+    d.box("metal1", 0.69, top + 0.23, 3.6, top + 0.49)
+    d.via1(CK_X, CK_Y)
+    # its last vss strip up to the shifter's, which reaches the spine: the bottom and middle
+    # taps joined in metal
+    d.box("metal1", strips[4] - 0.08, top - 0.1, strips[4] + 0.08, SHIFT_Y - 0.3)
+    d.via2(CK_X, CK_Y)
+    d.box("metal3", 0.0, CK_Y - 0.15, PITCH, CK_Y + 0.15)
     # t: both strips joined in Metal2, on Metal3 to both halves' t columns
-    t_y = 10.0
-    d.via1(strips[1], t_y)
-    d.via1(strips[3], t_y)
-    d.box("metal2", strips[1] - 0.1, t_y - 0.1, strips[3] + 0.1, t_y + 0.1)
-    d.via2(strips[3], t_y)
-    d.via2(G, t_y)
-    d.via2(GN_X, t_y)
-    d.box("metal3", strips[3] - 0.145, t_y - 0.1, GN_X + 0.145, t_y + 0.1)
+    d.via1(strips[1], T_Y)
+    d.via1(strips[3], T_Y)
+    d.box("metal2", strips[1] - 0.1, T_Y - 0.1, strips[3] + 0.1, T_Y + 0.1)
+    for x in (T_X, strips[3]):
+        d.via2(x, T_Y)
+    # down to both halves' t spines; the gn half's lies at the cell's edge, so its pads are
+    # narrow in x and long in y
+    for x in (T_SPINE, mirror_x(T_SPINE)):
+        d.box("metal1", x - 0.105, T_Y - 0.145, x + 0.105, T_Y + 0.145)
+        d.cut("via1", x, T_Y, 0.19)
+        d.box("metal2", x - 0.1, T_Y - 0.38, x + 0.1, T_Y + 0.38)
+        d.cut("via2", x, T_Y, 0.19)
+        d.box("metal3", x - 0.1, T_Y - 0.145, x + 0.1, T_Y + 0.145)
+    d.box("metal3", T_X - 0.145, T_Y - 0.1, mirror_x(T_SPINE) + 0.1, T_Y + 0.1)
 
     # level shifter pull-downs XLA (lb-d-vss) and XLB (l-db-vss): vss, lb, vss, l, vss
-    y0 = 13.8
+    y0 = SHIFT_Y
     d.pcell("nmosHV", db.DTrans(0.4, y0), w="16u", l="0.45u", ng="4")
     for x in (strips[0], strips[2], strips[4]):
-        d.box("metal1", x - 0.08, 13.3, x + 0.08, y0 + 0.1)
-    d.box("metal1", 0.47, 13.3, SPINE[1], 13.56)
+        d.box("metal1", x - 0.08, y0 - 0.5, x + 0.08, y0 + 0.1)
+    d.box("metal1", 0.47, y0 - 0.5, 3.95, y0 - 0.24)
+    d.box("metal1", 3.79, VSS_JOIN_Y - 0.13, SPINE[1], VSS_JOIN_Y + 0.13)
     top = y0 + 4.0
     for (a, _), (_, b), x_via in ((fingers[0], fingers[1], 0.9), (fingers[2], fingers[3], 3.66)):
         d.box("poly", a, top + 0.1, b, top + 0.54)
-        d.contact((a + 0.1 + (a + 0.45)) / 2 - 0.05, top + 0.36)
-        d.contact((b - 0.45 + b) / 2, top + 0.36)
+        d.contact(a + 0.225, top + 0.36)
+        d.contact(b - 0.225, top + 0.36)
         d.box("metal1", a - 0.05, top + 0.23, max(b + 0.05, x_via + 0.145), top + 0.49)
         d.via1(x_via, top + 0.36)
     # d from the bottom edge, db from the inverter
     d.box("metal2", 0.8, 0.0, 1.0, top + 0.36 + 0.145)
     d.box("metal2", 3.56, 4.33 - 0.145, 3.76, top + 0.36 + 0.145)
     # lb and l to the gn and gp halves' gate columns on Metal3
-    lb_y, l_y = 12.85, 13.3
-    d.via1(strips[1], 14.3)
-    d.via1(strips[3], 14.3)
-    d.via2(strips[1], lb_y)
-    d.via2(strips[3], l_y)
-    d.via2(mirror_x(R), lb_y)
-    d.via2(R, l_y)
-    d.box("metal3", strips[1] - 0.145, lb_y - 0.1, mirror_x(R) + 0.145, lb_y + 0.1)
-    d.box("metal3", strips[3] - 0.145, l_y - 0.1, R + 0.145, l_y + 0.1)
-    return ck_y, t_y
+    d.via1(strips[1], LB_Y)
+    d.via1(strips[3], L_Y)
+    d.via2(strips[1], LB_Y)
+    d.via2(strips[3], L_Y)
+    d.via2(mirror_x(R), LB_Y)
+    d.via2(R, L_Y)
+    d.box("metal3", strips[1] - 0.145, LB_Y - 0.1, mirror_x(R) + 0.145, LB_Y + 0.1)
+    d.box("metal3", strips[3] - 0.145, L_Y - 0.1, R + 0.145, L_Y + 0.1)
+    return top
 
 
-def draw_upper_left(d, ck_y, t_y):
-    """Tail precharge XTP and level shifter pull-ups XLPA/XLPB in the vdd well."""
-    # risers from below: lb, t, ck, l
-    lb_x, t_x, ck_x, l_x = 1.38, 2.05, 2.55, 3.04
-    d.box("metal2", lb_x - 0.1, 12.85, lb_x + 0.1, 30.0)
-    d.box("metal2", t_x - 0.1, t_y, t_x + 0.1, 28.35)
-    d.box("metal2", ck_x - 0.1, ck_y, ck_x + 0.1, 28.96)
-    d.box("metal2", l_x - 0.1, 13.3, l_x + 0.1, 31.86)
+def draw_island(d, shift_top):
+    """Tail precharge XTP and shifter pull-ups XLPA/XLPB in a vdd well just above the shifter."""
+    well = (shift_top + 0.65, MID_TAP[0] - 0.62)
+    d.box("nwell", 0.3, well[0], 4.2, well[1])
+    lb_x, l_x, vdd_x = 1.38, 3.04, 3.5
 
-    # XTP: t, ck, vdd
-    d.pcell("pmosHV", db.DTrans(1.9, 28.1), w="0.5u", l="0.4u", ng="1")
-    d.box("metal1", 2.75, VDD_BAR[0] + 0.05, 2.91, 28.2)
-    d.via1(t_x, 28.35)
-    d.box("poly", 2.24, 28.5, 2.64, 29.14)
-    d.contact(2.44, 28.96)
-    d.box("metal1", 2.26, 28.83, 2.70, 29.09)
-    d.via1(ck_x, 28.96)
+    # XTP: t, ck, vdd; its gate from the ck riser below, t from the t riser
+    y0 = well[0] + 0.75
+    d.pcell("pmosHV", db.DTrans(0.92, y0), w="0.5u", l="0.4u", ng="1")
+    d.box("poly", 1.26, y0 - 0.54, 1.66, y0)
+    d.contact(1.46, y0 - 0.36)
+    d.box("metal1", 1.33, y0 - 0.49, CK_X + 0.145, y0 - 0.23)
+    d.box("metal2", CK_X - 0.1, CK_Y, CK_X + 0.1, y0 - 0.36)
+    d.via1(CK_X, y0 - 0.36)
+    d.box("metal2", T_X - 0.1, T_Y, T_X + 0.1, y0 + 0.25)
+    d.via1(T_X, y0 + 0.25)
+    d.box("metal1", T_X - 0.145, y0 + 0.17, 1.15, y0 + 0.33)
+    d.box("metal1", 1.77, y0 + 0.17, vdd_x + 0.08, y0 + 0.33)
 
-    # XLPA (vdd, gate l, lb) and XLPB (l, gate lb, vdd)
-    y0 = 30.5
-    d.pcell("pmosHV", db.DTrans(0.5, y0), w="1u", l="0.8u", ng="1")
-    d.pcell("pmosHV", db.DTrans(2.2, y0), w="1u", l="0.8u", ng="1")
-    d.box("metal1", 0.57, VDD_BAR[0] + 0.05, 0.73, y0 + 0.1)
-    d.box("metal1", 3.45, y0 + 0.42, SPINE[1], y0 + 0.58)
-    # lb strip to XLPB's gate below, and to the lb riser
-    d.box("poly", 2.54, 29.78, 3.34, 30.4)
-    d.contact(2.94, 30.0)
-    d.box("metal1", lb_x - 0.145, 29.92, 3.07, 30.08)
-    d.box("metal1", 1.75, 29.92, 1.91, y0 + 0.1)
-    d.via1(lb_x, 30.0)
-    # l strip to XLPA's gate above, and to the l riser
-    d.box("poly", 0.84, y0 + 0.9, 1.64, y0 + 1.54)
-    d.contact(1.24, y0 + 1.36)
-    d.box("metal1", 1.11, y0 + 1.28, l_x + 0.145, y0 + 1.44)
-    d.box("metal1", 2.27, y0 + 0.9, 2.43, y0 + 1.44)
-    d.via1(l_x, y0 + 1.36)
+    # XLPB (l, gate lb, vdd) with its gate below, XLPA (lb, gate l, vdd) with its gate above
+    yb = y0 + 0.5 + 1.0
+    ya = yb + 1.0 + 0.9
+    for y in (yb, ya):
+        d.pcell("pmosHV", db.DTrans(2.1, y), w="1u", l="0.8u", ng="1")
+    # lb: riser from XLA to XLPA's lb strip and XLPB's gate
+    d.box("metal2", lb_x - 0.1, LB_Y, lb_x + 0.1, ya + 0.5)
+    d.box("poly", 2.44, yb - 0.54, 3.24, yb)
+    d.contact(2.84, yb - 0.36)
+    d.box("metal1", lb_x - 0.145, yb - 0.44, 2.97, yb - 0.28)
+    d.via1(lb_x, yb - 0.36)
+    d.box("metal1", lb_x - 0.145, ya + 0.42, 2.33, ya + 0.58)
+    d.via1(lb_x, ya + 0.5)
+    # l: riser from XLB to XLPB's l strip and XLPA's gate
+    d.box("metal2", l_x - 0.1, L_Y, l_x + 0.1, ya + 1.36)
+    d.box("metal2", 2.105, yb + 0.4, l_x + 0.1, yb + 0.6)
+    d.via1(2.25, yb + 0.5, vertical=False)
+    d.box("poly", 2.44, ya + 1.0, 3.24, ya + 1.54)
+    d.contact(2.84, ya + 1.36)
+    d.box("metal1", 2.71, ya + 1.23, l_x + 0.145, ya + 1.49)
+    d.via1(l_x, ya + 1.36)
+    d.box("psd", 0.74, y0 - 0.4, 3.76, ya + 1.4)
+    # vdd: both pull-ups' strips and the precharge to a tie at the top of the well
+    tap = (well[1] - 0.62 - 1.0, well[1] - 0.62)
+    d.pcell("ntap1", db.DTrans(1.54, tap[0]), w="1.42u", l="1u")
+    d.box("metal1", vdd_x - 0.08, y0 + 0.17, vdd_x + 0.08, tap[1])
+    d.box("metal1", 1.54, tap[0], vdd_x + 0.08, tap[1])
+    # tie to the vdd bar above the middle tap
+    d.box("metal2", 1.6, tap[0] + 0.1, 3.0, VDD_BAR[1])
+    for x in (1.85, 2.3, 2.75):
+        d.via1(x, (tap[0] + tap[1]) / 2)
+        d.via1(x, sum(VDD_BAR) / 2)
 
 
 def draw_pins(d):
     d.pin("metal2", "d", 0.8, 0.0, 1.0, 0.4)
-    d.pin("metal3", "ck", 0.0, 12.21, 0.4, 12.51)
+    d.pin("metal3", "ck", 0.0, CK_Y - 0.15, 0.4, CK_Y + 0.15)
     d.pin("metal2", "gp", GP_X - 0.1, TOP - 0.4, GP_X + 0.1, TOP)
     d.pin("metal2", "gn", GN_X - 0.1, TOP - 0.4, GN_X + 0.1, TOP)
     d.pin("metal1", "vdd", 0.0, VDD_TAP[0], 0.4, VDD_TAP[1])
@@ -462,8 +501,8 @@ def main(path):
     draw_crossings(d, pull_down, restore)
     draw_rails(d)
     draw_input(d)
-    ck_y, t_y = draw_shifter_and_tail(d)
-    draw_upper_left(d, ck_y, t_y)
+    shift_top = draw_shifter_and_tail(d)
+    draw_island(d, shift_top)
     draw_pins(d)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     d.save(path)
