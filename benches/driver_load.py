@@ -45,10 +45,11 @@ def imbalance(caps):
 
 def main():
     dc = read("load_dc.txt")
-    if dc.shape != (1, 5):
-        fail(f"load_dc.txt has shape {dc.shape}, expected (1, 5)")
-    if np.any(np.abs(dc[0, 1:]) > DC_LIMIT):
-        fail(f"a held output carries {np.max(np.abs(dc[0, 1:])) * 1e6:.2f} uA: the driver is not in its state")
+    if dc.shape != (1, 8):
+        fail(f"load_dc.txt has shape {dc.shape}, expected (1, 8)")
+    current = np.abs(dc[0, 1::2])
+    if np.any(current > DC_LIMIT):
+        fail(f"a held output carries {np.max(current) * 1e6:.2f} uA: the driver is not in its state")
     caps = capacitances(read("load.txt"))
     for name in NAMES:
         print(f"c_{name}_ff = {caps[name] * 1e15:.3f}")

@@ -309,14 +309,9 @@ def draw_half(d):
     # one pSD over the half's PMOS rows, which the devices' own would notch
     d.box("psd", s.xa - 0.4, ARM_P_Y - 0.18, X_RIGHT + 0.4, s.top + 0.18)
 
-    # vdd spine from the well's bar to the top tap, doubled in Metal2 with a cut at each strip
+    # vdd spine from the well's bar to the top tap. Not doubled in Metal2: beside the sb
+    # column that added 1.8 fF to sb.
     d.box("metal1", SPINE[0], VDD_BAR[0], SPINE[1], VDD_TAP[1])
-    d.box("metal2", SPINE[0] - 0.01, VDD_BAR[0], SPINE[1] + 0.04, VDD_TAP[1])
-    spine_x = SPINE[0] + 0.095
-    for y in [sum(VDD_BAR) / 2] + [s.strip(k) for k in range(0, 11, 2)] + \
-            [restore.strip(1), restore.strip(3)]:
-        d.box("metal1", SPINE[0] - 0.01, y - 0.145, SPINE[1] + 0.04, y + 0.145)
-        d.cut("via1", spine_x, y, 0.19)
 
     # columns: sb, ap, gp, gpr
     column(d, T1, set_stack.strip(2), pull_up.finger(0))
@@ -354,10 +349,11 @@ def draw_rails(d):
     d.box("thickox", 0.0, OXIDE_Y, PITCH, TOP)
 
 
-def strap(d, y1, y2, spans):
-    """A rail's Metal1 joined to Metal3 and Metal4 straps over it by cut arrays in each span."""
+def strap(d, y1, y2, spans, wide):
+    """A rail's Metal1 joined to a Metal3 strap over it and a wide Metal4 strap by cut arrays in
+    each span."""
     d.box("metal3", 0.0, y1, PITCH, y2)
-    d.box("metal4", 0.0, y1, PITCH, y2)
+    d.box("metal4", 0.0, wide[0], PITCH, wide[1])
     for x1, x2 in spans:
         d.box("metal2", x1, y1 + 0.05, x2, y2 - 0.05)
         for layer in ("via1", "via2", "via3"):
@@ -365,11 +361,14 @@ def strap(d, y1, y2, spans):
 
 
 def draw_straps(d):
-    # spans keep each Metal2 pad 0.21 um from the columns and risers that cross the rail
+    # spans keep each Metal2 pad 0.21 um from the columns and risers that cross the rail, and
+    # are mirrored about the axis near the gp and gn pins
     strap(d, VDD_TAP[0] - 0.05, VDD_TAP[1] + 0.05,
-          [(0.2, GP_X - 0.31), (GP_X + 0.31, GN_X - 0.31), (GN_X + 0.31, 9.35)])
-    strap(d, VSS_TAP[0], VSS_TAP[1], [(0.15, 0.59), (1.21, 3.35), (3.97, 9.85)])
-    strap(d, MID_TAP[0], MID_TAP[1], [(0.15, 1.39), (3.21, T1 - 0.31), (T3 + 0.31, mirror_x(T3) - 0.31)])
+          [(0.2, 4.75), (mirror_x(9.35), GP_X - 0.31), (GP_X + 0.31, GN_X - 0.31), (GN_X + 0.31, 9.35)],
+          (36.0, TOP))
+    strap(d, VSS_TAP[0], VSS_TAP[1], [(0.15, 0.59), (1.21, 3.35), (3.97, 9.85)], (4.5, 8.5))
+    strap(d, MID_TAP[0], MID_TAP[1], [(0.15, 1.39), (3.21, T1 - 0.31), (T3 + 0.31, mirror_x(T3) - 0.31)],
+          (24.0, 27.2))
 
 
 def draw_input(d):
