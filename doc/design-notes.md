@@ -1275,3 +1275,171 @@ the faults check.
 - Cause: the sign-off runs `flow/run.sh` under the calling make, whose MAKEFLAGS carry its job
   server into the stock flow's make, and the flow's rules then ran out of order.
 - Fix: `flow/run.sh` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow.
+
+## Drawing rolid_driver
+
+### Plan
+
+`layout/rolid_driver.py` draws one driver at the arrays' column pitch, 10 um wide and
+44.8 um tall, so that 21 drivers stand abutted in a row under one sub-DAC's switch pairs
+(picture: `doc/img/rolid_driver.png`, `make png-rolid_driver`). The gp and gn pins are Metal2
+stubs at the top edge at x = 5.98 and 8.44 um, where the unary array brings its gate stubs
+out, so the lines run straight up. vdd (top), vss (bottom and middle) and vddd (bottom) are
+Metal1 rails over their taps across the whole pitch, strapped in Metal3 and Metal4; ck is a
+0.3 um Metal3 rail across the pitch. All of them join from driver to driver by abutment. d
+is a Metal2 stub at the bottom edge at x = 0.9 um.
+
+| Port | Layer | Where |
+|---|---|---|
+| d | Metal2 | bottom edge, x = 0.8 to 1.0 um |
+| ck | Metal3 | rail across the pitch, y = 12.06 to 12.36 um |
+| gp, gn | Metal2 | top edge, x = 5.98 and 8.44 um |
+| vdd | Metal1, Metal3, Metal4 | rail at the top, y = 43.15 to 44.15 um (Metal4 from 36.0 um) |
+| vddd | Metal1 | rail at the bottom, y = 0.3 to 1.3 um |
+| vss | Metal1, Metal3, Metal4 | rails at y = 6.4 to 7.2 um and 25.9 to 26.7 um |
+
+Everything that carries gp or gn is drawn once, for gp, and mirrored about the axis midway
+between the two pins (x = 7.21 um). The mirrored region is x = 4.42 to 10 um, so each half is
+2.79 um wide. Its devices are turned on their side (fingers along x, strips stacked in y),
+their actives end 0.36 um short of the gate contacts near the axis, and a Metal1 spine along
+the half's outer edge carries its supply (vdd beside the PMOS rows, vss beside the NMOS rows).
+Five Metal2 columns run from row to row: sb, ap, gp (which is the pin), gpr, and a column near
+the axis for the gate of each row (the other output, or l). From the top: the set pull-up
+XOPS (ten fingers of 1.6 um), the restore and feedback devices XSK1 and XOPF in one
+four-finger stack under one gate bar, the hold device XSH1 and the arming pull-up XAPP, the
+middle vss tap, the output pull-down stacks (XONS, XONF, XOLA, XOLS in one four-finger
+stack), the arming resistor XRAP, the arming pull-down XAPN, and at the bottom the set stack
+(XSI1 and XSA, four fingers each, interleaved). Each output reaches the other half's gate
+columns on Metal3, once at the restore stack and once at the pull-down stack, gp and gn at
+heights 0.5 um apart, on lines of equal length.
+
+The devices that carry neither output sit left of the halves: the tail XST and the level
+shifter's pull-downs XLA and XLB (upright fingers of 4 um) beside the set stacks, the shifter's
+pull-ups and the tail precharge in a vdd well island just above them, and the lv input
+inverter on its own vddd well under the bottom vss rail. The tail reaches both halves' set
+stacks through the half's spine, which carries t beside the set stack.
+
+The schematic is the drawn device list. Finger splits that differ from the earlier schematic
+keep each device's total width: XOPS/XOPR 16 um in ten fingers, XSA/XSI1/XSB/XSI2 7 um in
+four, XSK1/XSK2 and XOPF/XOPG 3 um in two. XRAP and XRAN are rhigh PCells with 'bar 0', with
+EXTBlock and nSD added over them in the GDS. One ThickGateOx box covers every hv device; the
+input inverter is outside it.
+
+### Rails and their drop
+
+The driver's peak vdd current is 1.93 mA: the largest peak of `i(vdd_dut)` over the driver
+bench's supply runs at sf_cold, 3.86 mA for the two drivers that flip together
+(`signoff sim signoff/rolid.toml driver --corner sf_cold`, 2.75 V run); at tt it is 1.26 mA.
+The drops below are computed from the drawn shapes with the kit's typical sheet resistances
+(Metal1 110, Metal3 and Metal4 88 mohm/sq) and last the 0.1 ns of an edge; no driver draws
+a DC current, so every gate settles to its rail.
+
+- Inside one driver, XOPS takes its current from the top rail through its half's Metal1
+  spine (0.16 um wide), 1.07 ohm between two of its vdd strips. With the ten fingers' current
+  shared by the six strips, the farthest finger's source sags by 1.93 mA x 2.93 ohm = 5.7 mV,
+  about 7 mV with its strip and contacts: 0.3 % of the gate drive, during the rising edge only.
+  A Metal2 spine beside the Metal1 one halved this but added 1.8 fF to sb, the set node, and
+  was taken out.
+- Along a row of 21 drivers that all flip at once, the vdd rail (Metal1 1.1 um, Metal3 1.1 um
+  and Metal4 8.8 um wide, joined by cut arrays in every driver) is 0.082 ohm a pitch. Fed at
+  both ends the middle driver sees 1.93 mA x 0.082 ohm x 21^2 / 8 = 8.7 mV, fed at one end
+  36.6 mV. The middle vss rail, which returns the falling gates' charge (Metal1 and Metal3
+  0.8 um, Metal4 3.2 um), is 0.18 ohm a pitch: 19 mV in the middle of a row fed at both ends.
+  The row must be fed at both ends, and the core's grid should strap it further; these figures
+  are for the row alone.
+- vddd carries the input inverters' 0.26 mA peaks on a 1.0 um Metal1 rail (1.1 ohm a pitch):
+  15.7 mV in the middle of a row fed at both ends, 1.3 % of 1.2 V. It is not strapped.
+
+### Sign-off of the block alone
+
+`signoff run signoff/rolid_driver.toml -j 1` ends SIGNOFF PASS: DRC clean, LVS match, the row
+`gate_load_balance` met at tt, ss_hot and sf_cold, and the planted fault
+`driver_feedback_gate_on_sb` (XONF's gate run to the sb column) refused by LVS. The bench
+`load` (`benches/driver_load.sp`) holds each output of four extracted drivers at its state's
+level with 1 V ac on one of them and takes C = Im(I)/(2 pi f):
+
+| Corner | gp high (fF) | gn high (fF) | gp low (fF) | gn low (fF) | Imbalance (fF) |
+|---|---|---|---|---|---|
+| tt | 31.217 | 31.116 | 35.552 | 35.451 | 0.1017 |
+| ss_hot | 31.435 | 31.334 | 35.267 | 35.166 | 0.1017 |
+| sf_cold | 30.847 | 30.746 | 35.535 | 35.433 | 0.1019 |
+
+The limit, 0.2 fF, is derived in the configuration: a quarter of the 2 ps random skew budget
+(architecture, Budgets, Skew) at about 2.5 ps per fF. The 0.10 fF left are wiring, not
+devices: the gp half lies next to the shifter and the island, the gn half next to the cell's
+edge. With the vdd spine doubled in Metal2 the imbalance read 0.039 fF.
+
+### Failures met while drawing
+
+- LVS: the set stack's four qs strips were separate nets, since a stack interleaves them with
+  sb and t strips. A Metal2 column joins them.
+- LVS (signoff's own check): with the spine carrying t beside the set stack, the bottom and
+  middle vss rails were joined only through the substrate. The tail's last vss strip now runs
+  up to the shifter's, which reaches the spine above the set stack.
+- DRC: the ptaps' actives too close to the ThickGateOx edge (TGO.a), pSD notches between
+  devices of different widths (pSD.b, one pSD box over each group now), the drawn nBuLay of
+  the top ntap notching the buried layer generated from the well (NBL.b, the tap now lies
+  inside it), the well too close to the middle ptap (NW.f1), the bottom ptap's pSD within
+  0.4 um of the tail's gates (pSD.j1), Metal1 notches between short gate runs and their pads
+  (M1.b), and cut enclosures at the cell's edge (V1.c).
+
+### In place
+
+`signoff/rolid.toml` now simulates the extraction in all 42 drivers. The driver bench
+(`signoff sim signoff/rolid.toml driver --corner C --out build/sim-driver/...`, nominal
+sample, each figure the worst of the corner's three supply runs) against the schematic:
+
+| Run | Corner | ck to crossing (ps) | clk to ck (ps) | Crossing margin (V) | Hold (mV) | Pending (mV) | Flip |
+|---|---|---|---|---|---|---|---|
+| schematic, last sign-off | tt | 297.6 | | | | | 1 |
+| schematic, last sign-off | ss_hot | 466.1 | | | 2.6 (worst corner) | 1.9 | 1 |
+| first drawing | ss_hot | 674.9 | 487.1 | 0.228 | 14.3 | 5.0 | 0 |
+| second drawing | ss_hot | 571.2 | 466.0 | 0.232 | 10.8 | 4.4 | 0 |
+| third drawing | ss_hot | 562.0 | 468.0 | 0.231 | 9.9 | 4.0 | 0 |
+| committed drawing | tt | 302.5 | 350.9 | 0.190 | 10.2 | 2.7 | 1 |
+| committed drawing | ss_hot | 568.2 | 468.1 | 0.229 | 9.6 | 4.3 | 0 |
+| committed drawing | sf_cold | 301.6 | 345.5 | 0.182 | 10.0 | 2.7 | 1 |
+
+The first three drawings at ss_hot were extracted before the rails were strapped; the last
+rows are the committed drawing (`build/sim-driver/g-*`). `driver_delay` (500 ps) misses at
+ss_hot by 68 ps, `driver_flip` misses at ss_hot, and `driver_hold` (10 mV) misses at tt by
+0.2 mV; `clock_delay`, `driver_crossing`, `driver_pending` and `clock_pulse_hold` are met at
+all three corners. The miss at ss_hot is in its first supply run (vdd 2.25 V, vddd 1.08 V,
+data 1.05 ns after the falling clk): the falling gate is not within 5 % of vss 2 ns after
+the clock edge. The runs with vddd at 1.32 V (ck to crossing 477.7 ps) and vdd at 2.75 V
+(365.3 ps) flip and meet the row.
+
+The extraction adds about 12 fF of wiring to gp and gn, 13 fF to sb and rb, 9 fF to ap, an
+and t, 7 fF to l and lb and 5 fF to ck, where the schematic had none; the schematic was sized
+with wire-free internal nodes. Where the time goes was found by running the bench's first
+ss_hot supply run by hand on the first drawing's extraction with one group of wiring
+capacitors removed at a time (ngspice on the bench's own deck, `build/sim-driver/exp`):
+
+| Wiring removed | ck to crossing (ps) | Flip | Hold (mV) |
+|---|---|---|---|
+| none (first drawing) | 674.9 | 0 | 11.9 |
+| l, lb | 491.7 | 0 | 11.6 |
+| t, ck, qs, qr | 527.0 | 0 | 5.6 |
+| sb, rb | 586.1 | 0 | 10.9 |
+| ap, an, gpr, gnr | 633.9 | 1 | 5.9 |
+| gp, gn | 610.1 | 1 | 5.3 |
+| all | 351.7 | 1 | 1.2 |
+
+The level shifter's outputs cost most: their weak pull-ups (1 um, 0.8 um long) charge the
+wire too, and l is still rising when ck comes with the late data at 1.08 V. The second
+drawing moved the pull-ups and the tail precharge into a well island beside the shifter,
+parted the risers that ran side by side with ck, and put the pull-down stacks and the arming
+resistor next to the middle tap, which shortened the gp column by 6 um. The third drawing
+took t off its Metal2 column onto the half's spine. Each of the three rows that miss has had
+its three recorded attempts; the circuit was not changed. What is left is in the circuit:
+a stronger shifter pull-up fights the pull-down at sf_cold, and a faster falling gate lowers
+the crossing, so either needs the driver bench at every corner.
+
+### Planted faults of the whole DAC
+
+With `extracted =` set for rolid_driver in `signoff/rolid.toml`, a patch on
+`spice/rolid_driver.sp` no longer changes what the driver bench simulates, and the fault
+rows of rolid.toml build nothing. `tests/faults/driver_no_flip_sf_cold.patch` still applies
+(`git apply --check` in a copy of the tree) but changes only the schematic;
+`tests/faults/driver_low_crossing.patch` no longer applies, since XOPS and XOPR now have ten
+fingers. Neither was run against the extracted driver.
