@@ -1430,8 +1430,9 @@ wire too, and l is still rising when ck comes with the late data at 1.08 V. The 
 drawing moved the pull-ups and the tail precharge into a well island beside the shifter,
 parted the risers that ran side by side with ck, and put the pull-down stacks and the arming
 resistor next to the middle tap, which shortened the gp column by 6 um. The third drawing
-took t off its Metal2 column onto the half's spine. Each of the three rows that miss has had
-its three recorded attempts; the circuit was not changed. What is left is in the circuit:
+took t off its Metal2 column onto the half's spine. `driver_delay` and `driver_flip` at
+ss_hot have had their three recorded attempts, all in the drawing; `driver_hold` at tt was
+seen on the committed drawing only and was not mended. The circuit was not changed. What is left is in the circuit:
 a stronger shifter pull-up fights the pull-down at sf_cold, and a faster falling gate lowers
 the crossing, so either needs the driver bench at every corner.
 
