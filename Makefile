@@ -45,7 +45,7 @@ sim-%: deps tools layout
 
 # The drawn leaves and their joined extractions, which every simulating target needs. Magic
 # writes each gate finger as a device; layout/merge_fingers.py joins them into the drawn ones.
-DRAWN := rolid_unary rolid_bias rolid_clkbuf rolid_binary
+DRAWN := rolid_unary rolid_bias rolid_clkbuf rolid_binary rolid_driver
 gds: $(DRAWN:%=gds-%)
 gds-%:
 	mkdir -p build/gds build/tmp
