@@ -253,7 +253,7 @@ def draw_half(d):
     d.via1(T3, RES_Y - 0.28)
 
     # arming pull-down XAPN (ap-gpr-vss)
-    s = Stack(d, "nmosHV", ARM_N_Y, 1.0, 1, 0.45)
+    s = Stack(d, "nmosHV", ARM_N_Y, 1.7, 1, 0.45)
     s.strip_via(0, T2)
     s.strip_to_spine(1)
     s.gate_pad(0)
@@ -265,7 +265,7 @@ def draw_half(d):
     d.box("metal1", SPINE[0], set_stack.top + 0.25, SPINE[1], MID_TAP[1])
 
     # arming pull-up XAPP (ap-gpr-vdd)
-    s = Stack(d, "pmosHV", ARM_P_Y, 1.0, 1, 0.4)
+    s = Stack(d, "pmosHV", ARM_P_Y, 1.4, 1, 0.4)
     s.strip_via(0, T2)
     s.strip_to_spine(1)
     s.gate_pad(0)
@@ -478,22 +478,22 @@ def draw_island(d, shift_top):
     yb = y0 + 0.5 + 1.0
     ya = yb + 1.0 + 0.9
     for y in (yb, ya):
-        d.pcell("pmosHV", db.DTrans(2.1, y), w="1u", l="0.8u", ng="1")
+        d.pcell("pmosHV", db.DTrans(2.5, y), w="1u", l="0.4u", ng="1")
     # lb: riser from XLA to XLPA's lb strip and XLPB's gate
     d.box("metal2", lb_x - 0.1, LB_Y, lb_x + 0.1, ya + 0.5)
-    d.box("poly", 2.44, yb - 0.54, 3.24, yb)
-    d.contact(2.84, yb - 0.36)
-    d.box("metal1", lb_x - 0.145, yb - 0.44, 2.97, yb - 0.28)
+    d.box("poly", 2.84, yb - 0.54, 3.24, yb)
+    d.contact(3.04, yb - 0.36)
+    d.box("metal1", lb_x - 0.145, yb - 0.44, 3.17, yb - 0.28)
     d.via1(lb_x, yb - 0.36)
-    d.box("metal1", lb_x - 0.145, ya + 0.42, 2.33, ya + 0.58)
+    d.box("metal1", lb_x - 0.145, ya + 0.42, 2.73, ya + 0.58)
     d.via1(lb_x, ya + 0.5)
     # l: riser from XLB to XLPB's l strip and XLPA's gate
     d.box("metal2", l_x - 0.1, L_Y, l_x + 0.1, ya + 1.36)
-    d.box("metal2", 2.105, yb + 0.4, l_x + 0.1, yb + 0.6)
-    d.via1(2.25, yb + 0.5, vertical=False)
-    d.box("poly", 2.44, ya + 1.0, 3.24, ya + 1.54)
-    d.contact(2.84, ya + 1.36)
-    d.box("metal1", 2.71, ya + 1.23, l_x + 0.145, ya + 1.49)
+    d.box("metal2", 2.505, yb + 0.4, l_x + 0.1, yb + 0.6)
+    d.via1(2.65, yb + 0.5, vertical=False)
+    d.box("poly", 2.84, ya + 1.0, 3.24, ya + 1.54)
+    d.contact(3.04, ya + 1.36)
+    d.box("metal1", 2.78, ya + 1.23, l_x + 0.145, ya + 1.49)
     d.via1(l_x, ya + 1.36)
     d.box("psd", 0.74, y0 - 0.4, 3.76, ya + 1.4)
     # vdd: both pull-ups' strips and the precharge to a tie at the top of the well

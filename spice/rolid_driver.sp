@@ -12,20 +12,23 @@ XI1N db d   vss  vss  sg13_lv_nmos w=1u l=0.13u
 * 8 um: wins with 1.08 V of gate drive against fast PMOS at 2.75 V (sf_cold); 2 um do not
 XLA  lb d   vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 XLB  l  db  vss vss sg13_hv_nmos w=8u l=0.45u ng=2
-* 1u/0.8u: weak, so the pull-down wins at sf_cold; 90 % of vdd 0.9 to 1.3 ns after d
-XLPA lb l   vdd vdd sg13_hv_pmos w=1u l=0.8u
-XLPB l  lb  vdd vdd sg13_hv_pmos w=1u l=0.8u
+* 1u/0.4u: weak enough that the pull-down wins at sf_cold. With the drawn wiring on l and lb,
+* 1u/0.8u left l rising too late for the next ck at ss_hot (ck to crossing 589 ps, no flip).
+XLPA lb l   vdd vdd sg13_hv_pmos w=1u l=0.4u
+XLPB l  lb  vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 * arming: ap = not gp, an = not gn
 * The inverters see gp/gn through 13 kohm of rhigh. The tail's swing kicks ap/an through the
 * arming devices, and without the resistor the kick reached the on-gate (4 mV).
 XRAP gp  gpr vss rhigh w=0.5u l=4u
 XRAN gn  gnr vss rhigh w=0.5u l=4u
-* 1 um: turns 0.10 to 0.16 ns after the output passes half of vdd, after the fire
-XAPP ap  gpr vdd vdd sg13_hv_pmos w=1u l=0.4u
-XAPN ap  gpr vss vss sg13_hv_nmos w=1u l=0.45u
-XANP an  gnr vdd vdd sg13_hv_pmos w=1u l=0.4u
-XANN an  gnr vss vss sg13_hv_nmos w=1u l=0.45u
+* 1.7 um NMOS, the widest finger beside the half's spine, and 1.4 um PMOS, whose thick oxide
+* then reaches the cell's edge: they hold ap/an against the tail's kick, which the drawn ap
+* line passes on to the on-gate (1 um: 10.4 mV at tt)
+XAPP ap  gpr vdd vdd sg13_hv_pmos w=1.4u l=0.4u
+XAPN ap  gpr vss vss sg13_hv_nmos w=1.7u l=0.45u
+XANP an  gnr vdd vdd sg13_hv_pmos w=1.4u l=0.4u
+XANN an  gnr vss vss sg13_hv_nmos w=1.7u l=0.45u
 
 * set stage: sb falls only if d = 1 and a 0 is stored, rb only if d = 0 and a 1 is stored
 * 16 um tail, the only NMOS on ck: sb at 50 % 0.22 ns after ck at ss_hot against 0.25 ns with
