@@ -30,6 +30,10 @@ T2 = 5.52
 G = GP_X
 T3 = 6.43
 R = X_RIGHT + 0.36
+# ap leaves its Metal2 column above the arming pull-down and runs in Metal3 over the half's vss
+# spine, away from the sb and gp columns, until just under the middle tap's strap
+AP_X = 4.55
+AP_TOP = 25.5
 
 # rows, bottom to top (y of the first strip's lower edge)
 TOP = 44.8
@@ -315,7 +319,14 @@ def draw_half(d):
 
     # columns: sb, ap, gp, gpr
     column(d, T1, set_stack.strip(2), pull_up.finger(0))
-    column(d, T2, set_stack.finger(1), arm_p.strip(0))
+    column(d, T2, set_stack.finger(1), arm_n.strip(0))
+    column(d, T2, AP_TOP, arm_p.strip(0))
+    # the pad of XOLA's gate alone on the old column, long enough for the Metal2 area rule
+    d.box("metal2", T2 - 0.1, pull_down.finger(2) - 0.37, T2 + 0.1, pull_down.finger(2) + 0.37)
+    for y in (arm_n.strip(0), pull_down.finger(2), AP_TOP):
+        d.via2(T2, y)
+        d.box("metal3", AP_X - 0.1, y - 0.1, T2 + 0.145, y + 0.1)
+    d.box("metal3", AP_X - 0.1, arm_n.strip(0) - 0.1, AP_X + 0.1, AP_TOP + 0.1)
     column(d, G, RES_Y + 4.28, TOP - 0.145)
     column(d, T3, arm_n.finger(0), arm_p.finger(0))
 
