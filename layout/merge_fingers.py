@@ -8,6 +8,11 @@ Resistors, capacitors and wiring capacitors pass through as Magic wrote them.
 Given the schematic, a joined device takes the name of the one schematic device of its model
 and length on the same four nets, so that benches can probe it by name; others are named
 Xjoined0, Xjoined1.., apart from the names Magic gives resistors and capacitors.
+
+Magic leaves the body of a poly resistor as a net of its own that only wiring capacitors
+touch, held by a 1e15 ohm resistor to ground. Such a net is joined to the block's vss, and
+its wiring capacitors with it: left floating, it sent the whole-DAC benches' operating point
+through gmin and source stepping.
 """
 import re
 import sys
@@ -96,6 +101,36 @@ def merge(lines, names=None):
     return others[:cut] + out + others[cut:]
 
 
+def ground_floating(lines, ground="vss"):
+    """Wiring capacitors of nets that no device, port or other element touches go to ground."""
+    touched, floating = set(), set()
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            touched.update(words[2:])
+        elif words[0].startswith("Rfloat"):
+            floating.add(words[1])
+        elif words[0][:1] in "Xx":
+            touched.update(w for w in words[1:] if "=" not in w)
+        elif words[0][:1] != "C" and not words[0].startswith("."):
+            touched.update(words[1:3])
+    floating -= touched
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("Rfloat") and words[1] in floating:
+            continue
+        if words and words[0][:1] == "C" and len(words) == 4 and floating & set(words[1:3]):
+            a, b = (ground if w in floating else w for w in words[1:3])
+            if a == b:
+                continue
+            line = f"{words[0]} {a} {b} {words[3]}\n"
+        out.append(line)
+    return out
+
+
 def main(source, target, schematic=None):
     with open(source) as handle:
         lines = handle.readlines()
@@ -104,7 +139,7 @@ def main(source, target, schematic=None):
         with open(schematic) as handle:
             names = schematic_names(handle.readlines())
     with open(target, "w") as handle:
-        handle.writelines(merge(lines, names))
+        handle.writelines(merge(ground_floating(lines), names))
 
 
 if __name__ == "__main__":

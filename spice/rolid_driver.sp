@@ -9,7 +9,7 @@ XI1P db d   vddd vddd sg13_lv_pmos w=2u l=0.13u
 XI1N db d   vss  vss  sg13_lv_nmos w=1u l=0.13u
 
 * level shifter
-* 8 um: wins with 1.08 V of gate drive against fast PMOS at 2.75 V (sf_cold); 2 um do not
+* 8 um: wins with 1.08 V of gate drive against fast PMOS at 2.75 V (sf_cold); 4 um do not
 XLA  lb d   vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 XLB  l  db  vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 * 1u/0.4u: weak enough that the pull-down wins at sf_cold. With the drawn wiring on l and lb,

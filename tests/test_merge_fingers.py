@@ -68,3 +68,18 @@ def test_resistors_capacitors_and_wiring_pass_through_before_ends():
     out = merge_fingers.merge(lines[:2] + passive + lines[2:])
     assert all(line in out for line in passive)
     assert out[-1].startswith(".ends")
+
+
+def test_a_floating_body_net_goes_to_vss_with_its_capacitors():
+    lines = [".subckt probe a b vss\n", "X1 a b vss rhigh l=4u w=0.5u b=0\n",
+             "Cw0 a net_1_2 2e-17\n", "Cw1 net_1_2 vss 3e-17\n", "Cw2 a b 1e-16\n",
+             "Rfloat0 net_1_2 0 1e15\n", ".ends probe\n"]
+    out = merge_fingers.ground_floating(lines)
+    assert "Cw0 a vss 2e-17\n" in out and "Cw2 a b 1e-16\n" in out
+    assert not any("net_1_2" in line or line.startswith(("Rfloat", "Cw1")) for line in out)
+
+
+def test_a_net_that_a_device_touches_is_left_alone():
+    lines = [".subckt probe a vss\n", "X0 a g vss vss sg13_hv_nmos w=5u l=4u\n",
+             "Cw0 g a 1e-17\n", "Rfloat0 g 0 1e15\n", ".ends probe\n"]
+    assert merge_fingers.ground_floating(lines) == lines
