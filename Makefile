@@ -47,17 +47,19 @@ sim-%: deps tools layout
 # writes each gate finger as a device; layout/merge_fingers.py joins them into the drawn ones.
 DRAWN := rolid_unary rolid_bias rolid_clkbuf rolid_binary rolid_driver
 gds: $(DRAWN:%=gds-%)
+# one temporary folder a leaf: the kit's PCell library writes its files there, and leaves drawn
+# side by side under make -j removed each other's
 gds-%:
-	mkdir -p build/gds build/tmp
-	TMPDIR=$(CURDIR)/build/tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp/pycache \
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp/$*/pycache \
 	  $(LAYOUT_PYTHON) layout/$*.py build/gds/$*.gds
 
 # Joined devices take their schematic names, for the benches that probe them by name.
 layout: tools $(DRAWN:%=extract-%)
 extract-%: gds-%
 	mkdir -p build/extracted
-	$(SIGNOFF) extract signoff/$*.toml $* -D fingers= --to build/magic --out build/signoff/magic-$*
-	$(PYTHON) layout/merge_fingers.py build/magic/$*.spice build/extracted/$*.fingers.spice spice/$*.sp
+	$(SIGNOFF) extract signoff/$*.toml $* -D fingers= --to build/magic/$* --out build/signoff/magic-$*
+	$(PYTHON) layout/merge_fingers.py build/magic/$*/$*.spice build/extracted/$*.fingers.spice spice/$*.sp
 
 # doc/img/CELL.png, the pictures of the drawn leaves
 layout-png: $(DRAWN:%=png-%)
