@@ -1743,16 +1743,128 @@ drawing moved the pull-ups and the tail precharge into a well island beside the 
 parted the risers that ran side by side with ck, and put the pull-down stacks and the arming
 resistor next to the middle tap, which shortened the gp column by 6 um. The third drawing
 took t off its Metal2 column onto the half's spine. `driver_delay` and `driver_flip` at
-ss_hot have had their three recorded attempts, all in the drawing; `driver_hold` at tt was
-seen on the committed drawing only and was not mended. The circuit was not changed. What is left is in the circuit:
-a stronger shifter pull-up fights the pull-down at sf_cold, and a faster falling gate lowers
-the crossing, so either needs the driver bench at every corner.
+ss_hot had their three attempts in the drawing, and the circuit was mended next.
+
+### In place: the circuit mended
+
+The runs below take the bench's own deck at each corner with the driver's joined extraction
+edited, device by device or capacitor by capacitor, and ngspice run on it by hand
+(`build/exp-drv`, nominal sample, each figure the worst of the three supply runs).
+
+| Change to the committed drawing's extraction | Corner | ck to crossing (ps) | Flip | Hold (mV) |
+|---|---|---|---|---|
+| none (clock buffer drawn too) | ss_hot | 588.9 | 0 | 9.8 |
+| shifter pull-ups 1.5u/0.8u | ss_hot | 484.0 | 1 | 9.9 |
+| shifter pull-ups 2u/0.8u | ss_hot | 463.9 | 1 | 9.9 |
+| shifter pull-ups 2u/0.8u | tt | 294.8 | 1 | 10.4 |
+| and arming inverters 2 um | tt | 286.1 | 1 | 8.0 |
+| and arming inverters 3 um | tt | 282.5 | 1 | 6.6 |
+| shifter pull-ups 1u/0.4u, arming inverters 1.7 um | tt | 291.5 | 1 | 8.4 |
+| the same | ss_hot | 456.6 | 1 | 8.0 |
+| the same | sf_cold | 288.9 | 1 | 8.1 |
+
+- Shifter: the pull-ups are 1u/0.4u, about as strong as 2u/0.8u and drawn in the same place
+  (the PCell moved 0.4 um so that its vdd strip stays under the island's vdd line). The
+  pull-downs of 8 um still win at sf_cold; 4 um lose there and at ss_hot (flip_ok 0) and
+  still work at tt.
+- Arming inverters: XAPN and XANN 1.7 um, the widest finger beside the half's spine; XAPP and
+  XANP 1.4 um, since at 1.7 and 1.5 um their thick-oxide shape crossed the cell's edge
+  (TGO.e). A stiffer ap holds the gates against the tail's kick (below).
+- At the five corners, with the PMOS at 1.4 um, the committed block gave at the driver bench's
+  corners (`signoff sim signoff/rolid.toml driver --corner C`) ck to crossing 293.9,
+  336.3, 460.5, 291.4 and 349.8 ps (tt, ss_cold, ss_hot, sf_cold, ff_hot), crossing margin at
+  least 0.151 V, flip 1, hold 8.4, 7.9, 8.1, 8.1 and 8.7 mV, pending at most 3.3 mV, clk to ck
+  at most 430.6 ps. Every driver row is met.
+
+### The clock edge that brings no new data
+
+At every clock edge the tail t falls from vdd to vss and, on the side whose arming device is
+off, pulls qs down with it. qs kicks ap through the arming device's overlap and its own
+wiring, ap and t kick sb, and sb (the gate of the 16 um set pull-up, whose drain is gp) and ap
+kick gp; the mirrored chain kicks gn. A probe run of the bench's tt deck (`build/exp-drv/probe2`,
+a hold edge) read, 40 ps after ck's half-way point: t -2.19 V, qs -1.03 V, l -0.67 V, ap
+-110 mV, an -52 mV, sb -42 mV, rb -35 mV, gpr -33 mV, and gp and gn both -6.7 mV. Without any
+wiring capacitor the same extraction gives 1.1 mV, the schematic 2.6 mV.
+
+Removing the wiring capacitors of one group of nets at a time (tt, on the mended circuit,
+8.4 mV): ap and an 5.3 mV, sb and rb 6.0, gp and gn 6.3, qs and qr 6.5, t 7.3, l and lb 8.0.
+Removing only the couplings ap-sb, sb-t and ap-gp (and their mirrors) gives 3.7 mV; ap-gp
+alone 7.1 mV. These three couplings come from the ap column, which ran in Metal2 beside the
+sb column over the set stack and beside gp from 21 to 28 um, and from the t strips under the
+sb column.
+
+- The ap line now leaves its Metal2 column above the arming pull-down and runs in Metal3 over
+  the half's vss spine up to just under the middle tap's strap, away from the sb and gp
+  columns (`AP_X`, `AP_TOP` in the script). ap-gp fell from 1.36 to 0.72 fF and ap-sb from
+  3.15 to 2.23 fF, and the hold figure at tt from 8.4 to 7.4 mV
+  (`signoff sim signoff/rolid.toml driver --corner tt`).
+- Tried and dropped on the extraction: the tail precharge from vddd instead of vdd (hold 30
+  to 83 mV at ss_cold, ss_hot and ff_hot), a tail of 10 um and 12 um (8.0 and 8.2 mV at tt,
+  ck to crossing 480.7 and 471.6 ps at ss_hot), restore devices of 4 and 6 um (7.6 mV with
+  2 um arming inverters), arming devices of 5 um (6.5 mV with 3 um inverters and 6 um
+  restore devices; 2.4 mV with the three couplings also removed), and capacitors from ck to
+  gp and gn that cancel the dip (0.25 fF: 4.9 mV; 0.5 fF: 8.8 mV, the other sign). None is
+  drawn.
+
+The hold row (10 mV) is met, but the step bench sees the dip. In the full-scale step the
+output is measured until the selection changes, two clock edges later; at the edge in
+between, which brings no new data, every on-switch's gate dips and I_d moves by about 0.9 LSB
+for a few tens of picoseconds (0.95 LSB at tt with the gates at 8.4 mV, against 0.20 LSB with
+the schematic driver). The step itself settles in 1.6 ns, and the row `settling` reads the
+spike at 4.3 ns: 4.41 ns at tt, 4.60 ns at ss_hot and 4.37 ns at ff_hot
+(`signoff sim signoff/rolid.toml step --corner C`, with the drawing before the ap line moved).
+The row stands in `signoff/pending` with these figures after the attempts above. A spike under
+0.5 LSB needs the gates under about 4.4 mV, which the three couplings' removal reaches; that
+wants a drawing of the set stack and its columns with the ap and sb lines apart and shielded,
+which is not done.
 
 ### Planted faults of the whole DAC
 
-With `extracted =` set for rolid_driver in `signoff/rolid.toml`, a patch on
-`spice/rolid_driver.sp` no longer changes what the driver bench simulates, and the fault
-rows of rolid.toml build nothing. `tests/faults/driver_no_flip_sf_cold.patch` still applies
-(`git apply --check` in a copy of the tree) but changes only the schematic;
-`tests/faults/driver_low_crossing.patch` no longer applies, since XOPS and XOPR now have ten
-fingers. Neither was run against the extracted driver.
+With `extracted =` set for rolid_driver, a patch on `spice/rolid_driver.sp` alone no longer
+changes what the benches simulate, and `signoff extract` refuses a drawing that differs from
+the schematic. Each driver fault of `signoff/rolid.toml` therefore changes the drawing and the
+schematic together, and its build is `make extract-rolid_driver`, which remakes the
+extraction in the copy:
+
+- `driver_low_crossing`: the set pull-ups XOPS and XOPR with ten fingers of 0.3 um (3 um in
+  all). On the extraction edited the same way the crossing margin reads -0.186 V at tt and
+  -0.233 V at ss_cold (row `driver_crossing`, at least 0 V).
+- `driver_no_flip_sf_cold`: the shifter's pull-downs XLA and XLB with fingers of 2 um (4 um
+  each). Edited the same way: flip 1 at tt, flip 0 at sf_cold and at ss_hot (row
+  `driver_flip`). With 2 um each the driver did not flip at tt either, so the patch keeps
+  4 um, the slip that only the corners find.
+
+Both patches were applied to a copy and `make extract-rolid_driver` matched their drawing to
+their schematic; the sign-off's faults check runs them through the driver bench.
+
+## Kit stimulus cells extracted
+
+The benches drive the DAC's inputs through the kit's sg13g2_buf_1, sg13g2_buf_4 and
+sg13g2_buf_16. `signoff/rolid.toml` gives each a `[[cell]]` entry with `parasitics = "c"` and
+no schematic, so that signoff extracts the kit's own layout and puts it in every bench's cells
+file, and the decks no longer include the kit's standard-cell netlist (ngspice keeps the first
+definition of a subcircuit and ignores a later one). The command benches `power` and `model`
+list the cells they use. The decoder's transistor run in the power bench still takes its
+cells from the kit's netlist: that run judges the decoder's power, and its buffers are part
+of the synthesised netlist. At tt the extracted sg13g2_buf_16 moved the driver bench's clk to
+ck by 0.7 ps (349.5 against 348.8 ps, `signoff sim signoff/rolid.toml driver --corner tt`).
+
+## Drawn leaves in place: simulation time
+
+The step bench at tt (`signoff sim signoff/rolid.toml step --corner tt`, one ngspice thread,
+the machine otherwise lightly loaded), with the drawn driver and clock buffer against their
+schematics (the other leaves drawn in both):
+
+| Driver and clock buffer | User time (s) | Transient iterations | Operating point | Transient analysis (s) |
+|---|---|---|---|---|
+| schematic | 279 | 7643 | dynamic gmin stepping | 234 |
+| drawn | 542 | 7552 | dynamic and true gmin stepping failed, source stepping | 310 |
+
+The transient takes the same iterations and about a third more time for its larger matrix
+(the driver's 165 wiring capacitors, 42 times). The rest was the operating point. Magic
+leaves the body of each rhigh and rppd resistor as a net that only wiring capacitors and a
+1e15 ohm resistor touch; `layout/merge_fingers.py` now joins such nets, with their
+capacitors, to the block's vss. On a 6 ns copy of the same deck the operating point then
+converged by dynamic gmin stepping, and the run took 175 s against 255 s; grounding every
+wiring coupling of the driver as well gave 98 s, which would lose the couplings that set the
+hold figures above, and is not done.
