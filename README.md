@@ -10,8 +10,10 @@ second 1-LSB cell, the spare, only balances the zero). The full-scale differenti
 current is 4.0 mA into 25 ohm from each output to the 2.5 V supply (50 ohm differential).
 
 Every part of the architecture's order of work is built. The whole DAC is transistors at every
-corner; `rolid_unary` (one sub-DAC's 16 unary cells with their switches and dummies) is drawn
-common-centroid by a klayout.db script, extracted and simulated in place in both sub-DACs; the
+corner. Every analog leaf (the unary array, the binary cells, the bias mirror, the switch
+driver and the clock buffer) is drawn by a klayout.db script, extracted with capacitance only
+and simulated in place in every bench, and so are the kit's stimulus cells; the parents
+`rolid_core` and `rolid_top` stay schematics with the floorplan's estimated wires. The
 SystemVerilog TRI-DEMRZ decoder drives the drivers through d_cosim (Icarus) and kit standard
 cells in the step, ramp and power benches, goes through the kit's stock OpenROAD flow, and runs
 in kit transistors beside the power bench's tone; a Python model with its parameters from block runs of the same
@@ -29,11 +31,11 @@ netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. 
 
 | Block | File | What it is |
 |---|---|---|
-| `rolid_bias` | `spice/rolid_bias.sp` | Low-voltage cascode mirror: 8 unit sources and cascodes take iref = 8 I_u; vbc = vbn + iref x 3.98 kohm; MIM decoupling on both lines. |
+| `rolid_bias` | `spice/rolid_bias.sp`, `layout/rolid_bias.py` | Low-voltage cascode mirror: 8 unit sources and cascodes take iref = 8 I_u; vbc = vbn + iref x 3.98 kohm; MIM decoupling on both lines. Drawn: the reference as four of the unary array's unit pairs, 2 x 2 in a ring of 12 dummy pairs; the rppd strips between dummy strips; the two MIMs; its vss pin a TopMetal2 spine on the block's axis; 5941 um2. |
 | `rolid_unary` | `spice/rolid_unary.sp`, `layout/rolid_unary.py` | One sub-DAC's 16 unary cells: cascoded hv NMOS source of 16 I_u (80u/4u, 320 um2), hv NMOS switch pair (20u/0.45u), dummy ring. Drawn: 16 x 8 unit pairs common-centroid (one quadrant mirrored about both axes), cascodes and switch pairs in one column a cell below, matched drain tracks; 17,021 um2. |
-| `rolid_binary` | `spice/rolid_binary.sp` | Cells of 1, 1, 2, 4, 8 I_u from the same unit device (5u/4u), same current densities. |
-| `rolid_driver` | `spice/rolid_driver.sp` | Latched switch driver: 1.2 V input, level shift to 2.5 V, register on the rising edge of ck, cross-coupled NAND output stage whose outputs cross high (one switch always conducts). |
-| `rolid_clkbuf` | `spice/rolid_clkbuf.sp` | 1.2 V clk to a 2.5 V ck pulse (0.48 to 0.85 ns) for all 42 drivers, its end cut by a series device so that it never races the 1.2 V side. |
+| `rolid_binary` | `spice/rolid_binary.sp`, `layout/rolid_binary.py` | Cells of 1, 1, 2, 4, 8 I_u from the same unit device (5u/4u), same current densities. Drawn: the unary array's unit pairs, 3 x 3 common-centroid (b4 on the corners, b3 on the sides' middles, b2 in the centre, b0 and b1 one finger each of two pairs) in a dummy ring; cascodes and switch pairs in five columns at the unary pitch; vss as in the unary array; 2872 um2. |
+| `rolid_driver` | `spice/rolid_driver.sp`, `layout/rolid_driver.py` | Latched switch driver: 1.2 V input, level shift to 2.5 V, register on the rising edge of ck, cross-coupled NAND output stage whose outputs cross high (one switch always conducts). Drawn at the arrays' 10 um pitch, 44.8 um tall, gp and gn halves mirror-symmetric, gp and gn pins under the arrays' gate stubs, rails that join by abutment; 456 um2. |
+| `rolid_clkbuf` | `spice/rolid_clkbuf.sp`, `layout/rolid_clkbuf.py` | 1.2 V clk to a 2.5 V ck pulse (0.45 to 0.80 ns) for all 42 drivers, its end cut by a series device so that it never races the 1.2 V side. Drawn on the core's axis, the output stage centred, ck leaving on the axis on a 6 um Metal4/Metal5 strap; 3478 um2. |
 | `rolid_core` | `spice/rolid_core.sp` | Bias and both sub-DACs' arrays (parent). |
 | `rolid_top` | `spice/rolid_top.sp` | `rolid_core`, 42 drivers, clock buffer (parent). |
 | `rolid_decoder` | `rtl/rolid_decoder.sv`, `flow/` | TRI-DEMRZ selection in SystemVerilog: PRBS31 from the dense seed, 10 steps a clock, rotation, balanced zero, a full-period stage on the rising clk and a falling-edge retime; asynchronous reset puts both sub-DACs at their zero. 116 registers, 456 kit cells; routed by the stock flow on a 175 um die. |
@@ -42,26 +44,56 @@ netlists gives the SFDR and SNDR rows over 20 mismatch samples at every corner. 
 | decoder in the benches | `benches/rolid_cosim.sv`, `benches/top_cosim.inc`, `benches/cosim_sets.py` | `rolid_decoder` in d_cosim (Icarus) with its code stream, reset, a prime pulse that brings cycle 0 to the drivers before their first clock, edges that bring a later part of the tone to its first cycle, and a clock gate for the step bench's held cycles; its 42 outputs change as late after the falling `clk` as the routed decoder's at the library of the corner's `vddd`, and reach `rolid_top` through kit sg13g2_buf_4 cells. |
 | decoder in transistors | `benches/power_run.py`, `benches/decoder_netlist.py` | The power bench synthesises `rolid_decoder` (yosys, the kit's typical Liberty) at run time and simulates its kit-cell netlist for 9 clocks of the test tone (8 measured) beside the four parts of the tone. |
 | spectrum | `model/spectrum.py` | SFDR and SNDR of the continuous output with its hold, DC bin apart. |
-| extraction joiner | `layout/merge_fingers.py` | Joins Magic's finger-by-finger extraction into the drawn devices for simulation. |
+| extraction joiner | `layout/merge_fingers.py` | Joins Magic's finger-by-finger extraction into the drawn devices for simulation, names them after the schematic's devices, and joins the floating bodies of poly resistors to vss. |
+
+Each drawn leaf has its own configuration of kind analog (`signoff/rolid_unary.toml`,
+`rolid_binary.toml`, `rolid_bias.toml`, `rolid_driver.toml`, `rolid_clkbuf.toml`): DRC, LVS,
+its extraction, a row on the block alone at tt and two extreme corners, and a planted drawing
+fault that LVS refuses.
+
+| Leaf | Row on the block alone | Figure |
+|---|---|---|
+| `rolid_unary` | output capacitance; source rise above the vss pins and its spread | 153.7 fF; 0.076 and 0.003 mV |
+| `rolid_binary` | output capacitance; source rise and spread | 18.0 fF; 0.060 and 0.004 mV |
+| `rolid_bias` | rise of the reference's sources above the vss pin | 0.083 mV (row 0.1 mV) |
+| `rolid_driver` | gp/gn load imbalance | 0.10 fF (row 0.2 fF) |
+| `rolid_clkbuf` | clk to ck into the 1.75 pF estimated tree | 423.4 ps at ss_hot (row 500 ps) |
+
+The drawings (`make layout-png`): the unary array (source array with its dummy ring above,
+one column a cell with cascode and switch pair below, the output buses and the vss straps up
+to the TopMetal2 pin bars at each side), the binary cells, the bias mirror, the driver and the
+clock buffer:
 
 ![rolid_unary](doc/img/rolid_unary.png)
 
-The drawn `rolid_unary` (`make layout-png`): the source array with its dummy ring above, one
-column a cell with the cascode and switch pair below, the outp and outn buses, and the vss
-straps (Metal2 over each row's rail, cut stacks up to TopMetal2 between the cells, and a
-TopMetal2 bar at each side, which are the vss pins).
+![rolid_binary](doc/img/rolid_binary.png)
 
-### Connecting vss
+![rolid_bias](doc/img/rolid_bias.png)
 
-The block's ground point is its two vss pins, the 5 um TopMetal2 bars along the left and right
-edges of the array. An integrator must tie both bars along their whole length to a wide
+![rolid_driver](doc/img/rolid_driver.png)
+
+![rolid_clkbuf](doc/img/rolid_clkbuf.png)
+
+### Connecting vss and the supplies
+
+The unary array's ground point is its two vss pins, the 5 um TopMetal2 bars along the left and
+right edges of the array. An integrator must tie both bars along their whole length to a wide
 TopMetal2 ground strap of the core, so that the sources' 4.0 mA return from both sides, and tie
-no other vss shape. The bias reference's vss must reach that strap at the point where the
+no other vss shape. The binary cells' two bars are tied the same way. The bias reference's vss
+pin, a TopMetal2 spine on the bias block's axis, must reach that strap at the point where the
 equal returns of A and B meet, on the core's mirror axis, by at most 0.8 ohm, and never through
 either array's bar, because its line carries iref and 11 ohm of it would move every cell by
 0.55 %. The bench `rail` of `signoff/rolid_unary.toml` computes every unit's source rise above
 the pins from the drawn shapes and the kit's typical sheet, via and contact resistances: 0.076
-mV at worst and 0.003 mV between the cells' means (0.108 mV with one bar tied alone).
+mV at worst and 0.003 mV between the cells' means (0.108 mV with one bar tied alone). The same
+bench gives the binary cells 0.060 mV and the bias reference 0.083 mV.
+
+A row of 21 drivers joins its vdd, vss and vddd rails by abutment and must be fed at both ends:
+in the middle of the row the edge currents then drop 8.7 mV on vdd, 19 mV on the middle vss
+rail and 15.7 mV on vddd for the 0.1 ns of an edge, computed from the drawn shapes (design
+notes, Drawing rolid_driver). The clock buffer's vdd and vss are pins at both ends of its
+rails; at the ck edge's 38 mA peak (ff_hot) its supply and output paths drop 28.5 mV, about
+0.75 ohm, which moved its clk to ck delay by 1 ps in a run with that resistance added.
 
 ## Floorplan and wire loads
 
@@ -72,7 +104,9 @@ sub-DAC stands a row of its 21 drivers at the arrays' column pitch, each driver 
 switch pair. The clock buffer sits on the axis below the two rows and drives the ck tree from
 the centre, and the decoder sits below it. Until the core is drawn, `rolid_top` carries the
 wires of this floorplan as estimated capacitors at 0.2 fF/um (Metal2 and Metal3), and the
-driver bench loads its drivers with the same ones:
+driver bench loads its drivers with the same ones. The clock buffer's own bench loads ck with
+1.75 pF: the 210 fF of tree and 42 driver ck inputs of 36.7 fF each (`make driver-ck-load`,
+one schematic driver at tt).
 
 | Net | Estimated length | Capacitor in `rolid_top` |
 |---|---|---|
@@ -201,7 +235,7 @@ notes.
   stands in `signoff/pending`.
 - Python 3 with numpy, scipy, matplotlib and pytest (installed by the make targets when
   missing), and a Python with the klayout module (`$PYTHON_EXE`) for the layout script.
-- Magic, which signoff runs to extract the drawn array.
+- Magic, which signoff runs to extract the drawn leaves and the kit's stimulus cells.
 - Icarus Verilog (`iverilog -g2012`, `vvp`) for the decoder's RTL bench, and the
   OpenROAD-flow-scripts under `$FLOW_HOME` (yosys, openroad) for its flow.
 
@@ -216,13 +250,15 @@ notes.
 - `make tone-continuous`, after `make`, runs the same tone once more as one transient and
   prints its figures beside the four parts' (outside CI, about four times a part's time on
   one core).
-- `make test` draws and extracts `rolid_unary`, runs the tests (`pytest`) and the sign-off of
-  each configuration in `signoff/` (`rolid_unary.toml`, then `rolid.toml`).
+- `make test` draws and extracts the five leaves, runs the tests (`pytest`) and the sign-off of
+  each configuration in `signoff/` (the leaves' five, and `rolid.toml`).
 
 While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, `make vectors`
 regenerates the vector files from the golden model, and `make cosim` the decoder's code streams
-and step set for d_cosim. `make gds` draws the unary array, `make layout` also extracts it,
-`make layout-png` redraws its picture, `make rail` computes the array's source rises from its
+and step set for d_cosim. `make gds` draws the five leaves, `make layout` also extracts them
+(`make gds-CELL`, `make extract-CELL` one of them), `make layout-png` redraws their pictures,
+`make signoff-CELL` runs one leaf's configuration, `make driver-ck-load` measures one
+schematic driver's ck input charge, `make rail` computes the unary array's source rises from its
 drawn vss shapes, `make rail-static` runs the static bench at tt and ss_cold with each cell's
 source lifted by its rise, and `make crossings` runs each block's shortest bench at the crossed
 corners.
