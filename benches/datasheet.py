@@ -45,11 +45,15 @@ CURVES = [
      "off (model, report only)."),
     ("model_sweep_spectrum.png", "Spectrum of a 4096-sample full-scale tone at 99.5 MHz "
      "(model, tt, nominal draw)."),
-    ("step_tt.png", "Full-scale step from code 0 to 255 and back (transistors, extracted "
-     "unary arrays, tt)."),
+    ("step_tt.png", "Full-scale step from code 0 to 255 and back (transistors, schematic "
+     "parents with every leaf extracted, tt)."),
     ("inl_tt.png", "Static INL with A holding and randomization off, over the 20 mismatch samples at tt "
-     "(transistors, extracted unary arrays)."),
+     "(transistors, schematic parents with every leaf extracted)."),
     ("rolid_unary.png", "The drawn unary array of one sub-DAC."),
+    ("rolid_binary.png", "The drawn binary cells of one sub-DAC."),
+    ("rolid_bias.png", "The drawn bias mirror."),
+    ("rolid_driver.png", "The drawn switch driver, one column of a row of 21."),
+    ("rolid_clkbuf.png", "The drawn clock buffer."),
 ]
 
 
@@ -102,8 +106,14 @@ def source_of(row, values):
         return "RTL in Icarus"
     if bench == "flow":
         return "routed decoder in OpenSTA"
-    blocks = ("rolid_unary extracted, other blocks schematic" if "schematic" in netlists
-              else "/".join(sorted(netlists)))
+    # signoff's netlist column: "configured" where every leaf and kit cell that the bench
+    # instantiates is the extraction that the configuration names
+    names = {"configured": "schematic parents with every leaf extracted",
+             "schematic": "some leaves schematic"}
+    unknown = netlists - set(names)
+    if unknown:
+        sys.exit(f"error: values.csv names netlists {sorted(unknown)} that the datasheet does not know")
+    blocks = ", ".join(names[n] for n in sorted(netlists))
     if bench == "model":
         return f"model (block runs: {blocks})"
     return f"transistors ({blocks})"
