@@ -62,6 +62,11 @@ xdut outp outn clk
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sb16 sb17 sb18 sb19 sb20
 + iref vdd vddd 0 rolid_top
 
+* A start for the operating point: the clock buffer's state while clk is low. Without it the
+* drawn buffer's operating point failed at ss_cold (gmin and source stepping, step bench).
+.nodeset v(xdut.ck)=0 v(xdut.xck.a)={vdd} v(xdut.xck.b)=0 v(xdut.xck.k)={vdd}
+.nodeset v(xdut.xck.ckb0)={vddd} v(xdut.xck.ckd0)=0 v(xdut.xck.na)={vdd-0.5} v(xdut.xck.pb)={vdd}
+
 * termination and pads
 Rlp vdd lp 25
 Vmp lp outp 0
