@@ -385,7 +385,10 @@ def pwl_source(name, node, bits):
 def driver_ic_lines(c):
     """.ic lines that set every driver's latch to cycle c's selection before the operating
     point: the stored bit of rolid_driver lives on its outputs (gp = vdd, gn = 0 for a 1), the
-    nets g<a|b><p|n><i> of rolid_top, instantiated by the benches as xdut."""
+    nets g<a|b><p|n><i> of rolid_top, instantiated by the benches as xdut. Each driver's inner
+    nodes get a .nodeset of the same state with its input low, as the decoder's outputs start:
+    without it the operating point of the drawn drivers went through gmin stepping for minutes.
+    """
     lines = ["* driver latch states"]
     for sub, sel in (("a", c.sel_a), ("b", c.sel_b)):
         for i in range(NBITS):
@@ -393,6 +396,14 @@ def driver_ic_lines(c):
             hi, lo = "{vdd}", "0"
             lines.append(f".ic v(xdut.g{sub}p{i})={hi if bit else lo} "
                          f"v(xdut.g{sub}n{i})={lo if bit else hi}")
+    lines.append("* driver inner nodes: set and restore high, arming opposite to the outputs, input low")
+    for sub, sel in (("a", c.sel_a), ("b", c.sel_b)):
+        for i in range(NBITS):
+            bit = (sel >> i) & 1
+            x = f"xdut.xd{sub}{i}"
+            lines.append(f".nodeset v({x}.sb)={{vdd}} v({x}.rb)={{vdd}} v({x}.t)={{vdd}} "
+                         f"v({x}.ap)={'0' if bit else '{vdd}'} v({x}.an)={'{vdd}' if bit else '0'} "
+                         f"v({x}.l)=0 v({x}.lb)={{vdd}} v({x}.db)={{vddd}}")
     return lines
 
 

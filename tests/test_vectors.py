@@ -75,8 +75,8 @@ def read_inc(name):
             statements.append(line)
     assert statements[0] == CLOCK
     sources = {"a": {}, "b": {}}
-    ics = [st for st in statements[1:] if st.startswith(".ic ")]
-    statements = [st for st in statements if not st.startswith(".ic ")]
+    ics = [st for st in statements[1:] if st.startswith((".ic ", ".nodeset "))]
+    statements = [st for st in statements if not st.startswith((".ic ", ".nodeset "))]
     for st in statements[1:]:
         m = re.fullmatch(r"Vq([ab])(\d+) q\1\2 0 PWL\((.*)\)", st)
         assert m, st
@@ -107,13 +107,20 @@ def test_inc_matches_csv(name):
     rows = read_csv(name)
     sources, cycles, stop, ics = read_inc(name)
     assert cycles == len(rows) and stop == 4 * len(rows)
-    # driver latches start in cycle 0's state
-    assert len(ics) == 42
-    for st in ics:
+    # driver latches start in cycle 0's state, their inner nodes set to the same state
+    starts = [st for st in ics if st.startswith(".ic ")]
+    inner = [st for st in ics if st.startswith(".nodeset ")]
+    assert len(starts) == len(inner) == 42
+    for st in starts:
         m = re.fullmatch(r"\.ic v\(xdut\.g([ab])p(\d+)\)=(\S+) v\(xdut\.g\1n\2\)=(\S+)", st)
         assert m, st
         bit = (rows[0][f"sel_{m.group(1)}"] >> int(m.group(2))) & 1
         assert (m.group(3), m.group(4)) == (("{vdd}", "0") if bit else ("0", "{vdd}")), st
+    for st in inner:
+        m = re.search(r"v\(xdut\.xd([ab])(\d+)\.ap\)=(\S+) v\(xdut\.xd\1\2\.an\)=(\S+)", st)
+        assert m, st
+        bit = (rows[0][f"sel_{m.group(1)}"] >> int(m.group(2))) & 1
+        assert (m.group(3), m.group(4)) == (("0", "{vdd}") if bit else ("{vdd}", "0")), st
     for sub in "ab":
         for bit, points in sources[sub].items():
             # breakpoints only where the bit changes, a clock-to-q time after n T

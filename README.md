@@ -132,10 +132,10 @@ sessions, a static and a transient block run:
 
 | Parameter | Block run |
 |---|---|
-| 42 cell currents | .dc of `rolid_core` (extracted `rolid_unary`), each cell alone on outp |
+| 42 cell currents | .dc of `rolid_core` (every leaf extracted), each cell alone on outp |
 | Output conductance and capacitance per I_u | .ac of outp at 1 kHz and 100 MHz, every cell on outp and every cell on outn |
 | Output noise | .noise of I_d at 10 MHz, midscale, loads noiseless |
-| Rise and fall delay, glitch charge | 11.5 ns transient of the clock buffer and four drivers on four cells of an extracted `rolid_unary`, clock and data through kit cells |
+| Rise and fall delay, glitch charge | 11.5 ns transient of the clock buffer and four drivers on four cells of `rolid_unary`, all extracted, clock and data through the kit cells' extracted layouts |
 | Random skew | the spread of the same four drivers' gate crossings |
 | A/B gain and delay | none yet (one extraction for both arrays, one ck node), written as zero |
 
