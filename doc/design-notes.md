@@ -1868,3 +1868,21 @@ capacitors, to the block's vss. On a 6 ns copy of the same deck the operating po
 converged by dynamic gmin stepping, and the run took 175 s against 255 s; grounding every
 wiring coupling of the driver as well gave 98 s, which would lose the couplings that set the
 hold figures above, and is not done.
+
+## Whole-DAC benches: the operating point with the drawn leaves
+
+- Seen: in the clean-clone CI run of bf4ec82 the step bench at ss_cold stopped with
+  "Transient op failed, timestep too small" after dynamic gmin, true gmin and source stepping
+  had failed; the singular node was inside the clock buffer's output NMOS. At tt the step and
+  ramp benches spent about 130 s, and each part of the tone about 120 s, in gmin stepping
+  before their transients.
+- Cause: the benches set only the 84 switch gates by .ic. With the drawn driver and clock
+  buffer, Newton's start left the 42 latches' inner nodes and the clock buffer's pulse
+  stage to gmin stepping, which found them at some corners and not at others.
+- Fix: `benches/top_fixture.inc` sets the clock buffer's nodes to its clk-low state by
+  .nodeset, and the vector generator (`model/tridemrz.py`, `make vectors cosim`) writes a
+  .nodeset of every driver's inner nodes (sb, rb and t high, ap and an opposite to the
+  outputs, the input low as the decoder's outputs start). The step bench's copy at ss_cold
+  with the clock buffer's nodeset converged by dynamic gmin stepping in about 35 s of its
+  334 s (settle_ns 4.4848, the spike of the held edge); with both the step bench's
+  operating point at tt and ss_cold converged within a minute.
