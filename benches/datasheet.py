@@ -156,7 +156,7 @@ def main():
               f"Every figure below comes from one run: {info}. \"Typical\" is the value at "
               "tt on the nominal draw, or the mean of the tt samples where the row is judged on "
               "mismatch samples; \"worst\" names the corner and sample. Stretch and report rows "
-              "gate nothing.", ""]
+              "gate nothing. A row marked missed stands in signoff/pending with its reason.", ""]
     for title, kinds in (("Specification rows", ("binding", "stretch")),
                          ("Rows of the design", ("own",))):
         lines += [f"### {title}", "",
@@ -189,8 +189,11 @@ def main():
             else:
                 worst_text, where = fmt(worst[1]), worst[0]
             unit = row.get("unit", "")
+            missed = worst is not None and (("min" in row and worst[1] < row["min"])
+                                            or ("max" in row and worst[1] > row["max"]))
+            worst_text = f"{worst_text} {unit}".strip() + (" (missed)" if missed else "")
             lines.append(f"| `{row['name']}` | {limit_text(row)} | {fmt(typical)} {unit} | "
-                         f"{worst_text} {unit} | {where} | {source_of(row, found)} | {about} |")
+                         f"{worst_text} | {where} | {source_of(row, found)} | {about} |")
         lines.append("")
 
     sweep = "doc/model_sweep.md"

@@ -447,7 +447,12 @@ Review of the repair plan
        the no-flip fault is judged on the driver bench; the ramp converts 8 codes; the step
        and driver benches run at a 50 ps largest step; ``.ci/run`` runs the tests and both
        sign-offs side by side. The clean-clone CI run of 1fb977f took 1537 s and 160.5
-       CPU-minutes.
+       CPU-minutes. With every leaf drawn, the step bench at tt took 542 s of one core against
+       279 s with the schematic driver and clock buffer, most of the difference in its
+       operating point; the floating resistor bodies joined to vss and a start for the
+       operating point in every driver and the clock buffer took that part back, and the
+       clean-clone CI run of 432ca53 took 2128 s and 218.0 CPU-minutes, over both limits
+       (open).
      - ``.ci/run`` wall and CPU time in the README.
    * - P5
      - The image of a B delay dt was expected at about pi f_in dt; delaying B's pulses gives

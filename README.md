@@ -161,50 +161,65 @@ after the falling `clk` at the typical library, 0.82 to 1.02 ns at the slow one 
 whole-DAC benches d_cosim holds the decoder's outputs back so that `sel` reaches `rolid_top` at
 the latest of these times for the library of the corner's `vddd` (1.08, 1.2 and 1.32 V), and
 the driver bench changes its data at the same times after its first change. The drivers'
-level shift and the `sel` wire make that latest case the slowest: at ss_hot the drivers take
-466 ps from `ck` to the switch gates' crossing with the data 1.05 ns after the falling `clk`,
-34 ps under the 500 ps row, which is the room left for the drawn driver's own wiring.
+level shift and the `sel` wire make that latest case the slowest: at ss_hot the drawn drivers
+take 457 ps from `ck` to the switch gates' crossing with the data 1.05 ns after the falling
+`clk`, 43 ps under the 500 ps row.
 
 ## Results
 
-Made by the clean-clone `.ci/run` of commit 1fb977f on 2026-12-21 (empty HOME, this machine
-with 8 cores): 375 tests passed, `signoff run signoff/rolid_unary.toml` SIGNOFF PASS and
-`signoff run signoff/rolid.toml` SIGNOFF PASS (spec 27 of 27 items, faults 4 of 4 caught). Later commits
-change documents, plots and the datasheet only. `rolid_unary` is simulated from its
-extraction (capacitance only, fingers joined) in both sub-DACs; the bias, binary cells,
-drivers and clock buffer from their SPICE netlists, with the floorplan's estimated wires in
-`rolid_top`. The datasheet (`doc/datasheet.md`, `make datasheet`) lists every row with its
-typical and worst value, corner and sample.
+Made by the clean-clone `.ci/run` of commit 432ca53 on 2026-12-21 (empty HOME, this machine
+with 8 cores): 419 tests passed; the five leaves' configurations (`rolid_unary.toml`,
+`rolid_binary.toml`, `rolid_bias.toml`, `rolid_driver.toml`, `rolid_clkbuf.toml`) each ended
+SIGNOFF PASS; `signoff run signoff/rolid.toml` ended SIGNOFF OPEN: spec 26 of 27 items, the
+row `settling` missed and standing in `signoff/pending`, faults 4 of 4 caught. Later commits
+change documents, plots and the datasheet only. Every bench simulates the five drawn leaves'
+extractions (capacitance only, fingers joined) and the kit's stimulus cells' extracted
+layouts inside the schematic parents, with the floorplan's estimated wires in `rolid_top`;
+signoff's table marks every row's netlist as configured, none as schematic. The datasheet
+(`doc/datasheet.md`, `make datasheet`) lists every row with its typical and worst value, corner
+and sample.
 
 | Row (specification) | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
 | `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | ss_hot .. ff_hot | transistors |
-| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 2.231 ns | ss_hot (tt 1.508) | transistors, decoder in d_cosim |
-| `unary_mismatch` sigma, mean of 20 samples | <= 0.5 % | 0.176 % | tt | transistors |
+| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 4.488 ns, missed (pending) | ss_hot (tt 4.396) | transistors, decoder in d_cosim |
+| `unary_mismatch` sigma, mean of 20 samples | <= 0.5 % | 0.175 % | tt | transistors |
 | `output_noise` at 10 MHz, midscale | <= 35 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors, .noise estimate |
-| `sfdr` 5 to 100 MHz, 20 samples | >= 55 dBc | 61.57 dBc | ss_cold sample 14 | model |
-| `sndr` 0 to 100 MHz, 20 samples | >= 45 dB | 47.61 dB | ss_hot sample 2 | model |
-| `power`, both supplies, loads excluded | <= 48 mW | 35.01 mW (33.16 rolid_top and stimulus cells, 1.85 decoder) | tt | transistors, decoder in d_cosim and in kit transistors |
+| `sfdr` 5 to 100 MHz, 20 samples | >= 55 dBc | 61.79 dBc | sf_cold sample 12 | model |
+| `sndr` 0 to 100 MHz, 20 samples | >= 45 dB | 48.04 dB | ss_hot sample 18 | model |
+| `power`, both supplies, loads excluded | <= 48 mW | 36.23 mW (34.38 rolid_top and stimulus cells, 1.85 decoder) | tt | transistors, decoder in d_cosim and in kit transistors |
 | `model_agreement`, 64 codes, 5 samples | <= 0.25 LSB | 0.004 LSB | ss_hot sample 5 | model against transistors |
-| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.89 dBc | tt | transistors, decoder in d_cosim |
+| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.72 dBc | tt | transistors, decoder in d_cosim |
 | `conversion` 8-code ramp, end-point error | <= 0.5 LSB | 0.005 LSB | sf_cold | transistors, decoder in d_cosim |
 | `decoder_bench`, `decoder_reset` | 0, 0 | 0, 0 | | RTL in Icarus |
 | `decoder_slack`, `decoder_route` | >= 0 ns, 0 | +0.0054 ns, 0 | setup at the slow library | routed decoder |
-| `sfdr_stretch` (stretch) | >= 62 dBc | 61.57 dBc, 4 of 100 samples below | ss_cold sample 14 | model, missed |
-| `static_inl` (stretch), 20 samples | <= 0.5 LSB | 0.188 LSB | tt sample 2 | transistors |
-| `offset` (report), 20 samples | | -0.156 .. 0.112 LSB | tt | transistors |
-| `sfdr_randomization_off` (report) | | 51.66 .. 66.03 dBc | model samples | model |
+| `sfdr_stretch` (stretch) | >= 62 dBc | 61.79 dBc, 4 of 100 samples below | sf_cold sample 12 | model, missed |
+| `static_inl` (stretch), 20 samples | <= 0.5 LSB | 0.173 LSB | tt sample 20 | transistors |
+| `offset` (report), 20 samples | | -0.126 .. 0.116 LSB | tt | transistors |
+| `sfdr_randomization_off` (report) | | 53.38 .. 67.04 dBc | model samples | model |
 
 Every one of the project's own rows is met; the datasheet gives their figures. Among them, the
-model's SFDR with the systematic A/B budget added (`sfdr_budgeted`) is 60.04 dBc at worst
-(ss_cold sample 14), and the least A/B skew and gain that a sample tolerates alone before its
-SFDR falls to 55 dBc are 5.67 ps and 0.146 %. The drivers take 466 ps from `ck` to the switch
-gates' crossing at ss_hot with the decoder's latest `sel` (row `driver_delay`, 500 ps), and
-the drawn array's sources rise 0.076 mV at most above its vss pins (row `rail_rise`, 1 mV). The
-model's worst SFDR is set by the image at fs/2 - f_in (A/B gain mismatch, design review DR1)
-in every corner's worst sample. The longer sweep of 20 tones over every model sample of the
-same run (`make model-sweep`, recorded in `doc/model_sweep.md`) gives 61.77 dBc at worst
-(ss_cold), and 51.59 dBc with randomization off (ss_hot):
+model's SFDR with the systematic A/B budget added (`sfdr_budgeted`) is 60.11 dBc at worst
+(ss_cold sample 12), and the least A/B skew and gain that a sample tolerates alone before its
+SFDR falls to 55 dBc are 5.76 ps and 0.150 %. The drawn drivers take 457 ps from `ck` to the
+switch gates' crossing at ss_hot with the decoder's latest `sel` (row `driver_delay`, 500 ps),
+their gates stay within 7.6 mV of their rails at a clock edge that brings no new data (row
+`driver_hold`, 10 mV), and the drawn clock buffer takes 431 ps from `clk` to `ck` (row
+`clock_delay`, 500 ps). The drawn arrays' sources rise 0.076 mV at most above their vss pins
+(row `rail_rise`, 1 mV).
+
+The row `settling` is missed at every corner (4.36 to 4.49 ns against 2.5 ns). The full-scale
+step itself settles within 1.6 ns; at the next clock edge, which brings no new data while the
+step bench holds the selection, the drawn drivers' gates dip by those 7 to 8 mV through the
+drawn wiring's couplings, and I_d spikes by about 0.9 LSB for a few tens of picoseconds, which
+the row's definition counts. The schematic driver's dip of 2.6 mV gave 0.2 LSB. The row stands
+in `signoff/pending` with its figures; the design notes (Drawing rolid_driver) record the
+attempts and what the drawing still needs.
+
+The model's worst SFDR is set by the image at fs/2 - f_in (A/B gain mismatch, design review
+DR1) in every corner's worst sample. The longer sweep of 20 tones over every model sample of
+the same run (`make model-sweep`, recorded in `doc/model_sweep.md`) gives 61.38 dBc at worst
+(sf_cold), and 53.30 dBc with randomization off (ss_hot):
 
 ![model sweep](doc/img/model_sweep.png)
 
@@ -215,12 +230,16 @@ end) and the 8-code ramp with the decoder in d_cosim (ramp bench at tt):
 
 ![ramp](doc/img/ramp_tt.png)
 
-`.ci/run` runs `make -j3 test`: the tests, the drawn array's configuration and the whole
+`.ci/run` runs `make -j3 test`: the tests, the five leaves' configurations and the whole
 sign-off side by side; it prints the pending list, its wall time and its CPU time. The run
-above took 1537 s of wall time and 160.5 CPU-minutes, within the architecture's 30 minutes and
-180 CPU-minutes. The spec check took 1184 s, its end set by the power bench, and the faults
-check 336 s, most of it the driver bench at five corners for each of the two planted driver
-faults. On a machine with 2 cores the same CPU time alone is at least 80 minutes.
+above took 2128 s of wall time and 218.0 CPU-minutes (215.3 user, 2.6 system), over the
+architecture's 30 minutes and 180 CPU-minutes. The whole sign-off's spec check took 1631 s,
+its end set by the power bench, which the queue reached 8.7 minutes in and whose tone parts
+then took 1127 to 1177 s each; the faults check took 424 s, each driver fault now remaking
+the driver's extraction before the driver bench at five corners. The previous clean-clone
+run, of bf4ec82, took 1767 s and 187.7 CPU-minutes with the step bench's operating point at
+ss_cold failing and its tone parts at 959 to 982 s. On a machine with 2 cores the same CPU
+time alone is at least 109 minutes.
 
 The crossed corners (14 crossings of the supply, temperature, process and passive ranges, run
 outside CI on the vector benches before the repairs) and their figures are in the design

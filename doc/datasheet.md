@@ -40,50 +40,50 @@ latched switch drivers, each with a level shift from 1.2 V to 2.5 V.
 
 ## Performance
 
-Every figure below comes from one run: signoff run signoff/rolid.toml at commit 1fb977f, 2026-12-21 04:37 UTC, verdict PASS. "Typical" is the value at tt on the nominal draw, or the mean of the tt samples where the row is judged on mismatch samples; "worst" names the corner and sample. Stretch and report rows gate nothing.
+Every figure below comes from one run: signoff run signoff/rolid.toml at commit 432ca53, 2026-12-21 09:00 UTC, verdict OPEN. "Typical" is the value at tt on the nominal draw, or the mean of the tt samples where the row is judged on mismatch samples; "worst" names the corner and sample. Stretch and report rows gate nothing. A row marked missed stands in signoff/pending with its reason.
 
 ### Specification rows
 
 | Row | Limit | Typical | Worst | Where | Source | About |
 |---|---|---|---|---|---|---|
-| `full_scale_current` | 3.88 to 4.12 mA | 4.001 mA | 4.003 mA | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Full-scale differential output current, 4.0 mA within 3%, extracted transistors |
-| `settling` | <= 2.5 ns | 1.508 ns | 2.231 ns | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | Full-scale step settles to 0.5 LSB, from the clock edge, extracted transistors |
-| `unary_mismatch` | <= 0.5 % | 0.1761 % | 0.1761 % | tt, mean of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Unary cell current mismatch sigma (per sample: std/mean of the 32 unary cells), extracted transistors |
-| `output_noise` | <= 35 pA/rtHz | 22.88 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Differential output current noise at 10 MHz, midscale, termination excluded, .noise estimate |
-| `sfdr` | >= 55 dBc | 66.18 dBc | 61.57 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | SFDR, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
-| `sndr` | >= 45 dB | 48.73 dB | 47.61 dB | ss_hot sample 2 | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
-| `power` | <= 48 mW | 35.01 mW | 35.01 mW | tt | transistors (rolid_unary extracted, other blocks schematic) | Power from both supplies at 250 MS/s, termination excluded, transistors |
-| `model_agreement` | <= 0.25 LSB | 0.000146 LSB | 0.00398 LSB | ss_hot sample 5 | transistors (rolid_unary extracted, other blocks schematic) | Model against extracted transistors, static output levels of a 64-code run, rms |
-| `conversion_tt` | >= 50 dBc | 55.89 dBc | 55.89 dBc | tt | transistors (rolid_unary extracted, other blocks schematic) | Main function at typical: the whole DAC, every analog block as transistors, converts the 128-sample test tone (99.6 MHz) with TRI-DEMRZ running; SFDR |
-| `conversion` | <= 0.5 LSB | 0.0042 LSB | 0.0051 LSB | sf_cold | transistors (rolid_unary extracted, other blocks schematic) | Main function at every corner: the whole DAC, every analog block as transistors, converts a ramp with TRI-DEMRZ running; largest settled level's error against the end-point line |
-| `decoder_bench` | <= 0 | 0  | 0  | tt | RTL in Icarus | Self-checking bench of the SystemVerilog decoder against the golden selection: sel_a and sel_b bits that differ |
-| `decoder_reset` | <= 0 | 0  | 0  | tt | RTL in Icarus | Reset test in Icarus: decoder output bits unknown (x or z) after reset |
+| `full_scale_current` | 3.88 to 4.12 mA | 4.001 mA | 4.003 mA | ff_hot | transistors (schematic parents with every leaf extracted) | Full-scale differential output current, 4.0 mA within 3%, extracted transistors |
+| `settling` | <= 2.5 ns | 4.396 ns | 4.488 ns (missed) | ss_hot | transistors (schematic parents with every leaf extracted) | Full-scale step settles to 0.5 LSB, from the clock edge, extracted transistors |
+| `unary_mismatch` | <= 0.5 % | 0.1754 % | 0.1754 % | tt, mean of 20 samples | transistors (schematic parents with every leaf extracted) | Unary cell current mismatch sigma (per sample: std/mean of the 32 unary cells), extracted transistors |
+| `output_noise` | <= 35 pA/rtHz | 22.88 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors (schematic parents with every leaf extracted) | Differential output current noise at 10 MHz, midscale, termination excluded, .noise estimate |
+| `sfdr` | >= 55 dBc | 65.9 dBc | 61.79 dBc | sf_cold sample 12 | model (block runs: schematic parents with every leaf extracted) | SFDR, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
+| `sndr` | >= 45 dB | 48.8 dB | 48.04 dB | ss_hot sample 18 | model (block runs: schematic parents with every leaf extracted) | SNDR over 0 to 100 MHz, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
+| `power` | <= 48 mW | 36.23 mW | 36.23 mW | tt | transistors (schematic parents with every leaf extracted) | Power from both supplies at 250 MS/s, termination excluded, transistors |
+| `model_agreement` | <= 0.25 LSB | 0.000102 LSB | 0.004 LSB | ss_hot sample 5 | transistors (schematic parents with every leaf extracted) | Model against extracted transistors, static output levels of a 64-code run, rms |
+| `conversion_tt` | >= 50 dBc | 55.72 dBc | 55.72 dBc | tt | transistors (schematic parents with every leaf extracted) | Main function at typical: the whole DAC, every analog block as transistors, converts the 128-sample test tone (99.6 MHz) with TRI-DEMRZ running; SFDR |
+| `conversion` | <= 0.5 LSB | 0.0037 LSB | 0.005 LSB | ss_cold | transistors (schematic parents with every leaf extracted) | Main function at every corner: the whole DAC, every analog block as transistors, converts a ramp with TRI-DEMRZ running; largest settled level's error against the end-point line |
+| `decoder_bench` | <= 0 | 0  | 0 | tt | RTL in Icarus | Self-checking bench of the SystemVerilog decoder against the golden selection: sel_a and sel_b bits that differ |
+| `decoder_reset` | <= 0 | 0  | 0 | tt | RTL in Icarus | Reset test in Icarus: decoder output bits unknown (x or z) after reset |
 | `decoder_slack` | >= 0 ns | 0.0054 ns | 0.0054 ns | tt | routed decoder in OpenSTA | Routed decoder: worst setup and hold slack over the slow and fast libraries, 5% derate |
-| `decoder_route` | <= 0 | 0  | 0  | tt | routed decoder in OpenSTA | Routed decoder: routing and design-rule violations after detailed routing |
-| `sfdr_stretch` | >= 62 dBc | 66.18 dBc | 61.57 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR stretch goal, model |
-| `static_inl` | <= 0.5 LSB | 0.1216 LSB | 0.1879 LSB | tt sample 2 | transistors (rolid_unary extracted, other blocks schematic) | (stretch or report) Static INL, untrimmed, fixed selection, extracted transistors |
-| `offset` | report | 0.003055 LSB | -0.1557 .. 0.1121 LSB | tt sample 6 .. tt sample 20 | transistors (rolid_unary extracted, other blocks schematic) | (stretch or report) Offset at midscale, untrimmed (report) |
-| `sfdr_randomization_off` | report | 59.93 dBc | 51.66 .. 66.03 dBc | ss_hot sample 9 .. sf_cold sample 3 | model (block runs: rolid_unary extracted, other blocks schematic) | (stretch or report) SFDR with randomization off, model (report beside randomization on) |
+| `decoder_route` | <= 0 | 0  | 0 | tt | routed decoder in OpenSTA | Routed decoder: routing and design-rule violations after detailed routing |
+| `sfdr_stretch` | >= 62 dBc | 65.9 dBc | 61.79 dBc (missed) | sf_cold sample 12 | model (block runs: schematic parents with every leaf extracted) | (stretch or report) SFDR stretch goal, model |
+| `static_inl` | <= 0.5 LSB | 0.1135 LSB | 0.1733 LSB | tt sample 20 | transistors (schematic parents with every leaf extracted) | (stretch or report) Static INL, untrimmed, fixed selection, extracted transistors |
+| `offset` | report | 0.004255 LSB | -0.1264 .. 0.1157 LSB | tt sample 4 .. tt sample 18 | transistors (schematic parents with every leaf extracted) | (stretch or report) Offset at midscale, untrimmed (report) |
+| `sfdr_randomization_off` | report | 60.8 dBc | 53.38 .. 67.04 dBc | ss_hot sample 18 .. sf_cold sample 4 | model (block runs: schematic parents with every leaf extracted) | (stretch or report) SFDR with randomization off, model (report beside randomization on) |
 
 ### Rows of the design
 
 | Row | Limit | Typical | Worst | Where | Source | About |
 |---|---|---|---|---|---|---|
-| `sine_tt_sndr` | >= 44 dB | 48.09 dB | 48.09 dB | tt | transistors (rolid_unary extracted, other blocks schematic) | SNDR over 0 to 100 MHz of the whole DAC converting the 128-sample test tone, transistors |
-| `sndr_nominal` | >= 45 dB | 49.05 dB | 49.05 dB | tt | model (block runs: rolid_unary extracted, other blocks schematic) | SNDR of the model on the nominal draw (no mismatch), full-scale tones 5 to 100 MHz, worst tone |
-| `ab_gain_sigma` | <= 0.09 % | 0.05386 % | 0.05386 % | tt, sigma of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Gain difference between sub-DACs A and B, sigma over 20 samples: the image at fs/2 - f_in is half of it (architecture, Budgets, A/B image) |
-| `unary_mismatch_ss_cold` | <= 0.25 % | 0.1924 % | 0.1924 % | ss_cold, mean of 20 samples | transistors (rolid_unary extracted, other blocks schematic) | Unary cell current mismatch sigma at ss_cold, mean of 20 samples (architecture, Budgets, Unary mismatch) |
-| `sfdr_budgeted` | >= 55 dBc | 63.69 dBc | 60.03 dBc | ss_cold sample 14 | model (block runs: rolid_unary extracted, other blocks schematic) | SFDR of the model with the systematic A/B budget added, 0.02 % gain and 2 ps ck arrival, in the signs that lower it most; full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds (architecture, Budgets, A/B systematic) |
-| `ab_skew_tolerance` | report | 6.764 ps | 5.67 .. 7.166 ps | ss_hot sample 12 .. sf_cold sample 15 | model (block runs: rolid_unary extracted, other blocks schematic) | A/B ck arrival difference alone, in its worse sign, at which the model's SFDR over the tones falls to 55 dBc (report; architecture, Budgets, Skew) |
-| `ab_gain_tolerance` | report | 0.2372 % | 0.1462 .. 0.2751 % | ss_cold sample 14 .. tt sample 5 | model (block runs: rolid_unary extracted, other blocks schematic) | A/B gain difference alone, in its worse sign, at which the model's SFDR over the tones falls to 55 dBc (report; architecture, Budgets, A/B systematic) |
-| `driver_crossing` | >= 0 V | 0.1615 V | 0.1239 V | ss_cold | transistors (rolid_unary extracted, other blocks schematic) | Switch gates cross above the switch's turn-on level, so one switch of a pair always conducts (design review DR9) |
-| `driver_flip` | >= 1 | 1  | 1  | tt | transistors (rolid_unary extracted, other blocks schematic) | Every driver takes its new data on every edge, each supply at both extremes (design review DR6) |
-| `driver_state` | >= 1 | 1  | 1  | tt | transistors (rolid_unary extracted, other blocks schematic) | Latch states set before the operating point hold there (no mid-rail latch) |
-| `driver_hold` | <= 0.01 V | 0.002 V | 0.0026 V | ff_hot | transistors (rolid_unary extracted, other blocks schematic) | Switch gates stay within 10 mV of their rails over every clock period that brings no new data, right after flips too (a moving on-gate moves the tail node and I_d) |
-| `driver_pending` | <= 0.01 V | 0.0005 V | 0.0019 V | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | Switch gates stay within 10 mV of their rails from every data change at the driver's input to the next clock edge (the old state is held) |
-| `clock_pulse_hold` | >= 0 ps | 1145.50 ps | 754.6 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | The ck pulse, during which the drivers take their data, ends before the data change at the falling clk |
-| `clock_delay` | <= 500 ps | 348.8 ps | 465.5 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | clk to ck through the clock buffer (architecture, Budgets, Settling) |
-| `driver_delay` | <= 500 ps | 297.6 ps | 466.1 ps | ss_hot | transistors (rolid_unary extracted, other blocks schematic) | ck to the switch-gate crossing (architecture, Budgets, Settling) |
+| `sine_tt_sndr` | >= 44 dB | 48.15 dB | 48.15 dB | tt | transistors (schematic parents with every leaf extracted) | SNDR over 0 to 100 MHz of the whole DAC converting the 128-sample test tone, transistors |
+| `sndr_nominal` | >= 45 dB | 49.13 dB | 49.13 dB | tt | model (block runs: schematic parents with every leaf extracted) | SNDR of the model on the nominal draw (no mismatch), full-scale tones 5 to 100 MHz, worst tone |
+| `ab_gain_sigma` | <= 0.09 % | 0.06645 % | 0.06645 % | tt, sigma of 20 samples | transistors (schematic parents with every leaf extracted) | Gain difference between sub-DACs A and B, sigma over 20 samples: the image at fs/2 - f_in is half of it (architecture, Budgets, A/B image) |
+| `unary_mismatch_ss_cold` | <= 0.25 % | 0.1914 % | 0.1914 % | ss_cold, mean of 20 samples | transistors (schematic parents with every leaf extracted) | Unary cell current mismatch sigma at ss_cold, mean of 20 samples (architecture, Budgets, Unary mismatch) |
+| `sfdr_budgeted` | >= 55 dBc | 63.34 dBc | 60.11 dBc | ss_cold sample 12 | model (block runs: schematic parents with every leaf extracted) | SFDR of the model with the systematic A/B budget added, 0.02 % gain and 2 ps ck arrival, in the signs that lower it most; full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds (architecture, Budgets, A/B systematic) |
+| `ab_skew_tolerance` | report | 6.74 ps | 5.762 .. 7.227 ps | ss_hot sample 8 .. sf_cold sample 5 | model (block runs: schematic parents with every leaf extracted) | A/B ck arrival difference alone, in its worse sign, at which the model's SFDR over the tones falls to 55 dBc (report; architecture, Budgets, Skew) |
+| `ab_gain_tolerance` | report | 0.2208 % | 0.1499 .. 0.2705 % | ss_cold sample 6 .. ss_hot sample 16 | model (block runs: schematic parents with every leaf extracted) | A/B gain difference alone, in its worse sign, at which the model's SFDR over the tones falls to 55 dBc (report; architecture, Budgets, A/B systematic) |
+| `driver_crossing` | >= 0 V | 0.1896 V | 0.1521 V | ss_cold | transistors (schematic parents with every leaf extracted) | Switch gates cross above the switch's turn-on level, so one switch of a pair always conducts (design review DR9) |
+| `driver_flip` | >= 1 | 1  | 1 | tt | transistors (schematic parents with every leaf extracted) | Every driver takes its new data on every edge, each supply at both extremes (design review DR6) |
+| `driver_state` | >= 1 | 1  | 1 | tt | transistors (schematic parents with every leaf extracted) | Latch states set before the operating point hold there (no mid-rail latch) |
+| `driver_hold` | <= 0.01 V | 0.0074 V | 0.0076 V | ff_hot | transistors (schematic parents with every leaf extracted) | Switch gates stay within 10 mV of their rails over every clock period that brings no new data, right after flips too (a moving on-gate moves the tail node and I_d) |
+| `driver_pending` | <= 0.01 V | 0.0022 V | 0.003 V | ss_hot | transistors (schematic parents with every leaf extracted) | Switch gates stay within 10 mV of their rails from every data change at the driver's input to the next clock edge (the old state is held) |
+| `clock_pulse_hold` | >= 0 ps | 1173.50 ps | 783 ps | ss_hot | transistors (schematic parents with every leaf extracted) | The ck pulse, during which the drivers take their data, ends before the data change at the falling clk |
+| `clock_delay` | <= 500 ps | 321.5 ps | 430.6 ps | ss_hot | transistors (schematic parents with every leaf extracted) | clk to ck through the clock buffer (architecture, Budgets, Settling) |
+| `driver_delay` | <= 500 ps | 292.1 ps | 457.4 ps | ss_hot | transistors (schematic parents with every leaf extracted) | ck to the switch-gate crossing (architecture, Budgets, Settling) |
 
 ### Model sweep
 
@@ -91,11 +91,11 @@ Worst over the samples of each corner, 20 tones from 5 to 100 MHz, 4096 samples 
 
 | Corner | Samples | SFDR on, worst (dBc) | SFDR off, worst (dBc) | SNDR on, worst (dB) | Image, worst (dBc) |
 |---|---|---|---|---|---|
-| ff_hot | 20 | 63.35 | 57.93 | 48.60 | -63.35 |
-| sf_cold | 20 | 61.79 | 59.06 | 48.54 | -61.79 |
-| ss_cold | 20 | 61.80 | 53.63 | 47.91 | -61.80 |
-| ss_hot | 20 | 63.09 | 51.61 | 47.44 | -63.09 |
-| tt | 21 | 62.67 | 56.39 | 48.38 | -62.67 |
+| ff_hot | 20 | 62.66 | 58.57 | 48.70 | -62.66 |
+| sf_cold | 20 | 61.38 | 59.20 | 48.58 | -61.38 |
+| ss_cold | 20 | 61.42 | 55.07 | 48.24 | -61.42 |
+| ss_hot | 20 | 62.61 | 53.30 | 47.90 | -62.61 |
+| tt | 21 | 62.04 | 57.16 | 48.55 | -62.04 |
 
 ## Curves
 
@@ -109,12 +109,28 @@ Spectrum of a 4096-sample full-scale tone at 99.5 MHz (model, tt, nominal draw).
 
 ![step_tt](img/step_tt.png)
 
-Full-scale step from code 0 to 255 and back (transistors, extracted unary arrays, tt).
+Full-scale step from code 0 to 255 and back (transistors, schematic parents with every leaf extracted, tt).
 
 ![inl_tt](img/inl_tt.png)
 
-Static INL with A holding and randomization off, over the 20 mismatch samples at tt (transistors, extracted unary arrays).
+Static INL with A holding and randomization off, over the 20 mismatch samples at tt (transistors, schematic parents with every leaf extracted).
 
 ![rolid_unary](img/rolid_unary.png)
 
 The drawn unary array of one sub-DAC.
+
+![rolid_binary](img/rolid_binary.png)
+
+The drawn binary cells of one sub-DAC.
+
+![rolid_bias](img/rolid_bias.png)
+
+The drawn bias mirror.
+
+![rolid_driver](img/rolid_driver.png)
+
+The drawn switch driver, one column of a row of 21.
+
+![rolid_clkbuf](img/rolid_clkbuf.png)
+
+The drawn clock buffer.
