@@ -12,7 +12,8 @@ current is 4.0 mA into 25 ohm from each output to the 2.5 V supply (50 ohm diffe
 Every part of the architecture's order of work is built. The whole DAC is transistors at every
 corner. Every analog leaf (the unary array, the binary cells, the bias mirror, the switch
 driver and the clock buffer) is drawn by a klayout.db script, extracted with capacitance only
-and simulated in place in every bench, and so are the kit's stimulus cells; the parents
+and simulated in place in every bench; the kit's stimulus cells are simulated from their own
+layouts, extracted the same way. The parents
 `rolid_core` and `rolid_top` stay schematics with the floorplan's estimated wires. The
 SystemVerilog TRI-DEMRZ decoder drives the drivers through d_cosim (Icarus) and kit standard
 cells in the step, ramp and power benches, goes through the kit's stock OpenROAD flow, and runs
