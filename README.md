@@ -13,8 +13,8 @@ Every part of the architecture's order of work is built. The whole DAC is transi
 corner. Every analog leaf (the unary array, the binary cells, the bias mirror, the switch
 driver and the clock buffer) is drawn by a klayout.db script, extracted with capacitance only
 and simulated in place in every bench; the kit's stimulus cells are simulated from their own
-layouts, extracted the same way. The parents
-`rolid_core` and `rolid_top` stay schematics with the floorplan's estimated wires. The
+layouts, extracted the same way. The parents `rolid_core` and `rolid_top` stay schematics
+with the floorplan's estimated wires. The
 SystemVerilog TRI-DEMRZ decoder drives the drivers through d_cosim (Icarus) and kit standard
 cells in the step, ramp and power benches, goes through the kit's stock OpenROAD flow, and runs
 in kit transistors beside the power bench's tone; a Python model with its parameters from block runs of the same
