@@ -1886,3 +1886,23 @@ hold figures above, and is not done.
   with the clock buffer's nodeset converged by dynamic gmin stepping in about 35 s of its
   334 s (settle_ns 4.4848, the spike of the held edge); with both the step bench's
   operating point at tt and ss_cold converged within a minute.
+
+## CI time with every leaf drawn
+
+Clean-clone runs of `.ci/run` on this machine (8 cores, empty HOME) after the leaves were
+drawn:
+
+| Commit | Changes | Wall (s) | CPU (min) | Spec check (s) | Faults check (s) |
+|---|---|---|---|---|---|
+| bf4ec82 | five leaves drawn, kit cells extracted, floating resistor bodies to vss | 1767 | 187.7 | 1374 | not printed |
+| 432ca53 | as bf4ec82, starts for the operating point in every driver and the clock buffer | 2128 | 218.0 | 1631 | 424 |
+
+In the run of bf4ec82 the step bench's operating point failed at ss_cold, so that run lacks
+one step transient. In the run of 432ca53 every bench ran. Summed over its runs (ngspice's
+own elapsed time), the power bench took 5312 s (four tone parts of 1127 to 1177 s and the
+decoder's transistor run of 705 s), the ramp 2143 s and the step 1190 s; the tone parts took
+959 to 982 s in the run of bf4ec82 and 775 to 791 s before the leaves were drawn, so part of
+the difference is the load of the machine. The spec check ends with the power bench, which the
+queue reaches 8.7 minutes in. Each driver fault now remakes the driver's extraction and runs
+the driver bench at five corners. Both runs are over the architecture's 30 minutes and 180
+CPU-minutes; the cuts are open.
