@@ -1894,7 +1894,7 @@ drawn:
 
 | Commit | Changes | Wall (s) | CPU (min) | Spec check (s) | Faults check (s) |
 |---|---|---|---|---|---|
-| bf4ec82 | five leaves drawn, kit cells extracted, floating resistor bodies to vss | 1767 | 187.7 | 1374 | not printed |
+| bf4ec82 | five leaves drawn, kit cells extracted, floating resistor bodies to vss | 1767 | 187.7 | 1374 | not recorded (log overwritten) |
 | 432ca53 | as bf4ec82, starts for the operating point in every driver and the clock buffer | 2128 | 218.0 | 1631 | 424 |
 
 In the run of bf4ec82 the step bench's operating point failed at ss_cold, so that run lacks
