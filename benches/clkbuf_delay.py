@@ -3,6 +3,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngwave  # noqa: E402
+
 # rising clk edges of the bench; the first one is not judged
 TPER = 4e-9
 T_EDGE0 = 2e-9
@@ -15,20 +18,7 @@ def fail(msg):
 
 
 def read(path):
-    if not os.path.isfile(path):
-        fail(f"missing {path}")
-    with open(path) as f:
-        head = f.readline().split()
-        rows = [line.split() for line in f if line.strip()]
-    if not rows:
-        fail(f"no data in {path}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        fail(f"unparsed numbers in {path}")
-    if data.ndim != 2 or data.shape[1] != len(head) or not np.all(np.isfinite(data)):
-        fail(f"{path}: garbled table")
-    columns = {name: data[:, i] for i, name in enumerate(head)}
+    columns = ngwave.read(path)
     for name in ("time", "v(clk)", "v(ck)", "v(vdd)", "v(vddd)"):
         if name not in columns:
             fail(f"{path} has no column {name}")
