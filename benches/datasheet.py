@@ -99,6 +99,12 @@ def worst_of(row, values):
     return None
 
 
+def missed(row, worst):
+    """A worst value outside the row's limits; a report row has none."""
+    return worst is not None and (("min" in row and worst[1] < row["min"])
+                                  or ("max" in row and worst[1] > row["max"]))
+
+
 def source_of(row, values):
     bench = row["figure"].split(".")[0]
     netlists = {v[2] for v in values}
@@ -189,9 +195,7 @@ def main():
             else:
                 worst_text, where = fmt(worst[1]), worst[0]
             unit = row.get("unit", "")
-            missed = worst is not None and (("min" in row and worst[1] < row["min"])
-                                            or ("max" in row and worst[1] > row["max"]))
-            worst_text = f"{worst_text} {unit}".strip() + (" (missed)" if missed else "")
+            worst_text = f"{worst_text} {unit}".strip() + (" (missed)" if missed(row, worst) else "")
             lines.append(f"| `{row['name']}` | {limit_text(row)} | {fmt(typical)} {unit} | "
                          f"{worst_text} | {where} | {source_of(row, found)} | {about} |")
         lines.append("")
