@@ -464,3 +464,52 @@ Review of the repair plan
        0.25 ns after their edges; they are now centred on them.
      - Test ``tests/test_model.py`` (a B delay of 2 ps at 5.07 and 99.55 MHz within
        0.5 dB, both signs, and the edge charge half before and half after its edge).
+
+Findings while the leaves were drawn
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The drawn driver, with its wiring on the shifter's outputs, took 589 ps from ``ck`` to
+       the crossing at ss_hot and did not flip there.
+     - high
+     - Shifter pull-ups 1u/0.4u; arming inverters 1.7 and 1.4 um; the ap line moved to
+       Metal3 over the half's vss spine. 457 ps at ss_hot, every driver row met.
+     - Rows ``driver_delay``, ``driver_flip``, ``driver_hold`` at every corner.
+   * - D2
+     - At a clock edge that brings no new data the drawn driver's gates dip 6.5 to 7.6 mV
+       through the couplings of ap and sb into gp and gn, and I_d spikes by about 0.9 LSB,
+       which the definition of settling counts: 4.36 to 4.49 ns against 2.5 ns.
+     - high
+     - Open: the three couplings' removal on the extraction gives 3.7 mV; the set stack's
+       columns need drawing with ap and sb apart and shielded. Attempts in the design notes.
+     - Row ``settling`` at every corner, in ``signoff/pending``.
+   * - D3
+     - With the drawn driver and clock buffer the whole-DAC benches' operating point went
+       through gmin and source stepping for minutes and failed at ss_cold (step bench).
+     - high
+     - Floating resistor-body nets joined to vss in the joined extraction; a .nodeset start
+       for every driver's inner nodes and the clock buffer's nodes.
+     - Test ``tests/test_merge_fingers.py`` and ``tests/test_vectors.py``; the step bench at
+       every corner in the clean-clone CI run of 432ca53.
+   * - D4
+     - A planted fault on a leaf's schematic alone no longer changes what the whole-DAC
+       benches simulate, and ``signoff extract`` refuses a drawing that differs from it.
+     - medium
+     - The driver and binary faults change the drawing and the schematic together and
+       rebuild the extraction.
+     - The faults check of ``signoff/rolid.toml`` (4 of 4 caught in the run of 432ca53).
+   * - D5
+     - ``.ci/run`` took 2128 s and 218.0 CPU-minutes with every leaf drawn.
+     - high
+     - Open: the power bench's four parts and the driver faults' ten driver runs are the
+       largest shares.
+     - ``.ci/run`` wall and CPU time in the README.
