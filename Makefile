@@ -77,7 +77,7 @@ rail-static: deps tools layout
 
 # ck input capacitance of one schematic driver at tt, which sets the load of the clock
 # buffer's own bench (benches/clkbuf_delay.sp); outside signoff
-driver-ck-load:
+driver-ck-load: extract-rolid_driver
 	ngspice -b benches/driver_ck_load.sp | grep -E '^ck_(rise|fall)_ff'
 
 # Crossed corners, outside CI: each block's shortest bench once at each crossing

@@ -4,10 +4,10 @@ clkbuf_delay: the clock buffer alone into the estimated ck tree, clk from a kit 
 
 .param tper=4n
 .param tedge=50p
-* ck tree of rolid_top: 210 fF of wire and 42 driver ck inputs of 36.7 fF each, the charge
-* that one schematic rolid_driver's ck input takes on the rising ck at tt (benches/driver_ck_load.sp),
-* the largest of this configuration's corners (ss_hot 34.4 fF, sf_cold 36.5 fF)
-.param cload=1.75p
+* ck tree of rolid_top: 210 fF of wire and 42 driver ck inputs of 39.1 fF each, the charge
+* that one drawn rolid_driver's ck input takes on the rising ck at tt (benches/driver_ck_load.sp),
+* tt, where the schematic driver's input was larger than at ss_hot and sf_cold (34.4, 36.5 fF)
+.param cload=1.85p
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

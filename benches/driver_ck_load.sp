@@ -1,4 +1,4 @@
-driver_ck_load: the charge that one schematic rolid_driver's ck input takes, tt
+driver_ck_load: the charge that one drawn rolid_driver's ck input takes, tt
 * Sets the ck load of benches/clkbuf_delay.sp (make driver-ck-load, outside signoff, so the
 * models are named here). ck ramps 0 to vdd in 100 ps with d = 1 and a stored 0 (a flip), and
 * the charge from the ramp's source over 0.7 ns, divided by vdd, is the input's capacitance.
@@ -6,7 +6,7 @@ driver_ck_load: the charge that one schematic rolid_driver's ck input takes, tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include spice/rolid_driver.sp
+.include build/extracted/rolid_driver.fingers.spice
 .temp 27
 .param vdd=2.5 vddd=1.2
 

@@ -36,7 +36,7 @@ XKN  k  b    vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 * 1.08 ns wide at ss_hot, and the drivers' restore and the step's settling came later
 XPK  a  k    vdd vdd sg13_hv_pmos w=80u l=0.4u ng=16
 
-* output stage, into 42 ck inputs and the tree (about 1.75 pF), centred on the core's axis
+* output stage, into 42 ck inputs and the tree (about 1.85 pF), centred on the core's axis
 * 240 um: the 16 um tails of the drivers double their share of the load
 XB3P ck a  vdd vdd sg13_hv_pmos w=240u l=0.4u ng=48
 * 45 um: ends the pulse into the 16 um tails; wider loads a and slows the timed edge

@@ -58,7 +58,7 @@ fault that LVS refuses.
 | `rolid_binary` | output capacitance; source rise and spread | 18.0 fF; 0.060 and 0.004 mV |
 | `rolid_bias` | rise of the reference's sources above the vss pin | 0.083 mV (row 0.1 mV) |
 | `rolid_driver` | gp/gn load imbalance | 0.10 fF (row 0.2 fF) |
-| `rolid_clkbuf` | clk to ck into the 1.75 pF estimated tree | 423.4 ps at ss_hot (row 500 ps) |
+| `rolid_clkbuf` | clk to ck into the 1.85 pF estimated tree | 429.9 ps at ss_hot (row 500 ps) |
 
 The drawings (`make layout-png`): the unary array (source array with its dummy ring above,
 one column a cell with cascode and switch pair below, the output buses and the vss straps up
@@ -106,8 +106,8 @@ switch pair. The clock buffer sits on the axis below the two rows and drives the
 the centre, and the decoder sits below it. Until the core is drawn, `rolid_top` carries the
 wires of this floorplan as estimated capacitors at 0.2 fF/um (Metal2 and Metal3), and the
 driver bench loads its drivers with the same ones. The clock buffer's own bench loads ck with
-1.75 pF: the 210 fF of tree and 42 driver ck inputs of 36.7 fF each (`make driver-ck-load`,
-one schematic driver at tt).
+1.85 pF: the 210 fF of tree and 42 driver ck inputs of 39.1 fF each (`make driver-ck-load`,
+one drawn driver's extraction at tt).
 
 | Net | Estimated length | Capacitor in `rolid_top` |
 |---|---|---|
@@ -279,7 +279,7 @@ regenerates the vector files from the golden model, and `make cosim` the decoder
 and step set for d_cosim. `make gds` draws the five leaves, `make layout` also extracts them
 (`make gds-CELL`, `make extract-CELL` one of them), `make layout-png` redraws their pictures,
 `make signoff-CELL` runs one leaf's configuration, `make driver-ck-load` measures one
-schematic driver's ck input charge, `make rail` computes the unary array's source rises from its
+drawn driver's ck input charge, `make rail` computes the unary array's source rises from its
 drawn vss shapes, `make rail-static` runs the static bench at tt and ss_cold with each cell's
 source lifted by its rise, and `make crossings` runs each block's shortest bench at the crossed
 corners.

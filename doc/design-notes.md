@@ -1906,3 +1906,13 @@ the difference is the load of the machine. The spec check ends with the power be
 queue reaches 8.7 minutes in. Each driver fault now remakes the driver's extraction and runs
 the driver bench at five corners. Both runs are over the architecture's 30 minutes and 180
 CPU-minutes; the cuts are open.
+
+## Clock buffer's own row: the drawn driver's ck load
+
+- Seen: the clock buffer's own bench loaded ck with 1.75 pF, from the ck input of the
+  schematic driver (36.7 fF at tt). The drawn driver, whose ck rail and tail add wiring, takes
+  39.1 fF (`make driver-ck-load`, which now runs on the driver's joined extraction at tt).
+- Fix: the bench's load is 210 fF + 42 x 39.1 fF = 1.85 pF. `signoff run
+  signoff/rolid_clkbuf.toml` then gave clk to ck 308.9 ps at tt, 429.9 ps at ss_hot and
+  272.6 ps at sf_cold (row 500 ps), against 423.4 ps at ss_hot with 1.75 pF. The whole-DAC
+  benches load ck with the drawn drivers themselves and were not changed.
