@@ -75,7 +75,7 @@ rail: deps gds-rolid_unary
 rail-static: deps tools layout
 	$(PYTHON) benches/rail_static.py --corners tt ss_cold
 
-# ck input capacitance of one schematic driver at tt, which sets the load of the clock
+# ck input capacitance of one drawn driver at tt, which sets the load of the clock
 # buffer's own bench (benches/clkbuf_delay.sp); outside signoff
 driver-ck-load: extract-rolid_driver
 	ngspice -b benches/driver_ck_load.sp | grep -E '^ck_(rise|fall)_ff'
