@@ -240,7 +240,10 @@ its end set by the power bench, which the queue reached 8.7 minutes in and whose
 then took 1127 to 1177 s each; the faults check took 424 s, each driver fault now remaking
 the driver's extraction before the driver bench at five corners. The previous clean-clone
 run, of bf4ec82, took 1767 s and 187.7 CPU-minutes with the step bench's operating point at
-ss_cold failing and its tone parts at 959 to 982 s. On a machine with 2 cores the same CPU
+ss_cold failing and its tone parts at 959 to 982 s. The last clean-clone run, of 3e17485
+(after the clock buffer's own row took the drawn driver's ck load), gave the same row figures,
+425 tests passed, every leaf SIGNOFF PASS, `rolid.toml` SIGNOFF OPEN with `settling` alone
+open, and took 2322 s and 232.3 CPU-minutes (tone parts 1232 to 1245 s). On a machine with 2 cores the same CPU
 time alone is at least 109 minutes.
 
 The crossed corners (14 crossings of the supply, temperature, process and passive ranges, run

@@ -1896,6 +1896,7 @@ drawn:
 |---|---|---|---|---|---|
 | bf4ec82 | five leaves drawn, kit cells extracted, floating resistor bodies to vss | 1767 | 187.7 | 1374 | not recorded (log overwritten) |
 | 432ca53 | as bf4ec82, starts for the operating point in every driver and the clock buffer | 2128 | 218.0 | 1631 | 424 |
+| 3e17485 | as 432ca53, the clock buffer's own row at 1.85 pF, review mends | 2322 | 232.3 | 1790 | 438 |
 
 In the run of bf4ec82 the step bench's operating point failed at ss_cold, so that run lacks
 one step transient. In the run of 432ca53 every bench ran. Summed over its runs (ngspice's
