@@ -211,8 +211,8 @@ their gates stay within 7.6 mV of their rails at a clock edge that brings no new
 (row `rail_rise`, 1 mV).
 
 The row `settling` is missed at every corner (4.36 to 4.49 ns against 2.5 ns). The full-scale
-step itself settles within 1.6 ns; at the next clock edge, which brings no new data while the
-step bench holds the selection, the drawn drivers' gates dip by those 7 to 8 mV through the
+step itself settles within 1.6 ns at tt; at the next clock edge, which brings no new data while
+the step bench holds the selection, the drawn drivers' gates dip by those 7 to 8 mV through the
 drawn wiring's couplings, and I_d spikes by about 0.9 LSB for a few tens of picoseconds, which
 the row's definition counts. The schematic driver's dip of 2.6 mV gave 0.2 LSB. The row stands
 in `signoff/pending` with its figures; the design notes (Drawing rolid_driver) record the
