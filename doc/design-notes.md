@@ -1810,7 +1810,7 @@ The hold row (10 mV) is met, but the step bench sees the dip. In the full-scale 
 output is measured until the selection changes, two clock edges later; at the edge in
 between, which brings no new data, every on-switch's gate dips and I_d moves by about 0.9 LSB
 for a few tens of picoseconds (0.95 LSB at tt with the gates at 8.4 mV, against 0.20 LSB with
-the schematic driver). The step itself settles in 1.6 ns, and the row `settling` reads the
+the schematic driver). The step itself settles in 1.6 ns at tt, and the row `settling` reads the
 spike at 4.3 ns: 4.41 ns at tt, 4.60 ns at ss_hot and 4.37 ns at ff_hot
 (`signoff sim signoff/rolid.toml step --corner C`, with the drawing before the ap line moved).
 The row stands in `signoff/pending` with these figures after the attempts above. A spike under
