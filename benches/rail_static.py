@@ -18,7 +18,7 @@ spec.loader.exec_module(rail)
 # collector of cell i at x = 10 i + 2.3 um, below the source array (layout/rolid_unary.py)
 COLLECTOR_X = [10.0 * i + 2.3 for i in range(16)]
 COLLECTOR_Y = -5.0
-SOURCE = re.compile(r"^(X\S+ x(\d+) vbn) vss vss (sg13_hv_nmos .*)$")
+SOURCE = re.compile(r"^([Xx]\S+ x(\d+) vbn) vss vss (sg13_hv_nmos .*)$")
 FIGURE = re.compile(r"^(ifs_ma|inl_lsb) = (\S+)$")
 NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|"
                            r"Timestep too small|Unable to open input file", re.M)
