@@ -5,7 +5,7 @@ PYPKGS  := numpy scipy matplotlib pytest
 SIMDIR  := build/signoff/rolid.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all driver-ck-load tone tone-continuous test pytest signoff signoff-leaves vectors cosim plots model-sweep datasheet deps tools gds layout layout-png rail rail-static sim-% crossings rtl flow clean
+.PHONY: all driver-ck-load tone tone-continuous test pytest signoff signoff-leaves vectors cosim plots model-sweep datasheet deps tools gds layout layout-png wide-space rail rail-static sim-% crossings rtl flow clean
 
 all: tone
 
@@ -60,6 +60,10 @@ extract-%: gds-%
 	mkdir -p build/extracted
 	$(SIGNOFF) extract signoff/$*.toml $* -D fingers= --to build/magic/$* --out build/signoff/magic-$*
 	$(PYTHON) layout/merge_fingers.py build/magic/$*/$*.spice build/extracted/$*.fingers.spice spice/$*.sp
+
+# TopMetal2 space beside a wide line (TM2.bR), which the kit's deck misses inside one polygon
+wide-space: gds
+	$(LAYOUT_PYTHON) layout/wide_space.py $(DRAWN:%=build/gds/%.gds)
 
 # doc/img/CELL.png, the pictures of the drawn leaves
 layout-png: $(DRAWN:%=png-%)

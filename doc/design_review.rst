@@ -306,9 +306,9 @@ Review of the landed design
      - high
      - Each row's rail strapped to TopMetal2 through Metal2 to TopMetal1 by full cut arrays
        between the cells' collectors (17 stacks a row), the TopMetal2 straps joined by a vss
-       pin bar at each side of the array. Worst unit rise 0.076 mV, cell spread 0.003 mV at
+       pin bar at each side of the array. Worst unit rise 0.077 mV, cell spread 0.003 mV at
        typical metal; lifted by these rises the static bench moves I_FS by -0.03 % and INL by
-       +0.003 LSB at tt and ss_cold.
+       +0.0025 LSB at most at tt and ss_cold.
      - Bench ``rail`` of ``signoff/rolid_unary.toml`` with rows ``rail_rise`` (at most 1 mV)
        and ``rail_spread`` (at most 0.1 mV); planted fault ``unary_single_cut_stack`` caught
        by ``rail_rise`` (1.24 mV); test ``tests/test_rail.py``; the lifted static runs
@@ -513,3 +513,15 @@ Findings while the leaves were drawn
      - Open: the power bench's four parts and the driver faults' ten driver runs are the
        largest shares.
      - ``.ci/run`` wall and CPU time in the README.
+   * - D6
+     - The drawn ``rolid_unary`` ran its TopMetal2 row straps 5.6 um wide and 2.0 um apart
+       over the 171.5 um between its pin bars, against the kit's TM2.bR (5.0 um beside a
+       line wider than 5.0 um over a run of more than 50 um), at seven places. The
+       sign-off's DRC passed it: the kit's deck measures the rule between TopMetal2 and its
+       own wide part, and the straps and pin bars form one polygon.
+     - medium
+     - TopMetal2 straps 4.8 um wide and 2.8 um apart in both arrays; worst unit rise
+       0.077 mV at typical metal.
+     - Test ``tests/test_wide_space.py``: the five drawn leaves through
+       ``layout/wide_space.py``, and the planted patch ``unary_wide_tm2_strap`` found at all
+       seven places.

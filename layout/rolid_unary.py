@@ -48,10 +48,11 @@ BOTTOM = -27.4
 
 # vss straps of an active row, y from the row's origin: the Metal1 rail under the ptap, the
 # Metal2 strap and Metal3 segments between the previous row's drain tracks and this row's,
-# and the upper straps centred on the rail (space 0.6, 1.64 and 2.0 between rows)
+# and the upper straps centred on the rail (space 0.6, 1.64 and 2.8 between rows). A TopMetal2
+# strap wider than 5 um would need 5 um to the next row's over the array's run (TM2.bR).
 RAIL = (-1.67, -0.73)
 STRAP = (-2.6, -0.06)
-UPPER = {"metal4": 3.5, "metal5": 3.5, "topmetal1": 2.98, "topmetal2": 2.8}
+UPPER = {"metal4": 3.5, "metal5": 3.5, "topmetal1": 2.98, "topmetal2": 2.4}
 BAR_WIDTH = 5.0
 # a collector's half width and the 0.24 um that a wide Metal3 keeps from it
 COLLECTOR_CLEAR = 0.39

@@ -52,9 +52,16 @@ Each drawn leaf has its own configuration of kind analog (`signoff/rolid_unary.t
 its extraction, a row on the block alone at tt and two extreme corners, and a planted drawing
 fault that LVS refuses.
 
+The sign-off's DRC runs the kit's KLayout deck, whose recommended rule TM2.bR (5.0 um beside a
+TopMetal2 line wider than 5.0 um over a facing run of more than 50 um) measures no space
+between two parts of one merged polygon, such as the arrays' row straps joined by their pin
+bars. `layout/wide_space.py` checks that rule on the merged layer, notches included:
+`tests/test_wide_space.py` runs it on the five drawn leaves and on a planted fault, and `make
+wide-space` on the built ones. The arrays' TopMetal2 straps are 4.8 um wide, 2.8 um apart.
+
 | Leaf | Row on the block alone | Figure |
 |---|---|---|
-| `rolid_unary` | output capacitance; source rise above the vss pins and its spread | 153.7 fF; 0.076 and 0.003 mV |
+| `rolid_unary` | output capacitance; source rise above the vss pins and its spread | 153.7 fF; 0.077 and 0.003 mV |
 | `rolid_binary` | output capacitance; source rise and spread | 18.0 fF; 0.060 and 0.004 mV |
 | `rolid_bias` | rise of the reference's sources above the vss pin | 0.083 mV (row 0.1 mV) |
 | `rolid_driver` | gp/gn load imbalance | 0.10 fF (row 0.2 fF) |
@@ -85,8 +92,8 @@ pin, a TopMetal2 spine on the bias block's axis, must reach that strap at the po
 equal returns of A and B meet, on the core's mirror axis, by at most 0.8 ohm, and never through
 either array's bar, because its line carries iref and 11 ohm of it would move every cell by
 0.55 %. The bench `rail` of `signoff/rolid_unary.toml` computes every unit's source rise above
-the pins from the drawn shapes and the kit's typical sheet, via and contact resistances: 0.076
-mV at worst and 0.003 mV between the cells' means (0.108 mV with one bar tied alone). The same
+the pins from the drawn shapes and the kit's typical sheet, via and contact resistances: 0.077
+mV at worst and 0.003 mV between the cells' means (0.1125 mV with one bar tied alone). The same
 bench gives the binary cells 0.060 mV and the bias reference 0.083 mV.
 
 A row of 21 drivers joins its vdd, vss and vddd rails by abutment and must be fed at both ends:
@@ -207,7 +214,7 @@ SFDR falls to 55 dBc are 5.76 ps and 0.150 %. The drawn drivers take 457 ps from
 switch gates' crossing at ss_hot with the decoder's latest `sel` (row `driver_delay`, 500 ps),
 their gates stay within 7.6 mV of their rails at a clock edge that brings no new data (row
 `driver_hold`, 10 mV), and the drawn clock buffer takes 431 ps from `clk` to `ck` (row
-`clock_delay`, 500 ps). The drawn arrays' sources rise 0.076 mV at most above their vss pins
+`clock_delay`, 500 ps). The drawn arrays' sources rise 0.077 mV at most above their vss pins
 (row `rail_rise`, 1 mV).
 
 The row `settling` is missed at every corner (4.36 to 4.49 ns against 2.5 ns). The full-scale
@@ -281,6 +288,7 @@ While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, `make v
 regenerates the vector files from the golden model, and `make cosim` the decoder's code streams
 and step set for d_cosim. `make gds` draws the five leaves, `make layout` also extracts them
 (`make gds-CELL`, `make extract-CELL` one of them), `make layout-png` redraws their pictures,
+`make wide-space` checks their TopMetal2 against TM2.bR,
 `make signoff-CELL` runs one leaf's configuration, `make driver-ck-load` measures one
 drawn driver's ck input charge, `make rail` computes the unary array's source rises from its
 drawn vss shapes, `make rail-static` runs the static bench at tt and ss_cold with each cell's

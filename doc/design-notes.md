@@ -1096,7 +1096,7 @@ machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
   Metal3 collectors a stack of full cut arrays up to TopMetal2: about 47 Via1 cuts on the
   rail, 122 each of Via2, Via3 and Via4, 64 TopVia1 and 8 or 9 TopVia2, 17 stacks a row.
   Metal4 and Metal5 straps 7.0 um wide, a TopMetal1 strap 5.96 um and a TopMetal2 strap
-  5.6 um run along each row from side to side, and a 5 um TopMetal2 bar at each side of the
+  4.8 um run along each row from side to side, and a 5 um TopMetal2 bar at each side of the
   array, from the block's bottom edge to the top of the source array, joins the TopMetal2
   straps. The two bars are the block's vss pins (pin shape and label on TopMetal2); the
   Metal1 vss label is gone. The block's ground point is the two pins held at one potential.
@@ -1110,17 +1110,17 @@ machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
   Metal2 to Metal5 88, TopMetal1 18, TopMetal2 11 mohm/sq, a Via1 to Via4 cut 9 ohm, a
   TopVia1 cut 2.2 ohm, a TopVia2 cut 1.1 ohm and a diffusion contact 17 ohm. A unit's rise is
   that of its source diffusions behind their contacts, of which the 14 contacts of a source
-  strip give about 19 uV. With every pitch doubled the worst rise reads 0.0751 mV and with
-  0.7 times every pitch 0.0758 mV, against 0.0757 mV; halving every pitch moved the first
+  strip give about 19 uV. With every pitch doubled the worst rise reads 0.0764 mV and with
+  0.7 times every pitch 0.0771 mV, against 0.0770 mV; halving every pitch moved the first
   drawing's by 0.3 %. A run takes 16 s of one core and 0.9 GB.
 
 | Drawing, metal | Worst unit rise (mV) | Least unit rise (mV) | Cell spread (mV) | Run |
 |---|---|---|---|---|
 | first drawing, typical | 42.513 | 19.128 | 0.898 | `python3 benches/rail.py --gds GDS --netlist spice/rolid_unary.sp` |
-| strapped, typical | 0.0757 | 0.0658 | 0.0027 | `make rail` |
-| strapped, high (hrhc) | 0.1125 | 0.0979 | 0.0046 | `make rail` with `--metal high` |
-| strapped, left pin alone, typical | 0.1082 | 0.0759 | 0.0027 | the GDS with the right pin's shape and label removed |
-| planted fault `unary_single_cut_stack`, typical | 1.2418 | 1.1855 | 0.0102 | `signoff run signoff/rolid_unary.toml` (faults) |
+| strapped, typical | 0.0770 | 0.0667 | 0.0028 | `make rail` |
+| strapped, high (hrhc) | 0.1143 | 0.0993 | 0.0046 | `make rail` with `--metal high` |
+| strapped, left pin alone, typical | 0.1125 | 0.0779 | 0.0028 | the GDS with the right pin's shape and label removed |
+| planted fault `unary_single_cut_stack`, typical | 1.2439 | 1.1875 | 0.0102 | `signoff run signoff/rolid_unary.toml` (faults) |
 
 - The static bench with each cell's source and body on a node held by a voltage source at
   the cell's mean rise above vss (both arrays, since one extraction stands for A and B),
@@ -1133,11 +1133,11 @@ machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
 | Rises of | Corner | I_FS plain (mA) | I_FS lifted (mA) | Change | INL plain (LSB) | INL lifted (LSB) |
 |---|---|---|---|---|---|---|
 | first drawing | tt | 4.00115 | 3.47878 | -13.06 % | 0.0001 | 1.3105 |
-| strapped | tt | 4.00115 | 3.99999 | -0.029 % | 0.0001 | 0.0024 |
-| strapped | ss_cold | 4.00001 | 3.99872 | -0.032 % | 0.0002 | 0.0027 |
+| strapped | tt | 4.00115 | 3.99997 | -0.029 % | 0.0002 | 0.0025 |
+| strapped | ss_cold | 4.00001 | 3.99870 | -0.033 % | 0.0003 | 0.0028 |
 
 - The strapped array's I_FS moves by 0.03 % against the 0.4 % of a millivolt, and its INL by
-  0.003 LSB. The cells' mean rises (0.071 to 0.074 mV) follow the distance of their columns
+  0.0025 LSB at most. The cells' mean rises (0.072 to 0.075 mV) follow the distance of their columns
   from the bars; the quadrant placement cancels the left-right part, so a single tied bar
   leaves the spread as it was.
 - Cost: the extraction gives the cascodes' source nodes x0 to x15 245 to 249 fF (x15 275 fF)
@@ -1146,6 +1146,30 @@ machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
   row `output_capacitance` reads 153.7 fF at ss_cold. DRC took 39 s against 19 s, and
   `make layout` 20 s against 9 s. The whole-DAC benches (step, settling,
   power, driver, model) were not rerun with the new extraction.
+
+## TopMetal2 straps: space beside a wide line
+
+- Seen: `rolid_unary` ran its TopMetal2 row straps 5.6 um wide with 2.0 um between rows over
+  the 171.5 um between its pin bars. The kit's recommended rule TM2.bR asks 5.0 um beside a
+  TopMetal2 line wider than 5.0 um where the facing run exceeds 50 um: seven spaces broke it,
+  at x 79.53 um and y 2.6 to 48.2 um. The sign-off's DRC and the kit's `run_drc.py`
+  (recommended rules on) found none.
+- Cause: the kit's deck takes TM2.bR as the separation between TopMetal2 and its own part
+  wider than 5.0 um, and a separation check finds no space between two parts of one merged
+  polygon. The pin bars join all eight straps into one polygon, so every space between rows
+  is a notch that the deck does not measure. The binary array's straps, drawn the same way,
+  face each other over 41.5 um between its bars, under the 50 um run.
+- Fix: the TopMetal2 straps are 4.8 um wide, 2.8 um apart (`UPPER` in
+  `layout/rolid_unary.py`, which `layout/rolid_binary.py` shares); each stack keeps its two
+  rows of TopVia2 cuts. `layout/wide_space.py` checks the rule on the merged layer, notches
+  included, keeping the spaces of which one edge runs along a line wider than 5.0 um;
+  `tests/test_wide_space.py` runs it on the five drawn leaves (none found) and on the unary
+  array with the planted patch `tests/faults/unary_wide_tm2_strap.patch` (the seven spaces of
+  2.0 um found).
+- Cost: the unary array's worst unit rise is 0.0770 mV at typical metal and the cells' spread
+  0.0028 mV (rail table above); its output capacitance reads 153.71 fF at ss_cold, 151.28 fF at
+  tt and 149.21 fF at ff_hot, and the binary array's 18.01, 17.86 and 17.73 fF
+  (`signoff run signoff/rolid_unary.toml` and `signoff/rolid_binary.toml`, both SIGNOFF PASS).
 
 ## Faults aimed at short benches
 
@@ -1513,14 +1537,14 @@ gate width (I_u for each 5 um), leaves out a finger whose gate lies on the groun
 poly joined to the metal through its contacts), and checks the drawn cells' currents against
 those of the netlist's source devices, sorted, within 0.1 % of the largest cell; a netlist
 device with its gate on the ground net carries nothing there either. `make rail` printed the
-unary array's figures unchanged (worst 0.0757 mV, least 0.0658 mV, mean 0.0726 mV, spread
-0.0027 mV), and `pytest tests/test_rail.py` passes with new cases for unequal cells in both
-orders and places, for a netlist that disagrees with the drawn widths, and for an idle finger.
+unary array's figures unchanged, its cells being equal, and `pytest tests/test_rail.py` passes
+with new cases for unequal cells in both orders and places, for a netlist that disagrees with
+the drawn widths, and for an idle finger.
 
 | Binary array, metal | Worst unit rise (mV) | Least unit rise (mV) | Cell spread (mV) | Run |
 |---|---|---|---|---|
-| typical | 0.0600 | 0.0547 | 0.0044 | `signoff run signoff/rolid_binary.toml` (bench `rail`) |
-| high (hrhc) | 0.0872 | 0.0776 | 0.0081 | `python3 benches/rail.py --gds build/gds/rolid_binary.gds --cell rolid_binary --netlist build/extracted/rolid_binary.fingers.spice --metal high` |
+| typical | 0.0601 | 0.0547 | 0.0044 | `signoff run signoff/rolid_binary.toml` (bench `rail`) |
+| high (hrhc) | 0.0873 | 0.0777 | 0.0081 | `python3 benches/rail.py --gds build/gds/rolid_binary.gds --cell rolid_binary --netlist build/extracted/rolid_binary.fingers.spice --metal high` |
 
 The 16 I_u (0.251 mA) of the array are too small to drop much on the straps. Most of each
 unit's rise is its own: about 19 uV through the 14 contacts of its source strip and about as
@@ -1560,7 +1584,7 @@ planted fault `binary_plan_swap` (the plan gives b3's right-hand pair to b2) is 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | output_capacitance (fF) | 17.86 | 18.01 | 17.73 | 35 (1.2 pF x 20/680) |
-| rail_rise (mV) | 0.0600 | | | 1 |
+| rail_rise (mV) | 0.0601 | | | 1 |
 | rail_spread (mV) | 0.0044 | | | 0.1 |
 
 The whole-DAC benches with both arrays extracted (`signoff sim signoff/rolid.toml BENCH
