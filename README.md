@@ -175,13 +175,13 @@ take 457 ps from `ck` to the switch gates' crossing with the data 1.05 ns after 
 
 ## Results
 
-Made by the clean-clone `.ci/run` of commit 432ca53 on 2026-12-21 (empty HOME, this machine
-with 8 cores): 419 tests passed; the five leaves' configurations (`rolid_unary.toml`,
+Made by the clean-clone `.ci/run` of commit 012528d on 2026-12-24 (empty HOME, this machine
+with 8 cores): 440 tests passed; the five leaves' configurations (`rolid_unary.toml`,
 `rolid_binary.toml`, `rolid_bias.toml`, `rolid_driver.toml`, `rolid_clkbuf.toml`) each ended
 SIGNOFF PASS; `signoff run signoff/rolid.toml` ended SIGNOFF OPEN: spec 26 of 27 items, the
 row `settling` missed and standing in `signoff/pending`, faults 4 of 4 caught. Later commits
-change documents, plots, the pending list's reason text and the datasheet with its generator
-(which now marks a missed row) only. Every bench simulates the five drawn leaves'
+change documents, the plots and the datasheet, made from that run, and the pending list's
+figures only. Every bench simulates the five drawn leaves'
 extractions (capacitance only, fingers joined) and the kit's stimulus cells' extracted
 layouts inside the schematic parents, with the floorplan's estimated wires in `rolid_top`;
 signoff's table marks every row's netlist as configured, none as schematic. The datasheet
@@ -191,15 +191,15 @@ and sample.
 | Row (specification) | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
 | `full_scale_current` I_FS, A and B holding | 3.88 .. 4.12 mA | 3.9997 .. 4.0032 mA | ss_hot .. ff_hot | transistors |
-| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 4.488 ns, missed (pending) | ss_hot (tt 4.396) | transistors, decoder in d_cosim |
+| `settling` full-scale step to 0.5 LSB | <= 2.5 ns | 4.489 ns, missed (pending) | ss_hot (tt 4.396) | transistors, decoder in d_cosim |
 | `unary_mismatch` sigma, mean of 20 samples | <= 0.5 % | 0.175 % | tt | transistors |
 | `output_noise` at 10 MHz, midscale | <= 35 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors, .noise estimate |
 | `sfdr` 5 to 100 MHz, 20 samples | >= 55 dBc | 61.79 dBc | sf_cold sample 12 | model |
-| `sndr` 0 to 100 MHz, 20 samples | >= 45 dB | 48.04 dB | ss_hot sample 18 | model |
+| `sndr` 0 to 100 MHz, 20 samples | >= 45 dB | 48.03 dB | ss_hot sample 18 | model |
 | `power`, both supplies, loads excluded | <= 48 mW | 36.23 mW (34.38 rolid_top and stimulus cells, 1.85 decoder) | tt | transistors, decoder in d_cosim and in kit transistors |
 | `model_agreement`, 64 codes, 5 samples | <= 0.25 LSB | 0.004 LSB | ss_hot sample 5 | model against transistors |
-| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.72 dBc | tt | transistors, decoder in d_cosim |
-| `conversion` 8-code ramp, end-point error | <= 0.5 LSB | 0.005 LSB | sf_cold | transistors, decoder in d_cosim |
+| `conversion_tt` 128-sample tone, 99.6 MHz, SFDR | >= 50 dBc | 55.73 dBc | tt | transistors, decoder in d_cosim |
+| `conversion` 8-code ramp, end-point error | <= 0.5 LSB | 0.005 LSB | ss_cold | transistors, decoder in d_cosim |
 | `decoder_bench`, `decoder_reset` | 0, 0 | 0, 0 | | RTL in Icarus |
 | `decoder_slack`, `decoder_route` | >= 0 ns, 0 | +0.0054 ns, 0 | setup at the slow library | routed decoder |
 | `sfdr_stretch` (stretch) | >= 62 dBc | 61.79 dBc, 4 of 100 samples below | sf_cold sample 12 | model, missed |
@@ -241,17 +241,16 @@ end) and the 8-code ramp with the decoder in d_cosim (ramp bench at tt):
 
 `.ci/run` runs `make -j3 test`: the tests, the five leaves' configurations and the whole
 sign-off side by side; it prints the pending list, its wall time and its CPU time. The run
-above took 2128 s of wall time and 218.0 CPU-minutes (215.3 user, 2.6 system), over the
-architecture's 30 minutes and 180 CPU-minutes. The whole sign-off's spec check took 1631 s,
-its end set by the power bench, which the queue reached 8.7 minutes in and whose tone parts
-then took 1127 to 1177 s each; the faults check took 424 s, each driver fault now remaking
-the driver's extraction before the driver bench at five corners. The previous clean-clone
-run, of bf4ec82, took 1767 s and 187.7 CPU-minutes with the step bench's operating point at
-ss_cold failing and its tone parts at 959 to 982 s. The last clean-clone run, of 3e17485
-(after the clock buffer's own row took the drawn driver's ck load), gave the same row figures,
-425 tests passed, every leaf SIGNOFF PASS, `rolid.toml` SIGNOFF OPEN with `settling` alone
-open, and took 2322 s and 232.3 CPU-minutes (tone parts 1232 to 1245 s). On a machine with 2 cores the same CPU
-time alone is at least 109 minutes.
+above took 1119 s of wall time and 116.4 CPU-minutes (114.5 user, 1.9 system), within the
+architecture's 30 minutes and 180 CPU-minutes. The whole sign-off's spec check took 854 s, its
+end set by the power bench, whose tone parts took 561 to 587 s each and the decoder's
+transistor run 363 s; the faults check took 222 s, each driver fault remaking the driver's
+extraction before the driver bench at five corners. The earlier clean-clone runs took about
+twice as long for the same benches and were over both limits: 432ca53 2128 s and 218.0
+CPU-minutes (tone parts 1127 to 1177 s), 3e17485 2322 s and 232.3 CPU-minutes, 60e970f
+1966 s and 208.5 CPU-minutes. The power, step and ramp benches did not change between
+those runs and this one, so the difference is the speed of the machine; on a machine as slow
+as theirs the CI is again over both limits. On a machine with 2 cores the same CPU time alone is at least 58 minutes.
 
 The crossed corners (14 crossings of the supply, temperature, process and passive ranges, run
 outside CI on the vector benches before the repairs) and their figures are in the design
@@ -288,12 +287,11 @@ While designing, `make sim-BENCH CORNER=C` runs one bench at one corner, `make v
 regenerates the vector files from the golden model, and `make cosim` the decoder's code streams
 and step set for d_cosim. `make gds` draws the five leaves, `make layout` also extracts them
 (`make gds-CELL`, `make extract-CELL` one of them), `make layout-png` redraws their pictures,
-`make wide-space` checks their TopMetal2 against TM2.bR,
-`make signoff-CELL` runs one leaf's configuration, `make driver-ck-load` measures one
-drawn driver's ck input charge, `make rail` computes the unary array's source rises from its
-drawn vss shapes, `make rail-static` runs the static bench at tt and ss_cold with each cell's
-source lifted by its rise, and `make crossings` runs each block's shortest bench at the crossed
-corners.
+`make wide-space` checks their TopMetal2 against TM2.bR, `make signoff-CELL` runs one leaf's
+configuration, `make driver-ck-load` measures one drawn driver's ck input charge, `make rail`
+computes the unary array's source rises from its drawn vss shapes, `make rail-static` runs the
+static bench at tt and ss_cold with each cell's source lifted by its rise, and `make crossings`
+runs each block's shortest bench at the crossed corners.
 
 `make rtl` runs the decoder's RTL bench in Icarus against the golden selection (bench `rtl`),
 and `make flow` runs the kit's stock OpenROAD flow on the decoder into `build/flow`, then

@@ -40,21 +40,21 @@ latched switch drivers, each with a level shift from 1.2 V to 2.5 V.
 
 ## Performance
 
-Every figure below comes from one run: signoff run signoff/rolid.toml at commit 432ca53, 2026-12-21 09:00 UTC, verdict OPEN. "Typical" is the value at tt on the nominal draw, or the mean of the tt samples where the row is judged on mismatch samples; "worst" names the corner and sample. Stretch and report rows gate nothing. A row marked missed stands in signoff/pending with its reason.
+Every figure below comes from one run: signoff run signoff/rolid.toml at commit 012528d, 2026-12-24 04:30 UTC, verdict OPEN. "Typical" is the value at tt on the nominal draw, or the mean of the tt samples where the row is judged on mismatch samples; "worst" names the corner and sample. Stretch and report rows gate nothing. A row marked missed stands in signoff/pending with its reason.
 
 ### Specification rows
 
 | Row | Limit | Typical | Worst | Where | Source | About |
 |---|---|---|---|---|---|---|
 | `full_scale_current` | 3.88 to 4.12 mA | 4.001 mA | 4.003 mA | ff_hot | transistors (schematic parents with every leaf extracted) | Full-scale differential output current, 4.0 mA within 3%, extracted transistors |
-| `settling` | <= 2.5 ns | 4.396 ns | 4.488 ns (missed) | ss_hot | transistors (schematic parents with every leaf extracted) | Full-scale step settles to 0.5 LSB, from the clock edge, extracted transistors |
+| `settling` | <= 2.5 ns | 4.396 ns | 4.489 ns (missed) | ss_hot | transistors (schematic parents with every leaf extracted) | Full-scale step settles to 0.5 LSB, from the clock edge, extracted transistors |
 | `unary_mismatch` | <= 0.5 % | 0.1754 % | 0.1754 % | tt, mean of 20 samples | transistors (schematic parents with every leaf extracted) | Unary cell current mismatch sigma (per sample: std/mean of the 32 unary cells), extracted transistors |
 | `output_noise` | <= 35 pA/rtHz | 22.88 pA/rtHz | 23.99 pA/rtHz | ff_hot | transistors (schematic parents with every leaf extracted) | Differential output current noise at 10 MHz, midscale, termination excluded, .noise estimate |
 | `sfdr` | >= 55 dBc | 65.9 dBc | 61.79 dBc | sf_cold sample 12 | model (block runs: schematic parents with every leaf extracted) | SFDR, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
-| `sndr` | >= 45 dB | 48.8 dB | 48.04 dB | ss_hot sample 18 | model (block runs: schematic parents with every leaf extracted) | SNDR over 0 to 100 MHz, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
+| `sndr` | >= 45 dB | 48.8 dB | 48.03 dB | ss_hot sample 18 | model (block runs: schematic parents with every leaf extracted) | SNDR over 0 to 100 MHz, full-scale tones 5 to 100 MHz, worst corner and worst of 20 seeds, model |
 | `power` | <= 48 mW | 36.23 mW | 36.23 mW | tt | transistors (schematic parents with every leaf extracted) | Power from both supplies at 250 MS/s, termination excluded, transistors |
 | `model_agreement` | <= 0.25 LSB | 0.000102 LSB | 0.004 LSB | ss_hot sample 5 | transistors (schematic parents with every leaf extracted) | Model against extracted transistors, static output levels of a 64-code run, rms |
-| `conversion_tt` | >= 50 dBc | 55.72 dBc | 55.72 dBc | tt | transistors (schematic parents with every leaf extracted) | Main function at typical: the whole DAC, every analog block as transistors, converts the 128-sample test tone (99.6 MHz) with TRI-DEMRZ running; SFDR |
+| `conversion_tt` | >= 50 dBc | 55.73 dBc | 55.73 dBc | tt | transistors (schematic parents with every leaf extracted) | Main function at typical: the whole DAC, every analog block as transistors, converts the 128-sample test tone (99.6 MHz) with TRI-DEMRZ running; SFDR |
 | `conversion` | <= 0.5 LSB | 0.0037 LSB | 0.005 LSB | ss_cold | transistors (schematic parents with every leaf extracted) | Main function at every corner: the whole DAC, every analog block as transistors, converts a ramp with TRI-DEMRZ running; largest settled level's error against the end-point line |
 | `decoder_bench` | <= 0 | 0  | 0 | tt | RTL in Icarus | Self-checking bench of the SystemVerilog decoder against the golden selection: sel_a and sel_b bits that differ |
 | `decoder_reset` | <= 0 | 0  | 0 | tt | RTL in Icarus | Reset test in Icarus: decoder output bits unknown (x or z) after reset |
@@ -69,7 +69,7 @@ Every figure below comes from one run: signoff run signoff/rolid.toml at commit 
 
 | Row | Limit | Typical | Worst | Where | Source | About |
 |---|---|---|---|---|---|---|
-| `sine_tt_sndr` | >= 44 dB | 48.15 dB | 48.15 dB | tt | transistors (schematic parents with every leaf extracted) | SNDR over 0 to 100 MHz of the whole DAC converting the 128-sample test tone, transistors |
+| `sine_tt_sndr` | >= 44 dB | 48.16 dB | 48.16 dB | tt | transistors (schematic parents with every leaf extracted) | SNDR over 0 to 100 MHz of the whole DAC converting the 128-sample test tone, transistors |
 | `sndr_nominal` | >= 45 dB | 49.13 dB | 49.13 dB | tt | model (block runs: schematic parents with every leaf extracted) | SNDR of the model on the nominal draw (no mismatch), full-scale tones 5 to 100 MHz, worst tone |
 | `ab_gain_sigma` | <= 0.09 % | 0.06645 % | 0.06645 % | tt, sigma of 20 samples | transistors (schematic parents with every leaf extracted) | Gain difference between sub-DACs A and B, sigma over 20 samples: the image at fs/2 - f_in is half of it (architecture, Budgets, A/B image) |
 | `unary_mismatch_ss_cold` | <= 0.25 % | 0.1914 % | 0.1914 % | ss_cold, mean of 20 samples | transistors (schematic parents with every leaf extracted) | Unary cell current mismatch sigma at ss_cold, mean of 20 samples (architecture, Budgets, Unary mismatch) |

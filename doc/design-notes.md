@@ -1921,6 +1921,7 @@ drawn:
 | bf4ec82 | five leaves drawn, kit cells extracted, floating resistor bodies to vss | 1767 | 187.7 | 1374 | not recorded (log overwritten) |
 | 432ca53 | as bf4ec82, starts for the operating point in every driver and the clock buffer | 2128 | 218.0 | 1631 | 424 |
 | 3e17485 | as 432ca53, the clock buffer's own row at 1.85 pF, review mends | 2322 | 232.3 | 1790 | 438 |
+| 012528d | as 3e17485, the arrays' TopMetal2 straps 4.8 um wide | 1119 | 116.4 | 854 | 222 |
 
 In the run of bf4ec82 the step bench's operating point failed at ss_cold, so that run lacks
 one step transient. In the run of 432ca53 every bench ran. Summed over its runs (ngspice's
@@ -1929,8 +1930,12 @@ decoder's transistor run of 705 s), the ramp 2143 s and the step 1190 s; the ton
 959 to 982 s in the run of bf4ec82 and 775 to 791 s before the leaves were drawn, so part of
 the difference is the load of the machine. The spec check ends with the power bench, which the
 queue reaches 8.7 minutes in. Each driver fault now remakes the driver's extraction and runs
-the driver bench at five corners. Both runs are over the architecture's 30 minutes and 180
-CPU-minutes; the cuts are open.
+the driver bench at five corners. The runs up to 3e17485 are over the architecture's 30
+minutes and 180 CPU-minutes. The run of 012528d, on 2026-12-24, is within both: its power
+bench's tone parts took 561 to 587 s and the decoder's transistor run 363 s, about half the
+time of the same unchanged benches in the run of 432ca53, so the machine was about twice as
+fast. On a machine as slow as the earlier runs' the CI is over both limits; the cuts are
+open.
 
 ## Clock buffer's own row: the drawn driver's ck load
 
