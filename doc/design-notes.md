@@ -1137,9 +1137,9 @@ machine, and each corner's 21 runs took 400 to 469 CPU-s of user time.
 | strapped | ss_cold | 4.00001 | 3.99870 | -0.033 % | 0.0003 | 0.0028 |
 
 - The strapped array's I_FS moves by 0.03 % against the 0.4 % of a millivolt, and its INL by
-  0.0025 LSB at most. The cells' mean rises (0.072 to 0.075 mV) follow the distance of their columns
-  from the bars; the quadrant placement cancels the left-right part, so a single tied bar
-  leaves the spread as it was.
+  0.0025 LSB at most. The cells' mean rises (0.072 to 0.075 mV) follow the distance of their
+  columns from the bars; the quadrant placement cancels the left-right part, so a single tied
+  bar leaves the spread as it was.
 - Cost: the extraction gives the cascodes' source nodes x0 to x15 245 to 249 fF (x15 275 fF)
   against 152 to 227 fF before, from the Metal2 strap beside each row's first drain track and
   the straps above, and vbn 145 fF more to vss. `outp` gains 0.13 fF; the
