@@ -250,7 +250,8 @@ twice as long for the same benches and were over both limits: 432ca53 2128 s and
 CPU-minutes (tone parts 1127 to 1177 s), 3e17485 2322 s and 232.3 CPU-minutes, 60e970f
 1966 s and 208.5 CPU-minutes. The power, step and ramp benches did not change between
 those runs and this one, so the difference is the speed of the machine; on a machine as slow
-as theirs the CI is again over both limits. On a machine with 2 cores the same CPU time alone is at least 58 minutes.
+as theirs the CI is again over both limits. On a machine with 2 cores the same CPU time alone
+is at least 58 minutes.
 
 The crossed corners (14 crossings of the supply, temperature, process and passive ranges, run
 outside CI on the vector benches before the repairs) and their figures are in the design
