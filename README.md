@@ -181,7 +181,7 @@ with 8 cores): 440 tests passed; the five leaves' configurations (`rolid_unary.t
 SIGNOFF PASS; `signoff run signoff/rolid.toml` ended SIGNOFF OPEN: spec 26 of 27 items, the
 row `settling` missed and standing in `signoff/pending`, faults 4 of 4 caught. Later commits
 change documents, the plots and the datasheet, made from that run, the pending list's figures
-and a planted fault's description only. Every bench simulates the five drawn leaves'
+and a planted fault's description, and add tests of `benches/rail_static.py`, only. Every bench simulates the five drawn leaves'
 extractions (capacitance only, fingers joined) and the kit's stimulus cells' extracted
 layouts inside the schematic parents, with the floorplan's estimated wires in `rolid_top`;
 signoff's table marks every row's netlist as configured, none as schematic. The datasheet
